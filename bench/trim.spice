@@ -1,0 +1,81 @@
+esker-trim trim: power-up, trim search, offset after and before trim
+.include bench/esker_ctrl.spice
+
+.param tclk=62.5n trst=1.1u
+.csparam tclk={tclk} trst={trst} dvdd={dvdd}
+
+vavdd avdd 0 pwl(0 0 100n {vdd})
+vvref vref_src 0 pwl(0 0 100n {vref})
+rvref vref_src vref 2
+
+* comparator clock runs throughout; the controller's clock is stopped after cal_done by a
+* second source in series, so the trim code holds while the comparator keeps deciding
+vclk clk_src 0 pulse(0 {dvdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
+rclk clk_src clk 50
+vgate clk_src clkc_gate pwl(0 0 2878n 0 2880n {dvdd})
+rclkc clkc_gate clkc 50
+
+* reset released 1 us after the supplies, asserted again to clear the trim for the second ramp
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd} 6050n {dvdd} 6050.1n 0)
+rrst rst_src rst_n 50
+
+* differential test voltage in series with vcm: zero during calibration, then a fine ramp of
+* +-5 mV with the trim applied, then a coarse ramp of +-30 mV with the trim cleared
+vdiffp swp_a vcm pwl(0 0 2900n 0 2900.1n -2.5m 6025n 2.5m 6050n 2.5m 6050.1n -15m 6100n -15m 9850n 15m)
+vdiffn swn_a vcm pwl(0 0 2900n 0 2900.1n 2.5m 6025n -2.5m 6050n -2.5m 6050.1n 15m 6100n 15m 9850n -15m)
+
+xvcm vref vcm avdd 0 esker_vcm
+xswp swp_a topp smpt avdd 0 esker_tgsw
+xswn swn_a topn smpt avdd 0 esker_tgsw
+
+* top-plate loads of the dac, one ct each
+xctp topp 0 cap_cmim w=38.5u l=38.5u
+xctn topn 0 cap_cmim w=38.5u l=38.5u
+
+xcomp topp topn clk
++ tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0
++ tn15 tn14 tn13 tn12 tn11 tn10 tn9 tn8 tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0
++ cmp vref avdd 0 esker_comp
+
+xctrl clkc rst_n cmp smp smpt
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0
++ tn15 tn14 tn13 tn12 tn11 tn10 tn9 tn8 tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0
++ trim4 trim3 trim2 trim1 trim0 cal_done
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
++ esker_ctrl_ng
+
+.control
+save topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
+tran 0.5n 9.9u 0 2n
+linearize topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
+let step = 0.5n
+let level = dvdd / 2
+let diff = 1000 * (topp - topn)
+
+* trim code as the controller left it
+let done = cal_done[floor(3000n / step)] gt level
+let index = floor(5000n / step)
+let code = 16*(trim4[index] gt level) + 8*(trim3[index] gt level) + 4*(trim2[index] gt level)
+let code = code + 2*(trim1[index] gt level) + (trim0[index] gt level)
+echo "trim code $&code cal_done $&done" > trim_code.txt
+
+* decisions: input at the rising edge, output 40 ns later
+shell rm -f trim_after.txt trim_before.txt
+let edge = 46
+while edge < 158
+  let at = floor((tclk/2 + edge * tclk - 2n) / step)
+  let late = floor((tclk/2 + edge * tclk + 40n) / step)
+  let input = diff[at]
+  let decision = cmp[late] gt level
+  if edge < 96
+    echo "$&input $&decision" >> trim_after.txt
+  end
+  if edge > 97
+    echo "$&input $&decision" >> trim_before.txt
+  end
+  let edge = edge + 1
+end
+.endc
+.end

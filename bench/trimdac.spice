@@ -1,0 +1,143 @@
+esker_comp trip point against trim code
+
+* supplies and inputs
+vavdd avdd 0 {vdd}
+vvref vref 0 {vref}
+vlogic logic 0 {dvdd}
+vdiff diff 0 0
+einp inps 0 vol='0.6 + v(diff)/2'
+einn inns 0 vol='0.6 - v(diff)/2'
+rinp inps inp 1k
+rinn inns inn 1k
+vclk clk 0 0
+
+* trim inputs, all off
+vtp15 tp15 0 0
+vtp14 tp14 0 0
+vtp13 tp13 0 0
+vtp12 tp12 0 0
+vtp11 tp11 0 0
+vtp10 tp10 0 0
+vtp9 tp9 0 0
+vtp8 tp8 0 0
+vtp7 tp7 0 0
+vtp6 tp6 0 0
+vtp5 tp5 0 0
+vtp4 tp4 0 0
+vtp3 tp3 0 0
+vtp2 tp2 0 0
+vtp1 tp1 0 0
+vtp0 tp0 0 0
+vtn15 tn15 0 0
+vtn14 tn14 0 0
+vtn13 tn13 0 0
+vtn12 tn12 0 0
+vtn11 tn11 0 0
+vtn10 tn10 0 0
+vtn9 tn9 0 0
+vtn8 tn8 0 0
+vtn7 tn7 0 0
+vtn6 tn6 0 0
+vtn5 tn5 0 0
+vtn4 tn4 0 0
+vtn3 tn3 0 0
+vtn2 tn2 0 0
+vtn1 tn1 0 0
+vtn0 tn0 0 0
+
+xdut inp inn clk tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0 tn15 tn14 tn13 tn12 tn11 tn10 tn9 tn8 tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0 cmp vref avdd 0 esker_comp
+ccmp cmp 0 20f
+
+.control
+op
+let high = v(logic)
+set highv = $&high
+set failed = 0
+
+* code 0, wide sweep
+dc vdiff -0.06 0.06 0.001
+let trip = 1
+meas dc trip when v(xdut.outp) = v(xdut.outn)
+if abs(trip) > 0.059
+  set failed = 1
+end
+set zero = $&trip
+set tplist = ( $&trip )
+set tnlist = ( $&trip )
+
+* each search looks 8 mV either side of the last trip point and fails if the crossing is not there
+set last = $zero
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vtp$code dc = $highv
+  let low = $last - 0.008
+  let top = $last + 0.008
+  dc vdiff $&low $&top 0.0002
+  let trip = 1
+  meas dc trip when v(xdut.outp) = v(xdut.outn)
+  if abs(trip - $last) > 0.0079
+    set failed = 1
+  end
+  set last = $&trip
+  set tplist = ( $tplist $&trip )
+end
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vtp$code dc = 0
+end
+
+set last = $zero
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vtn$code dc = $highv
+  let low = $last - 0.008
+  let top = $last + 0.008
+  dc vdiff $&low $&top 0.0002
+  let trip = 1
+  meas dc trip when v(xdut.outp) = v(xdut.outn)
+  if abs(trip - $last) > 0.0079
+    set failed = 1
+  end
+  set last = $&trip
+  set tnlist = ( $tnlist $&trip )
+end
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vtn$code dc = 0
+end
+
+* steps, tp moves the trip point negative and tn positive
+setplot new
+let tp = vector(16)
+let tn = vector(16)
+let index = 0
+foreach value $tplist
+  let tp[index] = $value
+  let index = index + 1
+end
+let index = 0
+foreach value $tnlist
+  let tn[index] = $value
+  let index = index + 1
+end
+let steps = vector(30)
+let index = 0
+while index < 15
+  let steps[index] = 1000 * (tp[index] - tp[index + 1])
+  let steps[index + 15] = 1000 * (tn[index + 1] - tn[index])
+  let index = index + 1
+end
+let rangep = 1000 * (tp[0] - tp[15])
+let rangen = 1000 * (tn[15] - tn[0])
+let range = rangep
+if rangen < rangep
+  let range = rangen
+end
+let stepmean = mean(steps)
+let stepmax = vecmax(steps)
+print steps
+if $failed = 0
+  echo range_mv = $&range
+  echo step_mv = $&stepmean
+  echo step_max_mv = $&stepmax
+else
+  echo error: a trip point was not found where it was expected
+end
+.endc
+.end

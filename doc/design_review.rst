@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the
+specification, the locked rows and the plan, and who worked concrete cases by hand. A second
+set of cases was read from the plan and the specification later. Each finding is listed with
+its failing case, its severity, the fix that the design carries and the run that covers it.
+A run named as covering a finding is one that CI makes on every landing unless the entry says
+otherwise. Rows are the locked rows of the esker-trim specification or the project's own rows
+in its configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A magnitude search that keeps a bit only while the comparator reads the first polarity
+       truncates. A +9.8 mV offset with 2 mV steps ends at +1.8 mV, and 20 samples all under
+       1.5 mV happen with a probability of 0.3 %.
+     - high
+     - A half trim unit in each bank. During the magnitude search the half unit of the bank
+       that is not chosen is on, which adds half a step in the direction of the offset, so the
+       search rounds. It is switched off when CAL_DONE rises.
+     - ``trim`` bench, row offset_after_trim, 20 seeds at each of the four corners. The
+       controller bench with offsets at (k+0.4) and (k+0.6) steps is not built yet and is
+       listed in signoff/pending.
+   * - R2
+     - Binary-weighted parallel trim units give their largest step near code 0, because the
+       shift follows (Id/gm) ln(1 + kx). The first step is 2.5 mV at tt and 3.1 mV at ss_hot,
+       which leaves up to 1.57 mV after rounding.
+     - high
+     - Fifteen thermometer units a bank, graded geometrically so that every step is equal
+       under the logarithmic law.
+     - ``trimdac`` bench at every corner: rows trim_range and trim_step, and step_max_mv
+       printed beside them.
+   * - R3
+     - Binary groups at the pair's length have step mismatch of 2.6 mV sigma, so about a
+       quarter of the samples are not monotonic.
+     - medium
+     - Thermometer units drawn at four times the pair's length or more.
+     - ``trim`` bench over 20 seeds at each corner. The sweep of step mismatch alone is not
+       built yet.
+   * - R4
+     - With reset released early the sign votes see VCM still rising from 0 V, with the tail
+       starved. A wrong sign cannot be recovered.
+     - medium
+     - Eight settle cycles before the sign votes, CAL_DONE at c27. The datasheet states that
+       reset must be released at least 1 us after AVDD and VREF.
+     - ``ramp`` and ``trim`` benches start from power-up with VCM at 0 V and release reset
+       1 us after AVDD and VREF. Row cal_cycles.
+   * - R5
+     - Input common mode of +/-50 mV and VCM within +/-20 mV put the comparator common mode
+       outside the range of the pair's tail at ss_cold.
+     - medium
+     - Input common mode VREF/2 +/- 25 mV and VCM within +/- 10 mV.
+     - Not yet run: the crossing runs at Vic 0.475 V and 0.525 V and at ff, 1.32 V, 110 C
+       are listed in signoff/pending.
+   * - R6
+     - An active trim bank adds gate capacitance to one top plate only, so an input common
+       mode away from VREF/2 becomes a differential offset that calibration never sees.
+     - medium
+     - Total gate area of a bank at most 3.6 um2.
+     - Not yet run: the crossing run at Vic 0.475 V and 0.525 V is listed in
+       signoff/pending.
+   * - R7
+     - A transistor-level sine of 64 conversions is one 42-minute run, and the whole sign-off
+       about 235 CPU-minutes.
+     - high
+     - The sine runs as 8 segments of 8 conversions side by side, each from its own
+       calibration. The controller always runs in d_cosim.
+     - CI wall time, recorded in the README.
+   * - R8
+     - A unit MIM of 1.14 x 1.14 um is under the kit's minimum area of 1.30 um2.
+     - low
+     - Unit of 1.15 x 1.15 um (1.32 um2).
+     - The unit instance in the DAC netlist. DRC of the DAC is not run, because the DAC
+       stays schematic.
+   * - R9
+     - The ENOB budget left out distortion and took MIM mismatch as 0.3 mV.
+     - low
+     - Budget restated with distortion at -0.5 dBFS. Comparator noise target 0.25 mV.
+     - The model is not built yet and is listed in signoff/pending.
+   * - R10
+     - The sampling time constant left out the top switch in series. With SMP on during
+       calibration a moving input pushes charge through the top switches.
+     - low
+     - Only the signal-dependent part of the switch delay is budgeted. SMP is held low
+       through calibration.
+     - ``sine`` bench (row sine_transistors at tt). The ``ramp`` bench prints smp_cal_ns,
+       the time SMP spends high between reset release and CAL_DONE, held to zero by the
+       project's own row smp_low_in_calibration.
+   * - R11
+     - The stretch residual of 0.8 mV is out of reach, because the mean step is at least
+       1.67 mV.
+     - low
+     - Kept as a printed stretch row.
+     - ``trim`` bench, row offset_after_trim_stretch (printed only).
+   * - R12
+     - An input step at the sampling edge reaches the floating top plates while the input
+       switches are still closed. With SMP opening half a cycle after SMPT, a sense
+       multiplexer that switches on the same edge drives the tops to 1.56 V and -0.36 V,
+       forward biases the off top switches, and 31 ns of leakage can move the held sample
+       by several LSB.
+     - high
+     - SMP falls at the same clock edge as SMPT, and the DAC delays its own sample enable by
+       a short fixed delay, so the input switches open a few nanoseconds after the top
+       switches. The datasheet states the input hold time after the sampling edge.
+     - ``hold`` bench, the project's row input_hold at every corner: one DAC side with its top
+       switch, VCM buffer and comparator, input jumping to the opposite full scale 5 ns after
+       the sampling edge. With the plan's timing (SMP 31.25 ns after SMPT) the held sample
+       moved by 21 to 48 LSB at tt and up to 100 LSB at ss_hot. With the fix it moves by
+       under 0.01 LSB at every corner. The ``ramp`` bench makes the same jump after each
+       sample (row ramp_inl).

@@ -1,0 +1,28 @@
+`timescale 1ns/1ps
+
+// The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are
+// split in three ports. Concatenated in this order they form one 71-bit vector.
+module esker_ctrl_cosim (
+  input  logic [2:0]  in,
+  output logic [21:0] out_dac,
+  output logic [31:0] out_trim,
+  output logic [16:0] out_data
+);
+
+  esker_ctrl ctrl (
+    .clk      (in[2]),
+    .rst_n    (in[1]),
+    .cmp      (in[0]),
+    .smp      (out_dac[21]),
+    .smpt     (out_dac[20]),
+    .dac_p    (out_dac[19:10]),
+    .dac_n    (out_dac[9:0]),
+    .trim_p   (out_trim[31:16]),
+    .trim_n   (out_trim[15:0]),
+    .trim     (out_data[16:12]),
+    .cal_done (out_data[11]),
+    .dout     (out_data[10:1]),
+    .dvalid   (out_data[0])
+  );
+
+endmodule

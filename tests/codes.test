@@ -1,0 +1,62 @@
+package require Tcl 8.6-
+package require tcltest 2.5
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench lib codes.tcl]
+
+# reading the converter's codes
+
+test codes-load-1 {codes come back in conversion order} -body {
+    set file [makeFile "0 64\n1 192\n2 1023" codes_good.txt]
+    esker::codes::load $file 3
+} -result {64 192 1023}
+
+test codes-load-2 {a missing file fails} -body {
+    esker::codes::load [file join [temporaryDirectory] no_such_codes.txt] 3
+} -returnCodes error -match glob -result {*is missing}
+
+test codes-load-3 {a conversion without dvalid fails} -body {
+    set file [makeFile "0 64\nno dvalid at conversion 1\n2 300" codes_dvalid.txt]
+    esker::codes::load $file 3
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test codes-load-4 {a short record fails} -body {
+    set file [makeFile "0 64\n1 192" codes_short.txt]
+    esker::codes::load $file 3
+} -returnCodes error -match glob -result {*2 lines, expected 3}
+
+test codes-load-5 {conversions out of order fail} -body {
+    set file [makeFile "0 64\n2 192\n1 300" codes_order.txt]
+    esker::codes::load $file 3
+} -returnCodes error -match glob -result {*conversion 2 where 1 was expected}
+
+test codes-load-6 {a code beyond ten bits fails} -body {
+    set file [makeFile "0 64\n1 1024" codes_range.txt]
+    esker::codes::load $file 2
+} -returnCodes error -match glob -result {*outside 0..1023}
+
+# shift against the reference conversion
+
+test codes-shift-1 {largest shift, larger one last} -body {
+    esker::codes::largest_shift {768 769 767 771}
+} -result 3
+
+test codes-shift-2 {largest shift, larger one first and negative} -body {
+    esker::codes::largest_shift {768 765 769 767}
+} -result 3
+
+test codes-shift-3 {the reference is the first code, not the middle} -body {
+    esker::codes::largest_shift {770 768 768 768}
+} -result 2
+
+test codes-shift-4 {no shift} -body {
+    esker::codes::largest_shift {512 512 512 512}
+} -result 0
+
+test codes-shift-5 {a reference alone fails} -body {
+    esker::codes::largest_shift {512}
+} -returnCodes error -match glob -result {*at least one more code}
+
+cleanupTests

@@ -1,0 +1,283 @@
+package require Tcl 8.6-
+package require tcltest 2.5
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach script {inl offset enob} {
+    source [file join $root bench lib $script.tcl]
+}
+
+customMatch near {apply {{expected actual} {
+    expr {abs($expected - $actual) <= 1e-9 * max(1.0, abs($expected))}
+}}}
+
+proc ramp {count slope intercept {changes {}}} {
+    set pairs {}
+    for {set i 0} {$i < $count} {incr i} {
+        set vin [expr {0.1 * $i}]
+        set code [expr {$intercept + $slope * $vin}]
+        if {[dict exists $changes $i]} {
+            set code [expr {$code + [dict get $changes $i]}]
+        }
+        lappend pairs [list $vin $code]
+    }
+    return $pairs
+}
+
+proc sweep {from to step trip} {
+    set pairs {}
+    set count [expr {int(round(abs($to - $from) / $step))}]
+    set sign [expr {$to > $from ? 1 : -1}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set vid [expr {$from + $sign * $i * $step}]
+        lappend pairs [list $vid [expr {$vid > $trip ? 1 : 0}]]
+    }
+    return $pairs
+}
+
+# quantised sine of count samples, cycles periods, amplitude in LSB of a bits converter
+proc sine {count cycles amplitude bits {harmonic 0} {spur 0.0}} {
+    set pi [expr {acos(-1.0)}]
+    set middle [expr {2 ** ($bits - 1)}]
+    set top [expr {2 ** $bits - 1}]
+    set codes {}
+    for {set n 0} {$n < $count} {incr n} {
+        set phase [expr {2.0 * $pi * $cycles * $n / $count + 0.3}]
+        set value [expr {$middle + $amplitude * sin($phase)}]
+        if {$harmonic} {
+            set value [expr {$value + $spur * sin($harmonic * $phase)}]
+        }
+        if {$bits > 0} {
+            set value [expr {min($top, max(0, round($value)))}]
+        }
+        lappend codes $value
+    }
+    return $codes
+}
+
+proc run {script args} {
+    global root
+    exec [info nameofexecutable] [file join $root bench lib $script.tcl] {*}$args
+}
+
+# endpoint INL
+
+test inl-1.1 {codes on the line give zero} -match near -body {
+    esker::inl::endpoint [ramp 9 1000.0 100.0]
+} -result 0.0
+
+test inl-1.2 {end points set the line, not the ideal transfer} -match near -body {
+    esker::inl::endpoint [ramp 9 713.0 -41.5]
+} -result 0.0
+
+test inl-1.3 {one code high by 3 LSB} -match near -body {
+    esker::inl::endpoint [ramp 9 1000.0 100.0 {4 3}]
+} -result 3.0
+
+test inl-1.4 {one code low by 3 LSB} -match near -body {
+    esker::inl::endpoint [ramp 9 1000.0 100.0 {4 -3}]
+} -result 3.0
+
+test inl-1.5 {larger error after the smaller one} -match near -body {
+    esker::inl::endpoint [ramp 9 1000.0 100.0 {2 1.5 6 -2.25}]
+} -result 2.25
+
+test inl-1.6 {larger error before the smaller one} -match near -body {
+    esker::inl::endpoint [ramp 9 1000.0 100.0 {2 -2.25 6 1.5}]
+} -result 2.25
+
+test inl-1.7 {bowed transfer measured from the chord} -match near -body {
+    esker::inl::endpoint {{0 0} {1 1} {2 4} {3 9} {4 16}}
+} -result 4.0
+
+test inl-1.8 {falling ramp gives the same answer} -match near -body {
+    esker::inl::endpoint [lreverse [ramp 9 1000.0 100.0 {4 3}]]
+} -result 3.0
+
+test inl-1.9 {an error at an end point moves the line} -match near -body {
+    esker::inl::endpoint [ramp 5 10.0 0.0 {4 4}]
+} -result 3.0
+
+test inl-2.1 {two points are too few} -body {
+    esker::inl::endpoint {{0 0} {1 10}}
+} -returnCodes error -match glob -result {*at least 3 points*}
+
+test inl-2.2 {garbled code} -body {
+    esker::inl::endpoint {{0 0} {0.5 abc} {1 10}}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test inl-2.3 {garbled input} -body {
+    esker::inl::endpoint {{0 0} {0.5,5} {1 10}}
+} -returnCodes error -match glob -result {*not a (vin code) pair*}
+
+test inl-2.4 {equal end inputs} -body {
+    esker::inl::endpoint {{0.5 0} {0.2 5} {0.5 10}}
+} -returnCodes error -match glob -result {*first and last input are equal*}
+
+test inl-2.5 {missing code} -body {
+    esker::inl::endpoint {{0 0} {0.5} {1 10}}
+} -returnCodes error -match glob -result {*not a (vin code) pair*}
+
+test inl-3.1 {command line prints a figure} -setup {
+    set file [makeFile [join [ramp 9 1000.0 100.0 {4 -3}] \n] inl_ramp.txt]
+} -body {
+    run inl -name inl_lsb $file
+} -cleanup {
+    removeFile inl_ramp.txt
+} -result {inl_lsb = 3.0000}
+
+test inl-3.2 {command line fails on a garbled file} -setup {
+    set file [makeFile "0 0\n0.5 x\n1 10" inl_bad.txt]
+} -body {
+    run inl $file
+} -cleanup {
+    removeFile inl_bad.txt
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# trip point
+
+test offset-1.1 {rising ramp, positive trip} -match near -body {
+    esker::offset::trip [sweep -10e-3 10e-3 1e-3 2.5e-3]
+} -result 2.5e-3
+
+test offset-1.2 {rising ramp, negative trip} -match near -body {
+    esker::offset::trip [sweep -10e-3 10e-3 1e-3 -3.5e-3]
+} -result -3.5e-3
+
+test offset-1.3 {falling ramp keeps the sign} -match near -body {
+    esker::offset::trip [sweep 10e-3 -10e-3 1e-3 -3.5e-3]
+} -result -3.5e-3
+
+test offset-1.4 {falling ramp, positive trip} -match near -body {
+    esker::offset::trip [sweep 10e-3 -10e-3 1e-3 2.5e-3]
+} -result 2.5e-3
+
+test offset-1.5 {midpoint of unequal steps} -match near -body {
+    esker::offset::trip {{0.0 0} {1.0 0} {4.0 1} {5.0 1}}
+} -result 2.5
+
+test offset-1.6 {inverted polarity and repeated inputs} -match near -body {
+    esker::offset::trip {{-2 1} {-2 1} {-1 1} {1 0} {1 0} {2 0}}
+} -result 0.0
+
+test offset-2.1 {no change} -body {
+    esker::offset::trip [sweep -10e-3 10e-3 1e-3 20e-3]
+} -returnCodes error -match glob -result {*never changes (stays at 0)*}
+
+test offset-2.2 {two changes} -body {
+    esker::offset::trip {{0 0} {1 1} {2 0} {3 0}}
+} -returnCodes error -match glob -result {*changes 2 times*}
+
+test offset-2.3 {three changes} -body {
+    esker::offset::trip {{0 0} {1 1} {2 0} {3 1}}
+} -returnCodes error -match glob -result {*changes 3 times*}
+
+test offset-2.4 {comparator value that is not a decision} -body {
+    esker::offset::trip {{0 0} {1 0.5} {2 1}}
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+test offset-2.5 {garbled input} -body {
+    esker::offset::trip {{0 0} {1e-3x 0} {2 1}}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test offset-2.6 {input that turns back} -body {
+    esker::offset::trip {{0 0} {1 0} {0.5 1} {2 1}}
+} -returnCodes error -match glob -result {*turns at point 2*}
+
+test offset-2.7 {missing comparator value} -body {
+    esker::offset::trip {{0 0} {1} {2 1}}
+} -returnCodes error -match glob -result {*not a (vid cmp) pair*}
+
+test offset-2.8 {one point} -body {
+    esker::offset::trip {{0 0}}
+} -returnCodes error -match glob -result {*at least 2 points*}
+
+test offset-3.1 {command line with threshold and scale} -setup {
+    set lines {}
+    foreach pair [sweep 10e-3 -10e-3 1e-3 -3.5e-3] {
+        lassign $pair vid cmp
+        lappend lines "1e-9 $vid 1e-9 [expr {1.2 * $cmp}]"
+    }
+    set file [makeFile [join $lines \n] offset_ramp.txt]
+} -body {
+    run offset -name offset_mv -columns {1 3} -threshold 0.6 -scale 1e3 $file
+} -cleanup {
+    removeFile offset_ramp.txt
+} -result {offset_mv = -3.5}
+
+test offset-3.2 {command line magnitude} -setup {
+    set file [makeFile [join [sweep -10e-3 10e-3 1e-3 -3.5e-3] \n] offset_abs.txt]
+} -body {
+    run offset -name offset_mv -scale 1e3 -abs $file
+} -cleanup {
+    removeFile offset_abs.txt
+} -result {offset_mv = 3.5}
+
+# effective number of bits
+
+test enob-1.1 {ideal 10-bit quantiser at full scale} -body {
+    set bits [esker::enob::enob [sine 4096 67 511.5 10]]
+    expr {abs($bits - 10.0) < 0.1 ? "ok" : $bits}
+} -result ok
+
+test enob-1.2 {half scale loses one bit} -body {
+    set bits [esker::enob::enob [sine 4096 67 255.75 10]]
+    expr {abs($bits - 9.0) < 0.1 ? "ok" : $bits}
+} -result ok
+
+test enob-1.3 {ideal 8-bit quantiser} -body {
+    set bits [esker::enob::enob [sine 1024 31 127.5 8]]
+    expr {abs($bits - 8.0) < 0.1 ? "ok" : $bits}
+} -result ok
+
+test enob-1.4 {harmonic 40 dB down, tone below the spur} -match near -body {
+    esker::enob::sinad [sine 256 5 100.0 0 3 1.0]
+} -result 40.0
+
+test enob-1.5 {spur 40 dB down below the tone} -match near -body {
+    set codes [sine 256 45 100.0 0]
+    set spur [sine 256 7 1.0 0]
+    set sum {}
+    foreach a $codes b $spur {
+        lappend sum [expr {$a + $b}]
+    }
+    esker::enob::sinad $sum
+} -result 40.0
+
+test enob-1.6 {enob from sinad} -match near -body {
+    esker::enob::enob [sine 256 5 100.0 0 3 1.0]
+} -result [expr {(40.0 - 1.76) / 6.02}]
+
+test enob-1.7 {tone next to nyquist} -body {
+    set bits [esker::enob::enob [sine 1024 511 511.5 10]]
+    expr {abs($bits - 10.0) < 0.15 ? "ok" : $bits}
+} -result ok
+
+test enob-2.1 {length not a power of two} -body {
+    esker::enob::enob [sine 1000 31 511.5 10]
+} -returnCodes error -match glob -result {*not a power of two*}
+
+test enob-2.2 {garbled value} -body {
+    esker::enob::enob [lreplace [sine 64 7 511.5 10] 10 10 5x]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test enob-2.3 {constant record} -body {
+    esker::enob::enob [lrepeat 64 512]
+} -returnCodes error -match glob -result {*constant*}
+
+test enob-2.4 {empty record} -body {
+    esker::enob::enob {}
+} -returnCodes error -match glob -result {*not a power of two*}
+
+test enob-3.1 {command line prints a figure} -setup {
+    set file [makeFile [join [sine 1024 31 511.5 10] \n] enob_codes.txt]
+} -body {
+    set line [run enob $file]
+    regexp {^enob_bits = ([0-9.]+)$} $line -> bits
+    expr {abs($bits - 10.0) < 0.1 ? "ok" : $line}
+} -cleanup {
+    removeFile enob_codes.txt
+} -result ok
+
+cleanupTests

@@ -1,0 +1,75 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix that the design now
+carries. Figures name the run that showed them.
+
+## Comparator
+
+### Latch held one decision
+The StrongArm outputs drove the upper devices of the NAND stacks of the SR latch, so their load
+depended on the state that the latch held, and the latch showed over 2 mV of hysteresis. Moving
+the StrongArm outputs to the grounded lower device of each stack reduced it but did not remove
+it (next note).
+
+### Comparator memory from the SR latch
+In a 20-sample mismatch run of the `trim` bench at tt, the comparator alternated between 0 and 1
+from one decision to the next with a constant input within about 0.3 mV of its trip point, so
+majorities near the end of the search were decided by that alternation. The NAND SR latch loaded
+the StrongArm outputs through gates whose channel state followed the held decision. Two small
+inverters now isolate the StrongArm outputs, and a NOR SR latch follows them. Seed 12 then reads
+the same value three times. Over the 20 samples the residual of seed 12 fell from 1.31 to 0.89 mV
+and that of seed 14 from 1.49 to 0.91 mV. The worst, 1.51 mV at seed 13, is left by step mismatch
+(see below).
+
+### Uneven trim steps from the first geometric grading
+Unit widths graded from the logarithmic law alone gave steps rising from 2.1 to 2.7 mV across the
+code (`trimdac` at tt). Rounds of per-unit width correction from the simulated steps brought the
+largest step to 2.07 mV at tt and 2.39 mV at ff_cold, with the units now at 0.72 um.
+
+### Half unit off half a step
+A single half unit at minimum width did not track the thermometer units: its shift moved from
+0.41 to 0.52 of a step over the corners. It is now two pieces of unit geometry (0.28 um by
+0.72 um) in series behind one tail switch, which shifts the trip point by 1.03 mV at tt against a
+mean step of 2.04 mV, and stays between 0.499 and 0.507 of a step at every corner (`trimdac`).
+
+### Step mismatch left one sample at 1.51 mV
+With units of 0.12 to 0.17 um2 at 0.52 um length, one of 20 samples at tt (seed 13) had a step
+of about 2.6 mV, so the half unit no longer rounded it and the residual was 1.51 mV against the
+row's 1.5 mV (`trim` at tt). The units are now 0.72 um long and 0.18 to 0.23 um2, every width and
+length on the 10 nm grid, and a bank with its half unit takes 3.46 um2 of the 3.6 um2 allowed.
+The spread of a single step in a 30-seed run of the preamplifier at tt fell from 0.30 to
+0.24 mV, and the worst residual of the 20 samples at tt fell to 1.11 mV.
+
+### Latch noise
+The first estimate of the latch's own noise used PSP's cdd, a transcapacitance, as the node
+capacitance, and gave 5 mV. With cjd and cgdol, a 2 um latch tail still integrated for only
+13 ps and gave 0.37 mV at the input. The latch now has a 0.6 um tail, a 4 um input pair and
+2.2 fF integration caps, and the preamp is band-limited by 85 fF, which gives 204 uV rms at
+ss_hot (`noise` bench).
+
+### Tail headroom at ss_cold (open)
+At input common mode 0.565 V and ss_cold the preamp tail sits at 0.105 V, 35 mV below saturation
+against a budget of 0.1 V above it. sg13_lv_nmos shows a strong reverse short-channel effect, so
+the 0.13 um pair has a threshold of 0.45 V there. A longer pair would fix the headroom but would
+need trim units of well over 10 um2 a bank at four times its length. The trim rows are met at
+every corner with the tail in the linear region, so the budget is left open.
+
+## Controller and benches
+
+### Controller outputs lost in the co-simulation
+With the controller wrapped as one 71-bit output vector, no output change reached ngspice, and
+the first real change (the falling edge of c10) left ngspice waiting forever. The Icarus shim of
+d_cosim carries at most 32 bits a port, so the wrapper now has three output ports of 22, 32 and
+17 bits, in the same order as before.
+
+### Converter benches over their time limit
+The first `ramp` run at tt, with reltol=1e-4 and the time step held to 0.5 ns, had not finished
+after 25 minutes. The ramp took 1263 s of CPU with reltol=1e-4 and a 2 ns step limit, and 756 s
+with reltol=1e-3, with the same codes, cal_cycles and AVDD current (66.34 and 66.33 uA), so the
+configuration uses reltol=1e-3 and abstol=1e-10. Most of the time is device evaluation, about
+3 ms a Newton iteration for the roughly 500 PSP devices of the converter.
+
+### Controller path in the sine segments
+ngspice does not expand $ROOT in the decks that the `sine` bench writes, and it lowers the case of
+paths in the netlist, so the controller's model could not find its compiled file. Each segment
+now runs a local copy of it.
