@@ -1,6 +1,11 @@
 esker-trim trim: power-up, trim search, offset after and before trim
 .include bench/esker_ctrl.spice
 
+* With reltol=1e-3 the transient stopped with 'timestep too small' near the comparator's trip
+* point in some samples (seeds 7 and 13 at ss_hot with the gear method, seed 3 at ss_cold with the
+* trapezoidal one); with reltol=1e-4 they run through.
+.option method=gear reltol=1e-4
+
 .param tclk=62.5n trst=1.1u
 .csparam tclk={tclk} trst={trst} dvdd={dvdd}
 
@@ -16,13 +21,13 @@ vgate clk_src clkc_gate pwl(0 0 2878n 0 2880n {dvdd})
 rclkc clkc_gate clkc 50
 
 * reset released 1 us after the supplies, asserted again to clear the trim for the second ramp
-vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd} 6050n {dvdd} 6050.1n 0)
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd} 5050n {dvdd} 5050.1n 0)
 rrst rst_src rst_n 50
 
 * differential test voltage in series with vcm: zero during calibration, then a fine ramp of
-* +-5 mV with the trim applied, then a coarse ramp of +-30 mV with the trim cleared
-vdiffp swp_a vcm pwl(0 0 2900n 0 2900.1n -2.5m 6025n 2.5m 6050n 2.5m 6050.1n -15m 6100n -15m 9850n 15m)
-vdiffn swn_a vcm pwl(0 0 2900n 0 2900.1n 2.5m 6025n -2.5m 6050n -2.5m 6050.1n 15m 6100n 15m 9850n -15m)
+* +-4 mV with the trim applied, then a coarse ramp of +-30 mV with the trim cleared
+vdiffp swp_a vcm pwl(0 0 2900n 0 2900.1n -2m 5025n 2m 5050n 2m 5050.1n -15m 5100n -15m 6975n 15m)
+vdiffn swn_a vcm pwl(0 0 2900n 0 2900.1n 2m 5025n -2m 5050n -2m 5050.1n 15m 5100n 15m 6975n -15m)
 
 xvcm vref vcm avdd 0 esker_vcm
 xswp swp_a topp smpt avdd 0 esker_tgsw
@@ -48,7 +53,7 @@ xctrl clkc rst_n cmp smp smpt
 
 .control
 save topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
-tran 0.5n 9.9u 0 2n
+tran 0.5n 7u 0 2n
 linearize topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
 let step = 0.5n
 let level = dvdd / 2
@@ -56,23 +61,24 @@ let diff = 1000 * (topp - topn)
 
 * trim code as the controller left it
 let done = cal_done[floor(3000n / step)] gt level
-let index = floor(5000n / step)
+let index = floor(4500n / step)
 let code = 16*(trim4[index] gt level) + 8*(trim3[index] gt level) + 4*(trim2[index] gt level)
 let code = code + 2*(trim1[index] gt level) + (trim0[index] gt level)
 echo "trim code $&code cal_done $&done" > trim_code.txt
 
-* decisions: input at the rising edge, output 40 ns later
+* decisions: input 2 ns before the rising edge, output 40 ns later; edges less than 100 ns
+* after a jump of the test voltage are left out while the top plates settle
 shell rm -f trim_after.txt trim_before.txt
-let edge = 46
-while edge < 158
+let edge = 48
+while edge < 111
   let at = floor((tclk/2 + edge * tclk - 2n) / step)
   let late = floor((tclk/2 + edge * tclk + 40n) / step)
   let input = diff[at]
   let decision = cmp[late] gt level
-  if edge < 96
+  if edge < 80
     echo "$&input $&decision" >> trim_after.txt
   end
-  if edge > 97
+  if edge > 81
     echo "$&input $&decision" >> trim_before.txt
   end
   let edge = edge + 1

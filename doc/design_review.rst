@@ -35,16 +35,17 @@ in its configuration.
        which leaves up to 1.57 mV after rounding.
      - high
      - Fifteen thermometer units a bank, graded geometrically so that every step is equal
-       under the logarithmic law.
+       under the logarithmic law, and corrected from simulated steps.
      - ``trimdac`` bench at every corner: rows trim_range and trim_step, and step_max_mv
        printed beside them.
    * - R3
      - Binary groups at the pair's length have step mismatch of 2.6 mV sigma, so about a
        quarter of the samples are not monotonic.
      - medium
-     - Thermometer units drawn at four times the pair's length or more.
-     - ``trim`` bench over 20 seeds at each corner. The sweep of step mismatch alone is not
-       built yet.
+     - Thermometer units drawn at four times the pair's length or more. The units are 0.72 um
+       long, 5.5 times the pair's length.
+     - ``trim`` bench over 20 seeds at each corner. The recorded sweep of step mismatch alone is
+       not built yet and is listed in signoff/pending.
    * - R4
      - With reset released early the sign votes see VCM still rising from 0 V, with the tail
        starved. A wrong sign cannot be recovered.

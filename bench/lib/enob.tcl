@@ -2,15 +2,14 @@ package require Tcl 8.6-
 package require math::fourier
 package provide esker::enob 1.0
 
+source [file join [file dirname [file normalize [info script]]] record.tcl]
+
 namespace eval esker::enob {
     namespace export sinad enob
 }
 
 proc esker::enob::Number {value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-        error "not a finite number: \"$value\""
-    }
-    return [expr {double($value)}]
+    return [esker::record::number $value]
 }
 
 # signal to noise and distortion in dB of a coherently sampled sine
@@ -60,20 +59,9 @@ proc esker::enob::enob {codes} {
 }
 
 proc esker::enob::ReadCodes {path column} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set codes {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {$column >= [llength $line]} {
-            error "$path: no column $column in \"$line\""
-        }
-        lappend codes [lindex $line $column]
+    foreach row [esker::record::columns $path [list $column]] {
+        lappend codes [lindex $row 0]
     }
     return $codes
 }

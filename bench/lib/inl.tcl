@@ -1,15 +1,14 @@
 package require Tcl 8.6-
 package provide esker::inl 1.0
 
+source [file join [file dirname [file normalize [info script]]] record.tcl]
+
 namespace eval esker::inl {
     namespace export endpoint
 }
 
 proc esker::inl::Number {value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-        error "not a finite number: \"$value\""
-    }
-    return [expr {double($value)}]
+    return [esker::record::number $value]
 }
 
 # largest distance of a code from the line through the first and last point
@@ -44,26 +43,7 @@ proc esker::inl::endpoint {pairs} {
 }
 
 proc esker::inl::ReadPairs {path columns} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set pairs {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set pair {}
-        foreach column $columns {
-            if {$column >= [llength $line]} {
-                error "$path: no column $column in \"$line\""
-            }
-            lappend pair [lindex $line $column]
-        }
-        lappend pairs $pair
-    }
-    return $pairs
+    return [esker::record::columns $path $columns]
 }
 
 proc esker::inl::main {arguments} {

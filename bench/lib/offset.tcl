@@ -1,15 +1,14 @@
 package require Tcl 8.6-
 package provide esker::offset 1.0
 
+source [file join [file dirname [file normalize [info script]]] record.tcl]
+
 namespace eval esker::offset {
     namespace export trip
 }
 
 proc esker::offset::Number {value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-        error "not a finite number: \"$value\""
-    }
-    return [expr {double($value)}]
+    return [esker::record::number $value]
 }
 
 # midpoint of the two inputs around the single change of the comparator
@@ -68,23 +67,8 @@ proc esker::offset::trip {pairs} {
 }
 
 proc esker::offset::ReadPairs {path columns threshold} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set pairs {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set pair {}
-        foreach column $columns {
-            if {$column >= [llength $line]} {
-                error "$path: no column $column in \"$line\""
-            }
-            lappend pair [lindex $line $column]
-        }
+    foreach pair [esker::record::columns $path $columns] {
         if {$threshold ne ""} {
             lset pair 1 [expr {[Number [lindex $pair 1]] > $threshold ? 1 : 0}]
         }

@@ -73,3 +73,17 @@ configuration uses reltol=1e-3 and abstol=1e-10. Most of the time is device eval
 ngspice does not expand $ROOT in the decks that the `sine` bench writes, and it lowers the case of
 paths in the netlist, so the controller's model could not find its compiled file. Each segment
 now runs a local copy of it.
+
+### Transients stopped near a slow decision
+Some mismatch runs of the `trim` bench (seeds 7 and 13 at ss_hot, seed 3 at ss_cold) and two
+segments of the `sine` bench at tt stopped with 'timestep too small', each while the comparator
+resolved a very small input. The controller's input bridge had one threshold at DVDD/2, so a
+slowly rising CMP toggled it at every Newton iteration. The bridge now has thresholds at 0.4 and
+0.6 DVDD, like the input low and high levels of a logic gate, and seed 3 at ss_cold runs through. A decoupling capacitor on
+VREF did not help. The trapezoidal method, which the `trim` bench uses, had already carried
+seeds 7 and 13 at ss_hot through.
+
+### First point of the offset ramp
+At ss_hot the top plates had not settled from the jump of the test voltage when the first
+decision of the fine ramp was recorded, 4 ns later, so the record did not ramp in one direction
+and the offset script refused it. Edges less than 100 ns after a jump are now left out.
