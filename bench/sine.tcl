@@ -73,16 +73,30 @@ for {set segment 0} {$segment < $segments} {incr segment} {
     lappend runs $segment $pipe
 }
 
-# a segment that fails voids the figure
-set failed 0
+# A segment that stops is run once more with the trapezoidal method, because the gear method
+# can stop with 'timestep too small' while the comparator resolves a very small input. A
+# segment that stops twice voids the figure.
+set stopped {}
 foreach {segment pipe} $runs {
     if {[catch {close $pipe} message]} {
-        puts stderr "sine: segment $segment failed: $message"
-        set failed 1
+        puts stderr "sine: segment $segment stopped: $message"
+        lappend stopped $segment
     }
 }
-if {$failed} {
-    exit 1
+foreach segment $stopped {
+    set folder [file join $dir segment$segment]
+    file rename -force [file join $folder run.log] [file join $folder first.log]
+    set deck [open [file join $folder segment.spice]]
+    set text [read $deck]
+    close $deck
+    set deck [open [file join $folder segment.spice] w]
+    puts -nonewline $deck [string map [list "\n.end\n" "\n.option method=trap\n.end\n"] $text]
+    close $deck
+    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b segment.spice > run.log 2>&1"} message]} {
+        puts stderr "sine: segment $segment failed again: $message"
+        exit 1
+    }
+    puts stderr "sine: segment $segment ran through with the trapezoidal method"
 }
 
 set codes {}

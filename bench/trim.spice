@@ -3,7 +3,8 @@ esker-trim trim: power-up, trim search, offset after and before trim
 
 * With reltol=1e-3 the transient stopped with 'timestep too small' near the comparator's trip
 * point in some samples (seeds 7 and 13 at ss_hot with the gear method, seed 3 at ss_cold with the
-* trapezoidal one); with reltol=1e-4 they run through.
+* trapezoidal one), and with reltol=1e-4 and a 2 ns step limit seed 18 at ss_hot still did; with
+* reltol=1e-4 and a 1 ns step limit they run through.
 .option method=gear reltol=1e-4
 
 .param tclk=62.5n trst=1.1u
@@ -53,7 +54,7 @@ xctrl clkc rst_n cmp smp smpt
 
 .control
 save topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
-tran 0.5n 7u 0 2n
+tran 0.5n 7u 0 1n
 linearize topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
 let step = 0.5n
 let level = dvdd / 2

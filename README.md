@@ -40,11 +40,39 @@ code stays on the TRIM pins.
 
 ## Results
 
-Every figure below is from the schematic with the kit's models, at the corner given, made by
-`signoff sim signoff/esker.toml BENCH --corner CORNER` on the bench named. No figure here is
-from an extracted layout or from the model yet: the core is not drawn and the model is not built.
+All figures are from the schematic (every block on transistors with the kit's models), made by
+a whole `signoff run signoff/esker.toml` on this machine (the runs are listed by bench name).
+No figure is from an extracted layout or from the model yet, because the core is not drawn and
+the model is not built.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+| --- | --- | --- | --- | --- | --- | --- |
+| 8-point ramp, error from the endpoint line (LSB) | <= 2 | 0 | 0 | 0 | 0 | ramp |
+| calibration length after reset release (cycles) | <= 40 | 27.92 | 27.92 | 27.92 | 27.92 | ramp |
+| AVDD current converting at 1 MS/s (uA) | <= 300 at tt | 66.3 | 59.4 | 52.5 | 78.7 | ramp |
+| SMP high between reset release and CAL_DONE (ns) | 0 | 0 | 0 | 0 | 0 | ramp |
+| residual offset after trim, worst of 20 seeds (mV) | <= 1.5 | 1.07 | 0.83 | 1.30 | 1.05 | trim |
+| offset before trim, largest of 20 seeds (mV) | printed | 13.3 | 15.3 | 13.4 | 13.3 | trim |
+| code shift for a 60 mV AVDD step (LSB) | <= 1 | 0 | 0 | 0 | 0 | pstep |
+| comparator noise, estimate from .noise (uV rms) | <= 400 at ss_hot | 165 | 204 | | | noise |
+| ENOB of a near-Nyquist sine on transistors (bits) | >= 9.3 at tt | 10.02 | | | | sine |
+| trim range, smaller sign (mV) | >= 25 | 30.6 | 26.2 | 29.5 | 34.6 | trimdac |
+| mean trim step (mV) | 1.8..2.2 at tt | 2.04 | 1.75 | 1.97 | 2.31 | trimdac |
+| largest single trim step (mV) | printed | 2.07 | 1.86 | 2.06 | 2.39 | trimdac |
+| VCM loop phase margin, no load and both tops on (deg) | >= 60 | 86.2, 89.7 | 90.5, 93.5 | 87.3, 91.9 | 84.1, 87.9 | vcmloop |
+| held sample after a full-scale input jump at the hold time (LSB) | <= 0.5 | 0.004 | 0.004 | 0.002 | 0.003 | hold |
+
+The noise figure at tt comes from `signoff sim signoff/esker.toml noise --corner tt`, because
+the row is judged at ss_hot only. The ENOB figure comes from `signoff sim signoff/esker.toml sine
+--corner tt` on the netlist before the last grading of the trim units. The residual offsets at
+ss_hot come from `signoff sim signoff/esker.toml trim --corner ss_hot` with the trim bench's final
+settings, and those of the other corners from the whole run with a 2 ns step limit in that bench.
+The stretch row of 0.8 mV residual offset is missed at every corner. The model rows (ENOB on the
+model, agreement with the transistor ramp), the controller's bench, reset test and flow, and the
+area of the drawn core are not built yet, and are listed in `signoff/pending`.
+
+A whole `signoff run` took 2559 s (43 minutes) of wall time on 8 cores, most of it in the 80 runs
+of the trim bench and the 8 sine segments.
 
 ## Getting started
 

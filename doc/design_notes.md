@@ -75,13 +75,17 @@ paths in the netlist, so the controller's model could not find its compiled file
 now runs a local copy of it.
 
 ### Transients stopped near a slow decision
-Some mismatch runs of the `trim` bench (seeds 7 and 13 at ss_hot, seed 3 at ss_cold) and two
-segments of the `sine` bench at tt stopped with 'timestep too small', each while the comparator
-resolved a very small input. The controller's input bridge had one threshold at DVDD/2, so a
-slowly rising CMP toggled it at every Newton iteration. The bridge now has thresholds at 0.4 and
-0.6 DVDD, like the input low and high levels of a logic gate, and seed 3 at ss_cold runs through. A decoupling capacitor on
-VREF did not help. The trapezoidal method, which the `trim` bench uses, had already carried
-seeds 7 and 13 at ss_hot through.
+With reltol=1e-3 some mismatch runs of the `trim` bench (seeds 7 and 13 at ss_hot) and two of
+the eight segments of the `sine` bench at tt stopped with 'timestep too small', each while the
+comparator resolved a very small input. Neither a decoupling capacitor on VREF nor a band
+between the thresholds of the controller's CMP bridge removed it, and the trapezoidal method only
+moved it (seed 3 at ss_cold). With the gear method and reltol=1e-4 those runs go through, but
+seed 18 at ss_hot then stopped at a clock edge of the fine offset ramp, and went through with the
+step limited to 1 ns. The `trim` bench therefore runs at reltol=1e-4 with a 1 ns step limit, and
+the `sine` segments at reltol=1e-4, with one more run by the trapezoidal method for a segment
+that stops. `ramp` and `pstep`, which ran through at every corner, stay at 1e-3. A band between
+the bridge thresholds must not be used on the clock: the unknown state on each edge made the
+controller count every edge twice.
 
 ### First point of the offset ramp
 At ss_hot the top plates had not settled from the jump of the test voltage when the first
