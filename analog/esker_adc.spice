@@ -1,5 +1,5 @@
 * analog top of the converter, read by the benches
-.subckt esker_adc AINP AINN CLK SMP SMPT
+.subckt esker_adc AINP AINN CLK CMP_EN SMP SMPT
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
@@ -15,7 +15,7 @@ xswp VCM TOPP SMPT AVDD AVSS esker_tgsw
 xswn VCM TOPN SMPT AVDD AVSS esker_tgsw
 xvcm VREF VCM AVDD AVSS esker_vcm
 
-xcomp TOPP TOPN CLK
+xcomp TOPP TOPN CLK CMP_EN
 + TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
 + TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0
 + CMP VREF AVDD AVSS esker_comp

@@ -1,6 +1,6 @@
-.subckt esker_comp INP INN CLK TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0 CMP VREF AVDD AVSS
+.subckt esker_comp INP INN CLK EN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0 CMP VREF AVDD AVSS
 xpreamp INP INN OUTP OUTN TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0 TN15 TN14 TN13 TN12 TN11 TN10 TN9 TN8 TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0 VREF AVDD AVSS esker_preamp
-xlatch OUTP OUTN CLK Q QB AVDD AVSS esker_latch
+xlatch OUTP OUTN CLK EN Q QB AVDD AVSS esker_latch
 
 * output buffer
 xmon1 cmpb Q AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u  ; first stage, light load on q

@@ -1,8 +1,14 @@
-.subckt esker_latch INP INN CLK Q QB AVDD AVSS
+.subckt esker_latch INP INN CLK EN Q QB AVDD AVSS
+
+* clock gate
+* EN moves only on the falling edge of CLK, while CLK is low, so a plain nand passes whole
+* clock pulses and no glitch
+xmcn1 clkb CLK cgate AVSS sg13_lv_nmos w=0.6u l=0.13u  ; nand stack, twice the inverter nmos
+xmen1 cgate EN AVSS AVSS sg13_lv_nmos w=0.6u l=0.13u  ; nand stack, twice the inverter nmos
+xmcp1 clkb CLK AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u  ; dvdd-level input, small gate load
+xmep1 clkb EN AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u  ; dvdd-level input, small gate load
 
 * clock buffer
-xmcn1 clkb CLK AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; dvdd-level input, small gate load
-xmcp1 clkb CLK AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u  ; dvdd-level input, small gate load
 xmcn2 clki clkb AVSS AVSS sg13_lv_nmos w=1u l=0.13u  ; drives tail and four precharge gates
 xmcp2 clki clkb AVDD AVDD sg13_lv_pmos w=2u l=0.13u  ; drives tail and four precharge gates
 

@@ -21,16 +21,7 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd})
 rrst rst_src rst_n 50
 
-xctrl clk rst_n cmp smp smpt
-+ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0
-+ tn15 tn14 tn13 tn12 tn11 tn10 tn9 tn8 tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0
-+ trim4 trim3 trim2 trim1 trim0 cal_done
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
-+ esker_ctrl_ng
-
-xadc ainp ainn clk smp smpt
+xadc ainp ainn clk cmp_en smp smpt
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0

@@ -21,7 +21,7 @@ xsw vcm top smpt avdd 0 esker_tgsw
 xdac ain top high 0 0 0 0 0 0 0 0 0 0 smp vref avdd 0 esker_cdac
 
 * the comparator loads the top plate; its other input rests on vcm
-xcomp top vcm 0
+xcomp top vcm 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + cmp vref avdd 0 esker_comp
@@ -42,5 +42,8 @@ foreach level 0 1
   let hold_error_lsb = abs(moved - $reference) * 512
   echo "hold_error_lsb = $&hold_error_lsb"
 end
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc
 .end

@@ -45,7 +45,7 @@ vtn1 tn1 0 0
 vtp0 tp0 0 0
 vtn0 tn0 0 0
 
-xdut inp inn clk tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0 tn15 tn14 tn13 tn12 tn11 tn10 tn9 tn8 tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0 cmp vref avdd 0 esker_comp
+xdut inp inn clk 0 tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0 tn15 tn14 tn13 tn12 tn11 tn10 tn9 tn8 tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0 cmp vref avdd 0 esker_comp
 ccmp cmp 0 20f
 
 * replica of the latch input devices, sizes as in esker_latch
@@ -86,5 +86,8 @@ let latchuv = 1e6 * latch
 
 print preampuv latchuv tint
 echo comp_uvrms = $&total
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc
 .end

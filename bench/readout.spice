@@ -19,4 +19,7 @@ while conversion < conversions
   end
   let conversion = conversion + 1
 end
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc

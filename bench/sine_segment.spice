@@ -2,9 +2,6 @@
 * the controller
 .include bench/converter.spice
 
-* reltol=1e-4, because two of eight segments at tt stopped with 'timestep too small' at 1e-3
-.option reltol=1e-4
-
 vavdd avdd 0 pwl(0 0 100n {vdd})
 vinp ainp_src 0 sin(0.5 {amplitude/2} {fin} 0 0 {phase})
 vinn ainn_src 0 sin(0.5 {-amplitude/2} {fin} 0 0 {phase})

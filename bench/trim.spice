@@ -1,14 +1,9 @@
-esker-trim trim: power-up, trim search, offset after and before trim
-.include bench/esker_ctrl.spice
-
-* With reltol=1e-3 the transient stopped with 'timestep too small' near the comparator's trip
-* point in some samples (seeds 7 and 13 at ss_hot with the gear method, seed 3 at ss_cold with the
-* trapezoidal one), and with reltol=1e-4 and a 2 ns step limit seed 18 at ss_hot still did; with
-* reltol=1e-4 and a 1 ns step limit they run through.
-.option method=gear reltol=1e-4
+* trim bench body: power-up, trim search, offset after and before trim
+* bench/trim.tcl includes it after signoff's header and netlist and the controller, and sets
+* tstepmax, the transient's step limit
 
 .param tclk=62.5n trst=1.1u
-.csparam tclk={tclk} trst={trst} dvdd={dvdd}
+.csparam tclk={tclk} trst={trst} dvdd={dvdd} tstepmax={tstepmax}
 
 vavdd avdd 0 pwl(0 0 100n {vdd})
 vvref vref_src 0 pwl(0 0 100n {vref})
@@ -17,9 +12,12 @@ rvref vref_src vref 2
 * comparator clock runs throughout; the controller's clock is stopped after cal_done by a
 * second source in series, so the trim code holds while the comparator keeps deciding
 vclk clk_src 0 pulse(0 {dvdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
-rclk clk_src clk 50
-vgate clk_src clkc_gate pwl(0 0 2878n 0 2880n {dvdd})
-rclkc clkc_gate clkc 50
+rclk clk_src clk_latch 50
+vgate clk_src clk_gate pwl(0 0 2878n 0 2880n {dvdd})
+rclkc clk_gate clk 50
+
+* the latch enable is tied high, because the stopped controller would hold it low
+vhigh high 0 {dvdd}
 
 * reset released 1 us after the supplies, asserted again to clear the trim for the second ramp
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd} 5050n {dvdd} 5050.1n 0)
@@ -38,23 +36,14 @@ xswn swn_a topn smpt avdd 0 esker_tgsw
 xctp topp 0 cap_cmim w=38.5u l=38.5u
 xctn topn 0 cap_cmim w=38.5u l=38.5u
 
-xcomp topp topn clk
+xcomp topp topn clk_latch high
 + tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0
 + tn15 tn14 tn13 tn12 tn11 tn10 tn9 tn8 tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0
 + cmp vref avdd 0 esker_comp
 
-xctrl clkc rst_n cmp smp smpt
-+ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0
-+ tn15 tn14 tn13 tn12 tn11 tn10 tn9 tn8 tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0
-+ trim4 trim3 trim2 trim1 trim0 cal_done
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
-+ esker_ctrl_ng
-
 .control
 save topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
-tran 0.5n 7u 0 1n
+tran 0.5n 7u 0 $&tstepmax
 linearize topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
 let step = 0.5n
 let level = dvdd / 2
@@ -84,5 +73,7 @@ while edge < 111
   end
   let edge = edge + 1
 end
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc
-.end

@@ -51,5 +51,8 @@ echo "unity_mhz_bare = $&ubare"
 echo "unity_mhz_load = $&uload"
 echo "pm_deg = $&pmbare"
 echo "pm_deg = $&pmload"
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc
 .end

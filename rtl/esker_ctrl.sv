@@ -4,6 +4,7 @@ module esker_ctrl (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        cmp,
+  output logic        cmp_en,
   output logic        smp,
   output logic        smpt,
   output logic [9:0]  dac_p,
@@ -29,6 +30,7 @@ module esker_ctrl (
   logic       half;
   logic [9:0] code;
   logic [9:0] trial;
+  logic [4:0] next_cycle;
 
   // sequencing on the rising edge
   always_ff @(posedge clk or negedge rst_n) begin
@@ -94,6 +96,21 @@ module esker_ctrl (
       else
         code <= (cmp ? code & ~trial : code) | (trial >> 1);
     end
+  end
+
+  // latch enable
+  // It is set on the falling edge for the rising edge that follows, high only where that
+  // decision is used: the votes at c8..c10 and three of every four cycles up to c26, and the
+  // trials at f5..f14.
+  assign next_cycle = cycle + 5'd1;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      cmp_en <= 1'b0;
+    else if (!cal_done)
+      cmp_en <= next_cycle >= 5'd8 && next_cycle <= 5'd26 && next_cycle[1:0] != 2'd3;
+    else
+      cmp_en <= frame >= 4'd4 && frame <= 4'd13;
   end
 
   // outputs

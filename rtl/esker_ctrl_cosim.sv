@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
 
 // The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are
-// split in three ports. Concatenated in this order they form one 71-bit vector.
+// split in three ports. Concatenated in this order they form one 72-bit vector.
 module esker_ctrl_cosim (
   input  logic [2:0]  in,
-  output logic [21:0] out_dac,
+  output logic [22:0] out_dac,
   output logic [31:0] out_trim,
   output logic [16:0] out_data
 );
@@ -13,6 +13,7 @@ module esker_ctrl_cosim (
     .clk      (in[2]),
     .rst_n    (in[1]),
     .cmp      (in[0]),
+    .cmp_en   (out_dac[22]),
     .smp      (out_dac[21]),
     .smpt     (out_dac[20]),
     .dac_p    (out_dac[19:10]),

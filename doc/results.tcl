@@ -1,0 +1,162 @@
+# Writes the README's tables of results and bench times from one whole sign-off run.
+#   tclsh doc/results.tcl ?RUN_FOLDER? ?LABEL?
+# RUN_FOLDER is the run's build/signoff/esker folder; LABEL names the run in the README.
+
+package require csv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set run [file normalize [lindex $argv 0]]
+if {[llength $argv] < 1} {
+    set run [file join $root build signoff esker]
+}
+set label [lindex $argv 1]
+set corners {tt ss_hot ss_cold ff_cold}
+
+proc fail {message} {
+    puts stderr "results: $message"
+    exit 1
+}
+
+# rows of the configuration and its locked part: name, figure, min, max, stretch
+proc read_rows {path} {
+    set rows {}
+    set channel [open $path]
+    set row {}
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq {[[spec]]}} {
+            if {[dict size $row]} {
+                lappend rows $row
+            }
+            set row [dict create stretch false]
+        } elseif {[string match {\[*} $line]} {
+            if {[dict size $row]} {
+                lappend rows $row
+            }
+            set row {}
+        } elseif {[dict size $row] && [regexp {^(name|figure|min|max|stretch|unit)\s*=\s*"?([^"#]*)"?} $line -> key value]} {
+            dict set row $key [string trim $value]
+        }
+    }
+    if {[dict size $row]} {
+        lappend rows $row
+    }
+    close $channel
+    return $rows
+}
+
+proc limit_text {row} {
+    set parts {}
+    if {[dict exists $row min]} {
+        lappend parts ">= [dict get $row min]"
+    }
+    if {[dict exists $row max]} {
+        lappend parts "<= [dict get $row max]"
+    }
+    if {![llength $parts]} {
+        return printed
+    }
+    set text [join $parts ", "]
+    if {[dict get $row stretch]} {
+        append text " (stretch)"
+    }
+    return $text
+}
+
+# the worst value at each corner: the largest against a max, the smallest against a min
+proc worse {row a b} {
+    if {[dict exists $row min] && ![dict exists $row max]} {
+        return [expr {$b < $a ? $b : $a}]
+    }
+    return [expr {abs($b) > abs($a) ? $b : $a}]
+}
+
+set values [file join $run spec values.csv]
+if {![file exists $values]} {
+    fail "$values is missing"
+}
+set rows [concat [read_rows [file join $root signoff esker.limits.toml]] [read_rows [file join $root signoff esker.toml]]]
+
+set channel [open $values]
+gets $channel header
+if {$header ne "row,where,value,unit,netlist"} {
+    fail "unexpected header in $values: $header"
+}
+set table {}
+set netlists {}
+while {[gets $channel line] >= 0} {
+    if {$line eq ""} {
+        continue
+    }
+    lassign [csv::split $line] name where value unit netlist
+    set corner [lindex $where 0]
+    if {$corner ni $corners || ![string is double -strict $value]} {
+        fail "unparsed line in $values: $line"
+    }
+    set row [lsearch -inline -index 1 -exact [lmap r $rows {list $r [dict get $r name]}] $name]
+    if {$row eq ""} {
+        fail "row $name of $values is in no configuration"
+    }
+    set row [lindex $row 0]
+    if {[dict exists $table $name $corner]} {
+        dict set table $name $corner [worse $row [dict get $table $name $corner] $value]
+    } else {
+        dict set table $name $corner $value
+    }
+    dict set netlists $name $netlist
+    dict set table $name row $row
+}
+close $channel
+if {![dict size $table]} {
+    fail "$values holds no value"
+}
+
+set lines {}
+lappend lines "| Row | Limit | Unit | [join $corners { | }] | Netlist | Bench |"
+lappend lines "| --- | --- | --- |[string repeat { --- |} [llength $corners]] --- | --- |"
+foreach name [lsort [dict keys $table]] {
+    set row [dict get $table $name row]
+    set cells {}
+    foreach corner $corners {
+        if {[dict exists $table $name $corner]} {
+            lappend cells [format %.4g [dict get $table $name $corner]]
+        } else {
+            lappend cells ""
+        }
+    }
+    set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+    set bench [lindex [split [dict get $row figure] .] 0]
+    lappend lines "| $name | [limit_text $row] | $unit | [join $cells { | }] | [dict get $netlists $name] | $bench |"
+}
+
+# ngspice's own time of every run of every bench, from the run logs
+set times {}
+foreach folder [lsort [glob -nocomplain -type d [file join $run spec *]]] {
+    set bench [file tail $folder]
+    set runs 0
+    set total 0.0
+    set longest 0.0
+    foreach log [exec find $folder -name *.log] {
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        set found [regexp -all -inline -line {^Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text]
+        if {![llength $found]} {
+            continue
+        }
+        set seconds [lindex $found end]
+        incr runs
+        set total [expr {$total + $seconds}]
+        set longest [expr {max($longest, $seconds)}]
+    }
+    if {$runs} {
+        lappend times "| $bench | $runs | [format %.1f [expr {$total / 60}]] | [format %.1f [expr {$longest / 60}]] |"
+    }
+}
+
+set text "Results of $label, made by doc/results.tcl from its spec/values.csv.\n\n"
+append text [join $lines \n]
+append text "\n\nSimulation time of each bench in the same run, from ngspice's own account (rusage) at the end of each run.\n\n"
+append text "| Bench | ngspice runs | CPU minutes, all runs | longest run, minutes |\n| --- | --- | --- | --- |\n"
+append text [join $times \n]
+puts $text
