@@ -117,3 +117,42 @@ in its configuration.
        moved by 21 to 48 LSB at tt and up to 100 LSB at ss_hot. With the fix it moves by
        under 0.01 LSB at every corner. The ``ramp`` bench makes the same jump after each
        sample (row ramp_inl).
+   * - R13
+     - The latch is clocked on every rising edge, also in f15 and f0..f3 while both top plates
+       sit on VCM. A nominal converter run at ss_cold with input common mode 0.55 V stopped
+       with 'timestep too small' 1.4 ns after an f3 edge, in a decision that no logic reads.
+     - medium
+     - esker_comp has an EN input that gates the latch clock through a NAND in front of the
+       clock buffer. The controller drives it (cmp_en) from the falling edge, so it is stable
+       while CLK is high, and holds it high only for the edges whose decision it uses: the
+       votes of calibration and the trials at f5..f14. The trim bench ties it high, because
+       its controller clock stops in f15. The ``trim`` and ``sine`` benches now run at
+       reltol 1e-3 and rerun a stopped transient once with stricter settings, and print the
+       number of reruns (trim_reruns, sine_reruns).
+     - ``ramp``, ``pstep`` and ``sine`` at every corner they run. The ramp at ss_cold with
+       input common mode 0.55 V is a recorded crossing run (`make crossings`).
+   * - R14
+     - The trim is found once at power-up, and the die then warms by up to 110 C. The trim
+       step moves from 1.97 to 1.75 mV between 0 and 110 C at ss, so a code found cold is
+       worth up to 1.4 LSB less when hot, before the pair's own drift.
+     - medium
+     - The drift is measured and stated. Over half an LSB makes the background trim the
+       first mode after the specification.
+     - `make drift`, 20 mismatch samples at tt, recorded outside CI. Not run in CI.
+   * - R16
+     - Once the core has a layout key, a planted fault that patches only the core's SPICE no
+       longer reaches any simulation, which reads the extraction of the GDS.
+     - high
+     - The layout script takes every device size and connection from the schematic, and each
+       fault that touches the core rebuilds the GDS (``build = "make layout"``). The DAC
+       stays schematic, so the fault aimed at the model's ENOB goes there.
+     - The faults check of ``signoff run`` in both configurations: the trim unit fault fails
+       trim_step through the GDS, and the layout fault is caught by LVS.
+   * - R17
+     - The extracted core, the model's own transistor ramp, the drift run and the fault
+       reruns add about 50 minutes to a sign-off run of 38 to 43 minutes.
+     - high
+     - The model's figures are split into two benches. The drift and the crossings are make
+       targets outside CI. The latch enable lets the ``trim`` and ``sine`` benches run at
+       reltol 1e-3. Each bench's simulation time is printed in the README.
+     - CI wall time and the table of bench times in the README, from one whole run.

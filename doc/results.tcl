@@ -156,7 +156,7 @@ foreach folder [lsort [glob -nocomplain -type d [file join $run spec *]]] {
 
 set text "Results of $label, made by doc/results.tcl from its spec/values.csv.\n\n"
 append text [join $lines \n]
-append text "\n\nSimulation time of each bench in the same run, from ngspice's own account (rusage) at the end of each run.\n\n"
-append text "| Bench | ngspice runs | CPU minutes, all runs | longest run, minutes |\n| --- | --- | --- | --- |\n"
+append text "\n\nSimulation time of each bench in the same run, the total elapsed time that ngspice prints (rusage all) at the end of each run. Every run is one thread on one core, and the runs of the sine bench run side by side.\n\n"
+append text "| Bench | ngspice runs | minutes, all runs | longest run, minutes |\n| --- | --- | --- | --- |\n"
 append text [join $times \n]
 puts $text

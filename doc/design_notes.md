@@ -87,6 +87,24 @@ that stops. `ramp` and `pstep`, which ran through at every corner, stay at 1e-3.
 the bridge thresholds must not be used on the clock: the unknown state on each edge made the
 controller count every edge twice.
 
+### Latch clocked in cycles that nobody reads
+The latch evaluated on every rising edge, also in f15 and f0..f3 while both top plates sat on
+VCM, where it resolves only by numerical asymmetry. Such decisions stopped transients with
+'timestep too small' (a nominal converter run at ss_cold with input common mode 0.55 V, 1.4 ns
+after an f3 edge), and were the reason for reltol 1e-4 in the `trim` and `sine` benches. The
+latch clock now passes a NAND with the EN input. The controller drives EN from the falling edge
+and holds it high only for the edges whose decision it uses. With this, the `sine` bench at tt
+runs its eight segments at reltol 1e-3 with no rerun, in 4.4 minutes of wall time instead of 15
+to 21, and gives the same 10.023 bits (`signoff sim signoff/esker.toml sine --corner tt`).
+
+### Trim samples at reltol 1e-3
+The trim bench ties EN high, because its controller clock stops in f15, so its latch still
+decides near the trip point on every edge. At reltol 1e-3 with a 2 ns step limit, one of 20
+samples at ss_hot (sample 13) still stopped on numerics. The bench is now a command that reruns
+such a sample once at reltol 1e-4 with a 1 ns step limit and prints trim_reruns. That sample
+then ran through, and the 20 samples took 17 CPU-minutes instead of about 34
+(`signoff sim signoff/esker.toml trim --corner ss_hot`, worst residual 1.05 mV).
+
 ### First point of the offset ramp
 At ss_hot the top plates had not settled from the jump of the test voltage when the first
 decision of the fine ramp was recorded, 4 ns later, so the record did not ramp in one direction
