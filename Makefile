@@ -4,9 +4,9 @@ CORNER ?= tt
 
 rtl_sources := rtl/esker_ctrl.sv rtl/esker_ctrl_cosim.sv
 
-.PHONY: all rtl test tt signoff sim clean
+.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/esker_ctrl_cosim.vvp
 
@@ -26,6 +26,58 @@ sim: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# recorded sweeps outside CI, at most three simulations at a time; a failed run is kept in its
+# log and fails the target once the other runs are done
+sweep := /usr/bin/time -f "cpu_seconds = %U user, %S system" signoff sim -j 3
+crossings_config := bench/crossings/crossings.toml
+crossings_corners := ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high
+
+crossings: rtl
+	mkdir -p build/crossings
+	status=0; \
+	$(sweep) $(crossings_config) trimdac noise vcmloop hold droop --corner $(crossings_corners) \
+		--out build/crossings/blocks > build/crossings/blocks.txt 2>&1 || status=1; \
+	$(sweep) $(crossings_config) droop --corner tt,ss_hot,ss_cold,ff_cold \
+		--out build/crossings/droop > build/crossings/droop.txt 2>&1 || status=1; \
+	$(sweep) $(crossings_config) trim_cm --out build/crossings/trim_cm > build/crossings/trim_cm.txt 2>&1 || status=1; \
+	$(sweep) $(crossings_config) ramp_cm --out build/crossings/ramp_cm > build/crossings/ramp_cm.txt 2>&1 || status=1; \
+	$(sweep) $(crossings_config) ramp --corner ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high \
+		--out build/crossings/ramp > build/crossings/ramp.txt 2>&1 || status=1; \
+	cat build/crossings/{blocks,droop,trim_cm,ramp_cm,ramp}.txt; \
+	for run in build/crossings/{ramp_cm/spec/ramp_cm,ramp/spec/ramp}/*; do \
+		echo "$${run##*/}: $$(tr '\n' ' ' < $$run/codes.txt)"; \
+	done; \
+	exit $$status
+
+trimdac-mismatch:
+	mkdir -p build/sweeps
+	status=0; \
+	$(sweep) $(crossings_config) trimdac_mismatch --corner tt --out build/sweeps/trimdac_mismatch \
+		> build/sweeps/trimdac_mismatch.txt 2>&1 || status=1; \
+	cat build/sweeps/trimdac_mismatch.txt; \
+	tclsh bench/trimdac_mismatch.tcl -count 30 build/sweeps/trimdac_mismatch/spec/trimdac_mismatch/tt_sample_*/run.log \
+		|| status=1; \
+	exit $$status
+
+drift:
+	mkdir -p build/sweeps
+	status=0; \
+	$(sweep) bench/drift.toml drift --out build/sweeps/drift > build/sweeps/drift.txt 2>&1 || status=1; \
+	cat build/sweeps/drift.txt; \
+	for run in build/sweeps/drift/spec/drift/*; do \
+		echo "$${run##*/}: $$(grep -E '^(trim_code|offset_before_mv|trip_up_mv|trip_cold_mv|trip_hot_mv|drift_mv) = ' $$run/run.log | tr '\n' ' ')"; \
+	done; \
+	exit $$status
+
+# comparator core drawn from the kit's PCells
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/esker_comp.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/esker_comp.py
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/esker_comp_png.py
 
 clean:
 	rm -rf build
