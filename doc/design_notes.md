@@ -54,6 +54,41 @@ the 0.13 um pair has a threshold of 0.45 V there. A longer pair would fix the he
 need trim units of well over 10 um2 a bank at four times its length. The trim rows are met at
 every corner with the tail in the linear region, so the budget is left open.
 
+## Comparator layout
+
+The core is drawn by `layout/esker_comp.py`, which reads every device's size and nets from the
+schematic. Its first builds met the following, each now fixed in the script.
+
+### Salicide block over the resistor array
+A SalBlock cover over the whole rppd array changed what Magic extracted: the loads read as
+l=17.2 um, w=0.36 um, with 40 nm slivers beside them. Only the pSD and EXTBlock covers remain,
+drawn across the 0.04 um gaps that neighbouring pieces at 0.9 um pitch leave.
+
+### Gate pads and via pads below the rules
+Gate pads on neighbouring tracks at 0.46 um pitch broke poly and Metal1 spacing, so the track
+pitch is 0.48 um with Metal1 pads 0.30 um tall. Via pads on the 0.16 um source and drain strips
+fell under the Metal1 minimum area of 0.09 um2, so they are 0.31 um long. Via stacks have a pad on
+every level for the end-cap rules, and a multi-finger gate bar runs 0.07 um past its outer
+contacts (Cnt.g).
+
+### Substrate ties
+The ntap1 PCell draws nBuLay, which fails NBL.a at the size used, so the well tie is drawn from
+layers. A ptap column that met a rail's tap end-on broke Act.b and pSD.b, so it stops 0.4 um short
+and joins on Metal1. In a test cell two AVSS rails that were joined only through taps made LVS
+report a device reached only through the substrate, so every rail is joined by metal.
+
+### Stale layout after a failed build
+A build that stopped left the previous GDS in place, and the sign-off judged it. `make layout`
+removes the GDS before it runs the script.
+
+### Extracted core against the schematic
+`signoff run signoff/esker_comp.toml` gives 315 fF of wiring (OUTP 38.9 fF against OUTN 38.5 fF,
+INP 12.0 fF against INN 12.3 fF). The extracted trim range and step are within 0.4 % of the
+schematic's at every corner. The offset before trim of the sample without mismatch reads 1.31 mV
+on the extracted core against 0.69 mV on the schematic at tt (`signoff sim signoff/esker.toml
+trim --corner tt --samples 0`, read from a ramp of about 1 mV a decision), and the trim leaves
+0.81 mV.
+
 ## Controller and benches
 
 ### Controller outputs lost in the co-simulation
