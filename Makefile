@@ -18,13 +18,13 @@ test:
 	tclsh tests/all.tcl
 
 # conversion of the 8-point ramp at one corner
-tt: rtl
+tt: rtl layout
 	signoff sim $(CONFIG) ramp --corner $(CORNER)
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # recorded sweeps outside CI, at most three simulations at a time; a failed run is kept in its

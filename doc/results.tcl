@@ -1,15 +1,17 @@
 # Writes the README's tables of results and bench times from one whole sign-off run.
-#   tclsh doc/results.tcl ?RUN_FOLDER? ?LABEL?
-# RUN_FOLDER is the run's build/signoff/esker folder; LABEL names the run in the README.
+#   tclsh doc/results.tcl RUN_FOLDER LABEL ?FILE?
+# RUN_FOLDER is the run's build/signoff/esker folder and LABEL names the run. With FILE, the
+# tables replace the text between its two marker lines; without it they go to stdout.
 
 package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set run [file normalize [lindex $argv 0]]
-if {[llength $argv] < 1} {
-    set run [file join $root build signoff esker]
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh doc/results.tcl RUN_FOLDER LABEL ?FILE?"
+    exit 1
 }
-set label [lindex $argv 1]
+lassign $argv run label target
+set run [file normalize $run]
 set corners {tt ss_hot ss_cold ff_cold}
 
 proc fail {message} {
@@ -159,4 +161,21 @@ append text [join $lines \n]
 append text "\n\nSimulation time of each bench in the same run, the total elapsed time that ngspice prints (rusage all) at the end of each run. Every run is one thread on one core, and the runs of the sine bench run side by side.\n\n"
 append text "| Bench | ngspice runs | minutes, all runs | longest run, minutes |\n| --- | --- | --- | --- |\n"
 append text [join $times \n]
-puts $text
+if {$target eq ""} {
+    puts $text
+    exit 0
+}
+set begin "<!-- results: written by doc/results.tcl, do not edit by hand -->"
+set end "<!-- end of results -->"
+set channel [open $target]
+set page [read $channel]
+close $channel
+set first [string first $begin $page]
+set last [string first $end $page]
+if {$first < 0 || $last < $first} {
+    fail "$target has no marker lines"
+}
+set page "[string range $page 0 [expr {$first + [string length $begin] - 1}]]\n\n$text\n\n[string range $page $last end]"
+set channel [open $target w]
+puts -nonewline $channel $page
+close $channel

@@ -16,10 +16,10 @@ conversion. Full scale is +/-VREF differential.
                                                                                                        |
  VREF -[esker_vcm: rppd divider at 0.6 VREF, five-transistor OTA follower, cap_cmim decoupling]- VCM --+
 
- TOPP, TOPN -[esker_comp: esker_preamp (NMOS pair, rppd loads, two trim banks)
-              -> esker_latch (StrongArm, NOR SR latch), clocked by CLK]- CMP
+ TOPP, TOPN -[esker_comp, drawn: esker_preamp (NMOS pair, rppd loads, two trim banks)
+              -> esker_latch (clock gate, StrongArm, NOR SR latch), clocked by CLK, enabled by EN]- CMP
 
- esker_ctrl (SystemVerilog): CLK RST_N CMP -> SMP SMPT DP<9:0> DN<9:0> TP<15:0> TN<15:0>
+ esker_ctrl (SystemVerilog): CLK RST_N CMP -> CMP_EN SMP SMPT DP<9:0> DN<9:0> TP<15:0> TN<15:0>
                              DOUT<9:0> DVALID TRIM<4:0> CAL_DONE
 ```
 
@@ -38,58 +38,56 @@ bits by majority of three. During the magnitude search the half unit of the othe
 the search rounds. CAL_DONE rises 27 cycles after the first clock edge after reset release, and the
 code stays on the TRIM pins.
 
+The latch clock passes a NAND with EN. The controller drives EN (CMP_EN) from the falling edge of
+CLK and holds it high only for the rising edges whose decision it uses: the votes of the trim
+search and the trials at f5 to f14. In f15 and f0 to f3, while both top plates sit on VCM, the
+latch stays in reset.
+
+## Comparator core layout
+
+![esker_comp layout](doc/esker_comp_layout.png)
+
+`layout/esker_comp.py` draws esker_comp from the kit's KLayout PCells and takes every device's
+size and nets from the schematic in `analog/`. The input pair is an ABBA common centroid with a
+dummy finger at each end, the two trim banks are mirrored about the pair's axis with each unit
+beside its tail switch, the rppd loads are interdigitated between dummies, and the latch sits
+above on the same axis. The core is 71.04 x 40.14 um (2852 um2), with 315 fF of extracted wiring.
+`signoff run signoff/esker_comp.toml` checks it (kind analog): zero DRC errors, an LVS match of
+240 devices and 40 ports, and the trim range of the extracted core at every corner. In
+`signoff/esker.toml` every converter and trim bench simulates this C-only extraction inside the
+otherwise schematic converter.
+
 ## Results
 
-All figures are from the schematic (every block on transistors with the kit's models), made by
-a whole `signoff run signoff/esker.toml` on this machine (the runs are listed by bench name).
-No figure is from an extracted layout or from the model yet, because the core is not drawn and
-the model is not built.
+<!-- results: written by doc/results.tcl, do not edit by hand -->
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-| --- | --- | --- | --- | --- | --- | --- |
-| 8-point ramp, error from the endpoint line (LSB) | <= 2 | 0 | 0 | 0 | 0 | ramp |
-| calibration length after reset release (cycles) | <= 40 | 27.92 | 27.92 | 27.92 | 27.92 | ramp |
-| AVDD current converting at 1 MS/s (uA) | <= 300 at tt | 66.3 | 59.4 | 52.5 | 78.7 | ramp |
-| SMP high between reset release and CAL_DONE (ns) | 0 | 0 | 0 | 0 | 0 | ramp |
-| residual offset after trim, worst of 20 seeds (mV) | <= 1.5 | 1.07 | 0.83 | 1.30 | 1.05 | trim |
-| offset before trim, largest of 20 seeds (mV) | printed | 13.3 | 15.3 | 13.4 | 13.3 | trim |
-| code shift for a 60 mV AVDD step (LSB) | <= 1 | 0 | 0 | 0 | 0 | pstep |
-| comparator noise, estimate from .noise (uV rms) | <= 400 at ss_hot | 165 | 204 | | | noise |
-| ENOB of a near-Nyquist sine on transistors (bits) | >= 9.3 at tt | 10.02 | | | | sine |
-| trim range, smaller sign (mV) | >= 25 | 30.6 | 26.2 | 29.5 | 34.6 | trimdac |
-| mean trim step (mV) | 1.8..2.2 at tt | 2.04 | 1.75 | 1.97 | 2.31 | trimdac |
-| largest single trim step (mV) | printed | 2.07 | 1.86 | 2.06 | 2.39 | trimdac |
-| VCM loop phase margin, no load and both tops on (deg) | >= 60 | 86.2, 89.7 | 90.5, 93.5 | 87.3, 91.9 | 84.1, 87.9 | vcmloop |
-| held sample after a full-scale input jump at the hold time (LSB) | <= 0.5 | 0.004 | 0.004 | 0.002 | 0.003 | hold |
-
-The noise figure at tt comes from `signoff sim signoff/esker.toml noise --corner tt`, because
-the row is judged at ss_hot only. The ENOB figure comes from `signoff sim signoff/esker.toml sine
---corner tt` on the netlist before the last grading of the trim units. The residual offsets at
-ss_hot come from `signoff sim signoff/esker.toml trim --corner ss_hot` with the trim bench's final
-settings, and those of the other corners from the whole run with a 2 ns step limit in that bench.
-The stretch row of 0.8 mV residual offset is missed at every corner. The model rows (ENOB on the
-model, agreement with the transistor ramp), the controller's bench, reset test and flow, and the
-area of the drawn core are not built yet, and are listed in `signoff/pending`.
-
-A whole `signoff run` took 2559 s (43 minutes) of wall time on 8 cores, most of it in the 80 runs
-of the trim bench and the 8 sine segments.
+<!-- end of results -->
 
 ## Getting started
 
 The project needs the `signoff` command of this machine, ngspice 45 with the Icarus co-simulation
-library, Icarus Verilog, Tcl 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff`
+library, Icarus Verilog, KLayout 0.30 with the kit's PCells, Tcl 8.6 with tcllib, and the IHP
+SG13G2 kit under `$PDK_ROOT`. `signoff`
 is the project's sign-off: its last line is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only
 SIGNOFF PASS is signed off. Items that are not met yet are listed in `signoff/pending`, which
 `signoff run` reads.
 
 Convert the 8-point ramp at the typical corner (installs the Debian packages, builds the
-controller and runs the whole converter on transistors):
+controller and the core's GDS, and runs the whole converter on transistors with the extracted
+core):
 
     apt-get install -y make tcl tcllib && make tt
 
 Run the tests of the measurement scripts:
 
     apt-get install -y make tcl tcllib && make test
+
+Draw the comparator core and render its picture:
+
+    make layout layout-png
+
+The sweeps outside CI are make targets whose results are recorded in `doc/crossings.md`:
+`make crossings`, `make trimdac-mismatch` and `make drift`.
 
 `bash .ci/run` installs what it uses, builds everything, runs the tests and then `signoff run` on
 each configuration in `signoff/`.
@@ -101,6 +99,7 @@ each configuration in `signoff/`.
 | `analog/` | one SPICE subcircuit a block, and `esker_adc.spice`, the analog top |
 | `rtl/` | the controller and its wrapper for ngspice's d_cosim |
 | `bench/` | ngspice decks, and the Tcl scripts that measure their output (`bench/lib/`) |
+| `layout/` | the KLayout script that draws the comparator core, and the one that renders it |
 | `signoff/` | the configuration, the locked rows and the pending list |
 | `tests/` | tcltest tests of the measurement scripts, and planted faults in `tests/faults/` |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review, the recorded sweeps and the layout picture |
