@@ -25,14 +25,7 @@ if {[catch {
         error "ngspice failed or stopped with both settings, see stopped0.log and stopped1.log"
     }
 
-    set channel [open [file join $folder trim_code.txt] r]
-    set line [string trim [read $channel]]
-    close $channel
-    if {![regexp {^trim code (\d+) cal_done 1$} $line -> code]} {
-        error "calibration did not finish: \"$line\""
-    }
-    set after [esker::offset::trip [esker::offset::ReadPairs [file join $folder trim_after.txt] {0 1} ""]]
-    set before [esker::offset::trip [esker::offset::ReadPairs [file join $folder trim_before.txt] {0 1} ""]]
+    lassign [esker::offset::trim_run $folder] code after before
 } message]} {
     puts stderr "trim: $message"
     exit 1

@@ -214,6 +214,49 @@ test offset-3.2 {command line magnitude} -setup {
     removeFile offset_abs.txt
 } -result {offset_mv = 3.5}
 
+# trim run record
+
+proc trim_folder {name code after before} {
+    set folder [makeDirectory $name]
+    makeFile $code trim_code.txt $folder
+    makeFile [join [sweep -4 4 0.25 $after] \n] trim_after.txt $folder
+    makeFile [join [sweep 15 -15 1.0 $before] \n] trim_before.txt $folder
+    return $folder
+}
+
+test offset-4.1 {trim run gives the code and both signed trip points} -setup {
+    set folder [trim_folder trim_known "trim code 19 cal_done 1" -0.625 5.5]
+} -body {
+    esker::offset::trim_run $folder
+} -cleanup {
+    removeDirectory trim_known
+} -result {19 -0.625 5.5}
+
+test offset-4.2 {after and before are not swapped} -setup {
+    set folder [trim_folder trim_order "trim code 3 cal_done 1" 1.125 -7.5]
+} -body {
+    lrange [esker::offset::trim_run $folder] 1 2
+} -cleanup {
+    removeDirectory trim_order
+} -result {1.125 -7.5}
+
+test offset-4.3 {unfinished calibration fails} -setup {
+    set folder [trim_folder trim_open "trim code 0 cal_done 0" 0.125 1.5]
+} -body {
+    esker::offset::trim_run $folder
+} -cleanup {
+    removeDirectory trim_open
+} -returnCodes error -match glob -result {calibration did not finish*}
+
+test offset-4.4 {missing record fails} -setup {
+    set folder [trim_folder trim_missing "trim code 2 cal_done 1" 0.125 1.5]
+    file delete [file join $folder trim_after.txt]
+} -body {
+    esker::offset::trim_run $folder
+} -cleanup {
+    removeDirectory trim_missing
+} -returnCodes error -match glob -result {*trim_after.txt*}
+
 # effective number of bits
 
 test enob-1.1 {ideal 10-bit quantiser at full scale} -body {

@@ -4,7 +4,7 @@ package provide esker::offset 1.0
 source [file join [file dirname [file normalize [info script]]] record.tcl]
 
 namespace eval esker::offset {
-    namespace export trip
+    namespace export trip trim_run
 }
 
 proc esker::offset::Number {value} {
@@ -75,6 +75,19 @@ proc esker::offset::ReadPairs {path columns threshold} {
         lappend pairs $pair
     }
     return $pairs
+}
+
+# trim code and signed trip points after and before trim, in mV, from the files of a trim run
+proc esker::offset::trim_run {folder} {
+    set channel [open [file join $folder trim_code.txt] r]
+    set line [string trim [read $channel]]
+    close $channel
+    if {![regexp {^trim code (\d+) cal_done 1$} $line -> code]} {
+        error "calibration did not finish: \"$line\""
+    }
+    set after [trip [ReadPairs [file join $folder trim_after.txt] {0 1} ""]]
+    set before [trip [ReadPairs [file join $folder trim_before.txt] {0 1} ""]]
+    return [list $code $after $before]
 }
 
 proc esker::offset::main {arguments} {
