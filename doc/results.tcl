@@ -73,6 +73,24 @@ proc worse {row a b} {
     return [expr {abs($b) > abs($a) ? $b : $a}]
 }
 
+# which netlist of the core a bench simulated, read from the cells that the run gave ngspice
+proc netlist_of {run bench fallback} {
+    if {$fallback eq "layout"} {
+        return "drawn core"
+    }
+    set files [glob -nocomplain [file join $run spec $bench * cells.spice]]
+    if {![llength $files]} {
+        fail "no cells.spice for bench $bench in $run"
+    }
+    set channel [open [lindex $files 0]]
+    set text [read $channel]
+    close $channel
+    if {[string match "*esker_comp, extracted by Magic*" $text]} {
+        return "extracted core"
+    }
+    return schematic
+}
+
 set values [file join $run spec values.csv]
 if {![file exists $values]} {
     fail "$values is missing"
@@ -92,6 +110,11 @@ while {[gets $channel line] >= 0} {
     }
     lassign [csv::split $line] name where value unit netlist
     set corner [lindex $where 0]
+    if {[string match "the bounding box of *" $where]} {
+        # the area comes from the layout, once for every corner
+        set corner [lindex $corners 0]
+        set netlist layout
+    }
     if {$corner ni $corners || ![string is double -strict $value]} {
         fail "unparsed line in $values: $line"
     }
@@ -105,7 +128,7 @@ while {[gets $channel line] >= 0} {
     } else {
         dict set table $name $corner $value
     }
-    dict set netlists $name $netlist
+    dict set netlists $name [netlist_of $run [lindex [split [dict get $row figure] .] 0] $netlist]
     dict set table $name row $row
 }
 close $channel
