@@ -59,9 +59,61 @@ otherwise schematic converter.
 
 ## Results
 
+The figures below come from one whole `signoff run signoff/esker.toml`, made by `.ci/run` in a
+clean clone of commit 9c7be82 with an empty HOME on this machine (8 cores, shared during that run
+with three ngspice runs of the crossing sweep). Every bench that holds esker_comp simulated the
+C-only extraction of the drawn core inside the otherwise schematic converter (Netlist column);
+the DAC, the top switches and the VCM buffer are schematic. No figure comes from a model, because
+the real-number model is not built yet. The comparator noise is an estimate from `.noise` (ngspice
+has no periodic noise analysis), here on the extracted core, which gives 195.5 uV against
+204.4 uV on the schematic at ss_hot. The same run of `signoff run signoff/esker_comp.toml` gave
+SIGNOFF PASS: zero DRC errors, an LVS match, and the trim range of the extracted core at every
+corner. The stretch row of 0.8 mV residual offset is missed at every corner. Rows that are not
+built yet, and the other open items, are listed in `signoff/pending`, and `signoff run` ends in
+SIGNOFF OPEN.
+
 <!-- results: written by doc/results.tcl, do not edit by hand -->
 
+Results of the clean-clone CI run of commit 9c7be82, made by doc/results.tcl from its spec/values.csv.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| avdd_current | <= 300 | uA | 65.81 |  |  |  | extracted core | ramp |
+| cal_cycles | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core | ramp |
+| comparator_noise | <= 400 | uV |  | 195.5 |  |  | extracted core | noise |
+| core_area | printed | um2 | 2852 |  |  |  | drawn core | esker_comp |
+| input_hold | <= 0.5 | LSB | 0.001024 | 0.003072 | 0.001536 | 0.000768 | extracted core | hold |
+| offset_after_trim | <= 1.5 | mV | 1.304 | 1.052 | 1.055 | 1.307 | extracted core | trim |
+| offset_after_trim_stretch | <= 0.8 (stretch) | mV | 1.304 | 1.052 | 1.055 | 1.307 | extracted core | trim |
+| offset_before_trim | printed | mV | 7.313 | 7.34 | 7.427 | 7.291 | extracted core | trim |
+| ramp_inl | <= 2 | LSB | 0 | 0 | 0 | 0 | extracted core | ramp |
+| sine_transistors | >= 9.3 | bits | 9.88 |  |  |  | extracted core | sine |
+| smp_low_in_calibration | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core | ramp |
+| supply_step | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core | pstep |
+| trim_range | >= 25 | mV | 30.66 | 26.31 | 29.62 | 34.7 | extracted core | trimdac |
+| trim_step | >= 1.8, <= 2.2 | mV | 2.044 |  |  |  | extracted core | trimdac |
+| vcm_stability | >= 60 | deg | 86.23 | 90.54 | 87.28 | 84.07 | schematic | vcmloop |
+
+Simulation time of each bench in the same run, the total elapsed time that ngspice prints (rusage all) at the end of each run. Every run is one thread on one core, and the runs of the sine bench run side by side.
+
+| Bench | ngspice runs | minutes, all runs | longest run, minutes |
+| --- | --- | --- | --- |
+| hold | 4 | 6.9 | 1.9 |
+| noise | 1 | 0.0 | 0.0 |
+| pstep | 4 | 57.5 | 18.8 |
+| ramp | 4 | 93.1 | 39.5 |
+| sine | 8 | 104.4 | 13.2 |
+| trim | 80 | 140.4 | 2.0 |
+| trimdac | 4 | 2.4 | 0.7 |
+| vcmloop | 4 | 0.1 | 0.0 |
+
 <!-- end of results -->
+
+That `.ci/run` took 2794 s (46.6 minutes) of wall time, 2731 s of it in the sign-off of esker.
+The sine bench runs its eight segments at once, so it holds eight cores for its longest segment.
+Elapsed times grow when many runs share the machine: the ramp at tt took 690 s with about four
+other runs beside it (`signoff sim signoff/esker.toml ramp --corner tt`, on an earlier build of
+the layout) and 2368 s in that run, so the times in the table are those of a loaded machine.
 
 ## Getting started
 
