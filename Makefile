@@ -29,23 +29,21 @@ signoff: rtl layout
 
 # recorded sweeps outside CI, at most three simulations at a time; a failed run is kept in its
 # log and fails the target once the other runs are done
-sweep := /usr/bin/time -f "cpu_seconds = %U user, %S system" signoff sim -j 3
+sweep := /usr/bin/time -f "cpu_seconds = %U user, %S system" signoff sim --schematic -j 3
 crossings_config := bench/crossings/crossings.toml
 crossings_corners := ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high
 
 crossings: rtl
 	mkdir -p build/crossings
 	status=0; \
-	$(sweep) $(crossings_config) trimdac noise vcmloop hold droop --corner $(crossings_corners) \
+	$(sweep) $(crossings_config) trimdac noise vcmloop hold --corner $(crossings_corners) \
 		--out build/crossings/blocks > build/crossings/blocks.txt 2>&1 || status=1; \
-	$(sweep) $(crossings_config) droop --corner tt,ss_hot,ss_cold,ff_cold \
+	$(sweep) $(crossings_config) droop --corner tt,ss_hot,ss_cold,ff_cold,$(crossings_corners) \
 		--out build/crossings/droop > build/crossings/droop.txt 2>&1 || status=1; \
 	$(sweep) $(crossings_config) trim_cm --out build/crossings/trim_cm > build/crossings/trim_cm.txt 2>&1 || status=1; \
 	$(sweep) $(crossings_config) ramp_cm --out build/crossings/ramp_cm > build/crossings/ramp_cm.txt 2>&1 || status=1; \
-	$(sweep) $(crossings_config) ramp --corner ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high \
-		--out build/crossings/ramp > build/crossings/ramp.txt 2>&1 || status=1; \
-	cat build/crossings/{blocks,droop,trim_cm,ramp_cm,ramp}.txt; \
-	for run in build/crossings/{ramp_cm/spec/ramp_cm,ramp/spec/ramp}/*; do \
+	cat build/crossings/{blocks,droop,trim_cm,ramp_cm}.txt; \
+	for run in build/crossings/ramp_cm/spec/ramp_cm/*; do \
 		echo "$${run##*/}: $$(tr '\n' ' ' < $$run/codes.txt)"; \
 	done; \
 	exit $$status

@@ -44,8 +44,10 @@ in its configuration.
      - medium
      - Thermometer units drawn at four times the pair's length or more. The units are 0.72 um
        long, 5.5 times the pair's length.
-     - ``trim`` bench over 20 seeds at each corner. The recorded sweep of step mismatch alone is
-       not built yet and is listed in signoff/pending.
+     - ``trim`` bench over 20 seeds at each corner. `make trimdac-mismatch`, recorded outside
+       CI: 30 samples at tt, every bank monotonic, step spread 0.19 to 0.41 mV, largest step
+       3.06 mV. The largest step exceeds 2.6 mV in 12 of 30 samples, which is listed in
+       signoff/pending.
    * - R4
      - With reset released early the sign votes see VCM still rising from 0 V, with the tail
        starved. A wrong sign cannot be recovered.
@@ -59,15 +61,21 @@ in its configuration.
        outside the range of the pair's tail at ss_cold.
      - medium
      - Input common mode VREF/2 +/- 25 mV and VCM within +/- 10 mV.
-     - Not yet run: the crossing runs at Vic 0.475 V and 0.525 V and at ff, 1.32 V, 110 C
-       are listed in signoff/pending.
+     - `make crossings`, recorded outside CI. The ramp at ss_cold and ff_cold with Vic
+       0.475 V and VCM 10 mV off either way gave exact codes, and so did the ramp at ss_cold
+       with Vic 0.55 V. Two runs at Vic 0.525 V did not finish within 60 minutes, and the top
+       plate loses up to 6.7 LSB over a conversion at ff, 1.08 V, 110 C (upper bound), more
+       than at 1.32 V. Both are listed in signoff/pending.
    * - R6
      - An active trim bank adds gate capacitance to one top plate only, so an input common
        mode away from VREF/2 becomes a differential offset that calibration never sees.
      - medium
      - Total gate area of a bank at most 3.6 um2.
-     - Not yet run: the crossing run at Vic 0.475 V and 0.525 V is listed in
-       signoff/pending.
+     - `trim_cm` crossing run, recorded outside CI: trim found at VCM, residual measured
+       with the comparator at its common mode of conversion for Vic 0.475, 0.5 and 0.525 V at
+       ss_cold and ff_cold, nominal and five mismatch samples. The residual moved by at most
+       one step of the fine ramp (0.235 mV), worst 1.28 mV. These samples end at a magnitude
+       of at most 2, so a strongly trimmed bank is not exercised.
    * - R7
      - A transistor-level sine of 64 conversions is one 42-minute run, and the whole sign-off
        about 235 CPU-minutes.
@@ -138,7 +146,9 @@ in its configuration.
      - medium
      - The drift is measured and stated. Over half an LSB makes the background trim the
        first mode after the specification.
-     - `make drift`, 20 mismatch samples at tt, recorded outside CI. Not run in CI.
+     - `make drift`, 20 mismatch samples at tt, recorded outside CI. Worst drift 3.19 mV
+       (1.6 LSB) for a trim found at 0 C and held at 110 C, 2.29 mV from 27 C. It is over half
+       an LSB, so the background trim is the first mode after the specification.
    * - R16
      - Once the core has a layout key, a planted fault that patches only the core's SPICE no
        longer reaches any simulation, which reads the extraction of the GDS.

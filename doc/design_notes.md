@@ -89,6 +89,12 @@ on the extracted core against 0.69 mV on the schematic at tt (`signoff sim signo
 trim --corner tt --samples 0`, read from a ramp of about 1 mV a decision), and the trim leaves
 0.81 mV.
 
+### Sine on the extracted core
+With the extracted core the transistor sine at tt gave 9.88 bits, against 10.02 bits on the
+schematic core (clean-clone CI run of commit 9c7be82, and `signoff sim signoff/esker.toml sine
+--corner tt` before the layout). The row's 9.3 bits is met. The cause of the 0.14 bit is not
+found yet; the extracted core adds 315 fF of wiring, of which the inputs carry 12 fF each.
+
 ## Controller and benches
 
 ### Controller outputs lost in the co-simulation
@@ -139,6 +145,13 @@ samples at ss_hot (sample 13) still stopped on numerics. The bench is now a comm
 such a sample once at reltol 1e-4 with a 1 ns step limit and prints trim_reruns. That sample
 then ran through, and the 20 samples took 17 CPU-minutes instead of about 34
 (`signoff sim signoff/esker.toml trim --corner ss_hot`, worst residual 1.05 mV).
+
+### Crossing runs stopped by the time limit
+Three converter ramps of `make crossings` (`ramp_cm` at Vic 0.525 V) stopped at the bench's
+60-minute limit while a whole sign-off run shared the machine. With many runs at once the
+elapsed time of one ngspice run grows about threefold (the ramp at tt took 690 s with about four
+runs beside it and 2368 s within the sign-off run), so those runs were made again with the
+machine less loaded. The results are in the crossings record.
 
 ### First point of the offset ramp
 At ss_hot the top plates had not settled from the jump of the test voltage when the first

@@ -1,0 +1,321 @@
+# Crossings and recorded sweeps
+
+The locked corners of the esker-trim specification (tt, ss_hot, ss_cold and ff_cold) tie process,
+supply, temperature and passives together. The runs recorded here take the blocks and the
+converter to the combinations that those corners leave out, to the edges of the input and VCM
+common-mode ranges, and through two mismatch sweeps that CI does not make: the spread of the trim
+steps and the drift of the trimmed offset when the die warms up after power-up.
+
+Every figure in this document is from the schematic: every block on transistors with the kit's
+models and estimated wire loads, simulated in ngspice with `--schematic`, so the drawn comparator
+core is not in these runs. None is from an extracted layout or from the model. The circuit is the
+one of commit 071a07d (latch clock enable), which the later commits did not change. The runs were
+made on this machine with at most three simulations at a time, and every command below is the
+one that made the figures under it. The make targets `crossings`, `trimdac-mismatch` and `drift`
+repeat them, and leave the run folders under `build/`.
+
+## Configurations
+
+`bench/crossings/crossings.toml` and `bench/drift.toml` include the sign-off configuration,
+so they simulate the same cells, SPICE options and benches, and add their own corners, benches
+and rows. They lie outside `signoff/`, so CI does not run them. Their rows are judged by
+`signoff sim` like the locked ones, and gate nothing.
+
+| Corner | Process | AVDD (V) | Temperature (C) | rppd and cap_cmim |
+| --- | --- | --- | --- | --- |
+| ss_cold_fast_rc | ss | 1.08 | 0 | bcs |
+| ff_hot_low_slow_rc | ff | 1.08 | 110 | wcs |
+| ff_hot_low_fast_rc | ff | 1.08 | 110 | bcs |
+| ff_hot_high | ff | 1.32 | 110 | bcs |
+
+VREF is 1.0 V and the controller's supply equals AVDD at every corner, as in the locked ones.
+
+| Bench | Deck | What it adds |
+| --- | --- | --- |
+| `droop` | `bench/crossings/droop.spice` | one DAC side, its top switch, the VCM buffer and the comparator, as in `hold`; the top plate is held at the first trial's level for a whole conversion |
+| `ramp_cm` | `bench/crossings/ramp_cm.spice` | the 8-point ramp of `ramp` with the input common mode `vic` and a VCM offset `vcm_shift` as parameters |
+| `trim_cm` | `bench/crossings/trim_cm.spice` | the trim bench, with the comparator common mode moved after the search to its value during conversion |
+| `trimdac_mismatch` | `bench/trimdac.spice` | the `trimdac` deck under a row of 30 mismatch samples |
+| `drift` | `bench/drift.spice` | the core alone, trimmed by DC trip sweeps at the power-up temperature, then held at 0 and 110 C |
+
+The ramp's inputs are moved by one bench source under both input sources, so the differential
+ramp is unchanged. The VCM offset is a bench source between the VCM buffer and the top switches,
+in a copy of the analog top written into the deck. The product's top, `analog/esker_adc.spice`,
+is not changed.
+
+## Block benches at the crossings
+
+Each block's shortest bench was run once at each crossing:
+
+    signoff sim --schematic -j 3 bench/crossings/crossings.toml trimdac noise vcmloop hold droop \
+        --corner ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high \
+        --out build/crossings/blocks
+
+| Figure | Bench | Row | ss_cold_fast_rc | ff_hot_low_slow_rc | ff_hot_low_fast_rc | ff_hot_high |
+| --- | --- | --- | --- | --- | --- | --- |
+| trim range, smaller sign (mV) | trimdac | trim_range, at least 25 | 27.92 | 33.60 | 31.61 | 28.39 |
+| mean trim step (mV) | trimdac | trim_step, 1.8 to 2.2 at tt only | 1.861 | 2.240 | 2.108 | 1.893 |
+| largest trim step (mV) | trimdac | printed | 1.967 | 2.285 | 2.135 | 1.916 |
+| comparator noise, estimate from .noise (uV rms) | noise | comparator_noise, at most 400 at ss_hot | 151.1 | 228.7 | 238.5 | 219.2 |
+| VCM loop phase margin, no load and both tops on (deg) | vcmloop | vcm_stability, at least 60 | 85.8, 91.4 | 88.9, 91.7 | 88.7, 92.1 | 85.7, 89.1 |
+| VCM loop unity-gain frequency, no load and both tops on (MHz) | vcmloop | printed | 7.48, 4.35 | 4.91, 2.83 | 6.46, 3.74 | 7.04, 4.08 |
+| held sample after a full-scale jump at the hold time, input 0 V and 1 V (LSB) | hold | input_hold, at most 0.5 | 0.0015, 0.0002 | 0.063, 0.070 | 0.067, 0.070 | 0.045, 0.046 |
+
+Every block works at every crossing, and every row that holds at all corners is met. `signoff
+sim` reports trim_step as missed at ff_hot_low_slow_rc (2.240 mV) because `--corner` replaces
+each row's corners, but that row is judged at tt only. It is the one reason that the command
+ends with a non-zero status. The largest step stays under the 2.6 mV of the plan at every
+crossing. The noise figure is an estimate from `.noise`, as the bench states.
+
+## Top-plate droop
+
+The `hold` bench compares two runs whose top plates sit at the same level, so a leak that is the
+same in both cancels. The `droop` bench measures the leak itself. It samples a still input on one
+DAC side (0 V, which puts the top plate about 0.46 V above VCM at the first trial, and 1 V, which
+puts it about 0.47 V below), and takes the change of the top plate against VCM from the f5
+decision to the f14 decision, 562.5 ns later. One LSB is 1.953 mV at the top plate. In a real
+conversion the top plates move towards the comparator's common mode after the first trials, so
+this is an upper bound of the charge lost in one conversion.
+
+    signoff sim --schematic -j 3 bench/crossings/crossings.toml droop --corner tt,ss_hot,ss_cold,ff_cold \
+        --out build/crossings/droop
+
+| Corner | Change of the held top plate from f5 to f14, the two inputs (LSB) |
+| --- | --- |
+| tt | -0.036, -0.0005 |
+| ss_hot | 0.012, 0.223 |
+| ss_cold | 0.012, 0.050 |
+| ff_cold | -0.158, 0.013 |
+| ss_cold_fast_rc | -0.030, -0.016 |
+| ff_hot_low_slow_rc | -6.44, 0.27 |
+| ff_hot_low_fast_rc | -6.67, 0.35 |
+| ff_hot_high | -0.153, 0.446 |
+
+The crossing corners come from the block run above (`build/crossings/blocks`).
+
+At ff with AVDD at 1.08 V and 110 C the top plate above VCM loses 6.4 to 6.7 LSB over the
+conversion. It sits at about 1.06 V, only 20 mV under the gate of the off PMOS of the top switch,
+which is at AVDD. At AVDD 1.32 V (ff_hot_high) the same gate is 0.26 V above the top plate and
+the loss is 0.15 LSB. The fast and hot corner at low supply, not the one at high supply, is the
+worst case for the top switches.
+The converter's ramp at the fast and hot corner at low supply is not run yet, so whether this
+loss moves a code is open, and it is listed in signoff/pending.
+
+## Converter ramp at the edges of the common-mode ranges
+
+The converter was run from power-up through calibration and the 8-point ramp with the input
+common mode at 0.475 and 0.525 V and VCM 10 mV off either way, at ss_cold and ff_cold, with a
+reference run at 0.5 V and VCM nominal. The common mode of the comparator during conversion is
+VCM + k (VREF/2 - Vic). It is printed as `top_cm_v`, 2 ns before the last trial of the fourth
+conversion.
+
+    signoff sim --schematic -j 3 bench/crossings/crossings.toml ramp_cm --out build/crossings/ramp_cm
+
+| Corner | VCM offset (mV) | Vic (V) | top_cm_v (V) | TRIM | Codes | inl_lsb |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | -10 | 0.475 | 0.610 | 0 | 64 192 320 448 576 704 832 960 | 0 |
+| ss_cold | -10 | 0.525 | 0.562 | 0 | 64 192 320 448 576 704 832 960 | 0 |
+| ss_cold | +10 | 0.475 | 0.630 | 16 | 64 192 320 448 576 704 832 960 | 0 |
+| ss_cold | +10 | 0.525 | | | not finished after 60 minutes | |
+| ss_cold | 0 | 0.5 | | | stopped (exit code -15) | |
+| ff_cold | -10 | 0.475 | 0.619 | 0 | 64 192 320 448 576 704 832 960 | 0 |
+| ff_cold | -10 | 0.525 | | | not finished after 60 minutes | |
+| ff_cold | +10 | 0.475 | 0.639 | 0 | 64 192 320 448 576 704 832 960 | 0 |
+| ff_cold | +10 | 0.525 | | | not finished after 60 minutes | |
+| ff_cold | 0 | 0.5 | 0.606 | 0 | 64 192 320 448 576 704 832 960 | 0 |
+
+The three runs at Vic 0.525 V that did not finish ran while a whole sign-off run shared the
+machine, which makes one ngspice run about three times slower. Two of them and the nominal ss_cold run
+were started again with the machine less loaded, one run at a time each, for example
+
+    signoff sim --schematic -j 1 bench/crossings/crossings.toml ramp_cm --corner ss_cold --at vic=0.525 \
+        --at vcm_shift=0.01 --out build/crossings/ramp_cm_rerun1
+
+and they had not finished when this record was written, after 22 minutes of CPU time for
+each run at Vic 0.525 V, against about 12 minutes for a ramp at the locked corners. They are listed in
+signoff/pending.
+
+The ramp at ss_cold with input common mode 0.55 V and VCM nominal, the case in which a
+converter run stopped with 'timestep too small' before the latch clock enable, ran through with
+exact codes, in a run of this form:
+
+    signoff sim --schematic bench/crossings/crossings.toml ramp_cm --corner ss_cold --at vic=0.55 --at vcm_shift=0.0 \
+        --out build/crossings/ramp_cm_high
+
+| Corner | VCM offset (mV) | Vic (V) | top_cm_v (V) | TRIM | Codes | inl_lsb |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | 0 | 0.55 | 0.548 | 16 | 64 192 320 448 576 704 832 960 | 0 |
+
+## Trim found at VCM, offset at the common mode of conversion
+
+The `trim_cm` bench finds the trim with both comparator inputs on VCM, as the controller does at
+power-up, and then moves both top plates by 0.96 (VREF/2 - Vic) before the two offset ramps. The
+fine ramp that measures the residual has steps of 0.235 mV, and the coarse ramp that measures
+the offset before trim has steps of 2 mV, so a figure has half a step of resolution. The run took the
+nominal sample and five mismatch samples, at input common modes of 0.475, 0.5 and 0.525 V.
+
+    signoff sim --schematic -j 3 bench/crossings/crossings.toml trim_cm --out build/crossings/trim_cm
+
+| Corner | Sample | TRIM | Offset before trim at Vic 0.5 V (mV) | Residual at Vic 0.475 V (mV) | Residual at Vic 0.5 V (mV) | Residual at Vic 0.525 V (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | nominal | 0 | 0.57 | -0.11 | -0.12 | 0.10 |
+| ss_cold | 1 | 16 | -1.42 | -0.82 | -0.59 | -0.60 |
+| ss_cold | 2 | 2 | 4.57 | 0.59 | 0.58 | 0.57 |
+| ss_cold | 3 | 1 | 0.58 | -0.59 | -0.59 | -0.84 |
+| ss_cold | 4 | 17 | -1.42 | 0.83 | 0.82 | 0.81 |
+| ss_cold | 5 | 1 | 2.57 | 0.36 | 0.35 | 0.34 |
+| ff_cold | nominal | 0 | 0.71 | -0.10 | -0.10 | -0.10 |
+| ff_cold | 1 | 16 | -1.29 | -0.81 | -0.81 | -0.81 |
+| ff_cold | 2 | 2 | 4.71 | -0.58 | -0.58 | -0.58 |
+| ff_cold | 3 | 0 | 0.71 | 0.84 | 0.84 | 0.84 |
+| ff_cold | 4 | 16 | -1.29 | -1.28 | -1.28 | -1.28 |
+| ff_cold | 5 | 1 | 2.71 | 0.13 | 0.13 | 0.13 |
+
+The comparator's common mode during the offset ramps was 0.620, 0.596 and 0.572 V at
+ss_cold and 0.630, 0.606 and 0.582 V at ff_cold for the nominal sample. Every residual
+meets the 1.5 mV of offset_after_trim (worst 1.28 mV, ff_cold sample 4, at every common mode).
+At ff_cold no residual moves by a step of the fine ramp between the three common modes. At
+ss_cold the nominal sample and two mismatch samples move by one step (0.235 mV) at one end of the
+range. The trim found at VCM therefore holds at the common mode of conversion to within about
+0.25 mV. Note that every nominal and mismatch sample here ends with a magnitude of at most 2, so
+the extra gate capacitance of a strongly trimmed bank on one top plate (design review, R6) is not
+exercised.
+
+## Trim-step mismatch
+
+The `trimdac` deck was run over 30 mismatch samples at tt. Its log prints the 30 steps (bank p
+units 1 to 15, then bank n units 1 to 15), and `bench/trimdac_mismatch.tcl` reads them from every
+log and gives the spread of each step over the samples, the largest and smallest step and every
+step that does not move the trip point in the trim direction. A log without its figures, a cut
+or garbled table, or a missing log fails the script.
+
+    signoff sim --schematic -j 3 bench/crossings/crossings.toml trimdac_mismatch --corner tt \
+        --out build/sweeps/trimdac_mismatch
+    tclsh bench/trimdac_mismatch.tcl -count 30 build/sweeps/trimdac_mismatch/spec/trimdac_mismatch/tt_sample_*/run.log
+
+| Unit | Bank p mean (mV) | Bank p sigma (mV) | Bank n mean (mV) | Bank n sigma (mV) |
+| --- | --- | --- | --- | --- |
+| 1 | 2.005 | 0.244 | 2.060 | 0.284 |
+| 2 | 2.079 | 0.283 | 2.081 | 0.226 |
+| 3 | 2.023 | 0.294 | 2.069 | 0.228 |
+| 4 | 2.009 | 0.211 | 2.036 | 0.284 |
+| 5 | 2.124 | 0.291 | 2.034 | 0.411 |
+| 6 | 2.071 | 0.295 | 1.970 | 0.219 |
+| 7 | 2.063 | 0.263 | 2.110 | 0.303 |
+| 8 | 2.050 | 0.262 | 2.092 | 0.319 |
+| 9 | 2.022 | 0.217 | 1.955 | 0.190 |
+| 10 | 2.072 | 0.265 | 2.051 | 0.265 |
+| 11 | 2.178 | 0.291 | 2.050 | 0.267 |
+| 12 | 2.071 | 0.197 | 2.025 | 0.269 |
+| 13 | 2.054 | 0.254 | 2.034 | 0.248 |
+| 14 | 2.018 | 0.224 | 2.021 | 0.214 |
+| 15 | 2.032 | 0.241 | 2.033 | 0.226 |
+
+| Figure | Value | Where |
+| --- | --- | --- |
+| mean step over all units and samples | 2.050 mV | |
+| spread of a single step, mean of the 30 | 0.259 mV | |
+| spread of a single step, largest | 0.411 mV | bank n unit 5 |
+| largest step | 3.062 mV | sample 16, bank n unit 8 |
+| smallest step | 1.356 mV | sample 17, bank n unit 6 |
+| samples with a step over 2.6 mV | 12 of 30 | |
+| banks that are not monotonic | 0 of 60 | |
+
+Every bank of every sample is monotonic, with the smallest step 6.6 sigma above zero, so the
+trim units meet that part of the plan. The spread of one step is 0.26 mV on average, but one
+unit (bank n unit 5) reaches 0.41 mV against the plan's 0.4 mV. The largest step of a sample
+exceeds the plan's 2.6 mV in 12 of the 30 samples and reaches 3.06 mV. The half unit rounds only
+to half of the step at hand, so a sample whose search ends next to a large step keeps a residual
+of more than 1.3 mV (half of 2.6 mV), close to the 1.5 mV of the offset_after_trim row. The
+`drift` bench shows such a case below (sample 14, 1.53 mV at 0 C).
+
+## Offset drift after power-up
+
+The trim is found once at power-up, and the die may then warm to 110 C. The `drift` bench follows
+the controller's search with DC trip sweeps of the preamplifier on the core alone (EN high, CLK
+held low). The sign comes from the trip point at code 0. Bits 3 to 0 of the magnitude are then
+set in turn and each is kept if the preamplifier still reads the first polarity at zero input,
+with the other bank's half unit on during the search and off at the end, as in the controller.
+With that code held, the trip point is found at 0 C and at 110 C, and once more at the power-up
+temperature, which must give the first value again (the sample keeps its mismatch through the
+changes of temperature). The drift is the larger change of the trip point from its value at the
+power-up temperature. The latch's own offset, divided by the preamplifier's gain, is not in
+these DC figures.
+
+    signoff sim --schematic -j 3 bench/drift.toml drift --out build/sweeps/drift
+
+| Sample | TRIM, power-up 0 C | trip at 0 C (mV) | trip at 110 C (mV) | drift (mV) | TRIM, power-up 27 C | trip at 27 C (mV) | trip at 0 C (mV) | trip at 110 C (mV) | drift (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | 17 | 0.05 | -0.18 | 0.24 | 17 | -0.03 | 0.05 | -0.18 | 0.16 |
+| 2 | 18 | 0.44 | -0.68 | 1.12 | 18 | 0.10 | 0.44 | -0.68 | 0.78 |
+| 3 | 2 | -0.31 | 0.30 | 0.61 | 2 | -0.12 | -0.31 | 0.30 | 0.42 |
+| 4 | 1 | -0.44 | -0.27 | 0.17 | 1 | -0.38 | -0.44 | -0.27 | 0.11 |
+| 5 | 18 | 0.17 | -0.62 | 0.79 | 18 | -0.08 | 0.17 | -0.62 | 0.54 |
+| 6 | 18 | 0.91 | -0.12 | 1.04 | 18 | 0.60 | 0.91 | -0.12 | 0.73 |
+| 7 | 16 | -0.86 | -0.29 | 0.57 | 16 | -0.70 | -0.86 | -0.29 | 0.41 |
+| 8 | 1 | 0.47 | -0.12 | 0.59 | 1 | 0.33 | 0.47 | -0.12 | 0.45 |
+| 9 | 19 | -0.20 | -3.38 | 3.19 | 19 | -1.09 | -0.20 | -3.38 | 2.29 |
+| 10 | 19 | -1.11 | -2.14 | 1.03 | 20 | 0.78 | 1.23 | -0.23 | 1.01 |
+| 11 | 18 | -0.03 | -1.36 | 1.32 | 18 | -0.42 | -0.03 | -1.36 | 0.93 |
+| 12 | 16 | -0.51 | -0.00 | 0.50 | 16 | -0.37 | -0.51 | -0.00 | 0.37 |
+| 13 | 0 | 0.69 | 0.88 | 0.19 | 0 | 0.74 | 0.69 | 0.88 | 0.13 |
+| 14 | 2 | 1.53 | 2.67 | 1.14 | 3 | -0.66 | -1.16 | 0.51 | 1.17 |
+| 15 | 17 | 0.27 | -0.14 | 0.42 | 17 | 0.14 | 0.27 | -0.14 | 0.28 |
+| 16 | 16 | -0.00 | -0.02 | 0.01 | 16 | -0.00 | -0.00 | -0.02 | 0.01 |
+| 17 | 2 | -0.41 | 1.36 | 1.77 | 2 | 0.09 | -0.41 | 1.36 | 1.27 |
+| 18 | 4 | 0.72 | 1.92 | 1.19 | 4 | 1.11 | 0.72 | 1.92 | 0.80 |
+| 19 | 2 | -0.31 | 0.44 | 0.75 | 2 | -0.07 | -0.31 | 0.44 | 0.51 |
+| 20 | 3 | 0.08 | 1.24 | 1.16 | 3 | 0.44 | 0.08 | 1.24 | 0.79 |
+
+TRIM is the code on the TRIM<4:0> pins: the sign in bit 4 (1 selects bank n, which moves the
+trip point up) and the magnitude in bits 3 to 0. A trip point is the differential input at which
+the preamplifier's outputs cross.
+
+| Power-up temperature | Worst drift | Sample | Samples over half an LSB (0.98 mV) |
+| --- | --- | --- | --- |
+| 0 C | 3.19 mV (1.63 LSB) | 9, TRIM 19 | 9 of 20 |
+| 27 C | 2.29 mV (1.17 LSB) | 9, TRIM 19 | 4 of 20 |
+
+The worst drift is 3.19 mV, 1.6 LSB, for a code found at 0 C and held at 110 C. With a power-up
+at 0 C, 9 of the 20 samples drift by more than half an LSB, and with a power-up at 27 C, 4 do.
+The drift does not follow the code: sample 9 (magnitude 3) drifts most, while sample 18
+(magnitude 4) drifts 1.19 mV, so most of it is the sample's own offset moving with temperature
+rather than the change of the trim step. A drift above half an LSB is the case that the architecture names
+for the background trim between conversions.
+
+The DC search also leaves sample 14 at 1.53 mV after trim at 0 C (TRIM 2, offset before trim
+6.10 mV). Its trial of magnitude 3, with the half unit on, crossed zero, which takes a third step
+of more than 1.53 mV plus the half unit, about 2.6 mV. The same sample trimmed at 27 C ends at
+0.66 mV with TRIM 3.
+
+## Findings
+
+- Every block works at the four crossing corners, and every row that holds at every corner is
+  met there (block benches).
+- At ff, 1.08 V, 110 C the held top plate loses up to 6.7 LSB over a conversion (droop bench,
+  an upper bound). The converter ramp at that corner is not run yet.
+- The converter ramp gives exact codes at ss_cold and ff_cold with Vic 0.475 V and VCM 10 mV
+  off either way, at ss_cold with Vic 0.525 V and VCM 10 mV low, and at ss_cold with Vic 0.55 V.
+  Three runs at Vic 0.525 V did not finish.
+- The trim found at VCM holds at the common mode of conversion within one step of the fine
+  ramp (0.235 mV).
+- Under mismatch every trim bank is monotonic, but the largest step exceeds the plan's 2.6 mV
+  in 12 of 30 samples (3.06 mV), and one unit's spread is 0.41 mV.
+- The offset drifts by up to 3.19 mV (1.6 LSB) from a power-up at 0 C to 110 C.
+- The DC search leaves one sample at 1.53 mV after trim with a power-up at 0 C, at tt.
+
+Each open finding is listed in signoff/pending.
+
+## CPU time
+
+CPU time of each command, from `/usr/bin/time` in the make targets (user seconds).
+
+| Command | CPU (s) |
+| --- | --- |
+| block benches at the crossings (`build/crossings/blocks`) | 208 |
+| droop at the locked corners (`build/crossings/droop`) | 81 |
+| ramp at the common-mode edges (`build/crossings/ramp_cm`, with the three runs stopped at 60 minutes) | 29222 |
+| ramp at Vic 0.55 V (`build/crossings/ramp_cm_high`) | 1970 |
+| trim at the common mode of conversion (`build/crossings/trim_cm`) | 3675 |
+| drift (`build/sweeps/drift`) | 276 |
+| trim-step mismatch (`build/sweeps/trimdac_mismatch`) | 428 |
