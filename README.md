@@ -115,6 +115,16 @@ Elapsed times grow when many runs share the machine: the ramp at tt took 690 s w
 other runs beside it (`signoff sim signoff/esker.toml ramp --corner tt`, on an earlier build of
 the layout) and 2368 s in that run, so the times in the table are those of a loaded machine.
 
+## Offset drift and crossings
+
+The trim is found once, at power-up. `make drift` (20 mismatch samples at tt, schematic, the
+controller's search done by DC trip sweeps) gives a worst change of the trimmed offset of
+3.19 mV (1.6 LSB) for a code found at 0 C and held at 110 C, and 2.29 mV for a code found at
+27 C. Nine of the 20 samples drift by more than half an LSB after a power-up at 0 C, so the
+background trim between conversions is the first mode after the specification is met. The
+crossing runs of `make crossings` and the trim-step mismatch sweep of `make trimdac-mismatch`
+are recorded in `doc/crossings.md`, and their open findings are listed in `signoff/pending`.
+
 ## Getting started
 
 The project needs the `signoff` command of this machine, ngspice 45 with the Icarus co-simulation
