@@ -60,8 +60,8 @@ otherwise schematic converter.
 ## Results
 
 The figures below come from one whole `signoff run signoff/esker.toml`, made by `.ci/run` in a
-clean clone of commit 9c7be82 with an empty HOME on this machine (8 cores, shared during that run
-with three ngspice runs of the crossing sweep). Every bench that holds esker_comp simulated the
+clean clone of commit 72d2a94 with an empty HOME on this machine (8 cores, shared during that run
+with up to three ngspice runs of the crossing sweep). Every bench that holds esker_comp simulated the
 C-only extraction of the drawn core inside the otherwise schematic converter (Netlist column);
 the DAC, the top switches and the VCM buffer are schematic. No figure comes from a model, because
 the real-number model is not built yet. The comparator noise is an estimate from `.noise` (ngspice
@@ -74,7 +74,7 @@ SIGNOFF OPEN.
 
 <!-- results: written by doc/results.tcl, do not edit by hand -->
 
-Results of the clean-clone CI run of commit 9c7be82, made by doc/results.tcl from its spec/values.csv.
+Results of the clean-clone CI run of commit 72d2a94, made by doc/results.tcl from its spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -98,22 +98,22 @@ Simulation time of each bench in the same run, the total elapsed time that ngspi
 
 | Bench | ngspice runs | minutes, all runs | longest run, minutes |
 | --- | --- | --- | --- |
-| hold | 4 | 6.9 | 1.9 |
+| hold | 4 | 6.7 | 1.8 |
 | noise | 1 | 0.0 | 0.0 |
-| pstep | 4 | 57.5 | 18.8 |
-| ramp | 4 | 93.1 | 39.5 |
-| sine | 8 | 104.4 | 13.2 |
-| trim | 80 | 140.4 | 2.0 |
-| trimdac | 4 | 2.4 | 0.7 |
+| pstep | 4 | 53.9 | 17.7 |
+| ramp | 4 | 78.1 | 33.8 |
+| sine | 8 | 97.3 | 12.4 |
+| trim | 80 | 114.7 | 1.9 |
+| trimdac | 4 | 2.9 | 1.0 |
 | vcmloop | 4 | 0.1 | 0.0 |
 
 <!-- end of results -->
 
-That `.ci/run` took 2794 s (46.6 minutes) of wall time, 2731 s of it in the sign-off of esker.
+That `.ci/run` took 2431 s (40.5 minutes) of wall time, 2397 s of it in the sign-off of esker.
 The sine bench runs its eight segments at once, so it holds eight cores for its longest segment.
 Elapsed times grow when many runs share the machine: the ramp at tt took 690 s with about four
 other runs beside it (`signoff sim signoff/esker.toml ramp --corner tt`, on an earlier build of
-the layout) and 2368 s in that run, so the times in the table are those of a loaded machine.
+the layout) and 2027 s in that run, so the times in the table are those of a loaded machine.
 
 ## Offset drift and crossings
 
