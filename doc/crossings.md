@@ -77,29 +77,32 @@ decision to the f14 decision, 562.5 ns later. One LSB is 1.953 mV at the top pla
 conversion the top plates move towards the comparator's common mode after the first trials, so
 this is an upper bound of the charge lost in one conversion.
 
-    signoff sim --schematic -j 3 bench/crossings/crossings.toml droop --corner tt,ss_hot,ss_cold,ff_cold \
-        --out build/crossings/droop
+    signoff sim --schematic -j 1 bench/crossings/crossings.toml droop \
+        --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high \
+        --out build/crossings/droop_currents
 
-| Corner | Change of the held top plate from f5 to f14, the two inputs (LSB) |
-| --- | --- |
-| tt | -0.036, -0.0005 |
-| ss_hot | 0.012, 0.223 |
-| ss_cold | 0.012, 0.050 |
-| ff_cold | -0.158, 0.013 |
-| ss_cold_fast_rc | -0.030, -0.016 |
-| ff_hot_low_slow_rc | -6.44, 0.27 |
-| ff_hot_low_fast_rc | -6.67, 0.35 |
-| ff_hot_high | -0.153, 0.446 |
+The currents are taken at the f14 decision and are positive into the top plate. Zero-volt
+sources split the top plate between the top switch, the array and the comparator's input.
 
-The crossing corners come from the block run above (`build/crossings/blocks`).
+| Corner | Top plate above VCM: droop (LSB) | switch current (nA) | comparator current (nA) | Top plate below VCM: droop (LSB) | switch current (nA) | comparator current (nA) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | -0.036 | -0.15 | -0.09 | -0.0005 | 0.05 | 0.02 |
+| ss_hot | 0.012 | -1.40 | -0.03 | 0.223 | 1.69 | -0.02 |
+| ss_cold | 0.050 | -0.04 | -0.02 | 0.012 | 0.01 | 0.00 |
+| ff_cold | -0.158 | -0.40 | -0.19 | 0.013 | 0.27 | 0.07 |
+| ss_cold_fast_rc | -0.030 | -0.04 | -0.02 | -0.016 | 0.01 | 0.00 |
+| ff_hot_low_slow_rc | -6.44 | -48.8 | 0.49 | 0.269 | 2.65 | 0.04 |
+| ff_hot_low_fast_rc | -6.67 | -41.3 | 0.57 | 0.346 | 2.62 | 0.03 |
+| ff_hot_high | -0.153 | -0.38 | -0.49 | 0.446 | 3.29 | 0.14 |
 
 At ff with AVDD at 1.08 V and 110 C the top plate above VCM loses 6.4 to 6.7 LSB over the
-conversion. It sits at about 1.06 V, only 20 mV under the gate of the off PMOS of the top switch,
-which is at AVDD. At AVDD 1.32 V (ff_hot_high) the same gate is 0.26 V above the top plate and
-the loss is 0.15 LSB. The fast and hot corner at low supply, not the one at high supply, is the
-worst case for the top switches.
-The converter's ramp at the fast and hot corner at low supply is not run yet, so whether this
-loss moves a code is open, and it is listed in signoff/pending.
+conversion, and 41 to 49 nA leave it through the top switch. It sits at about 1.06 V, only 20 mV
+under the gate of the off PMOS of the top switch, which is at AVDD. At AVDD 1.32 V (ff_hot_high)
+the same gate is 0.26 V above the top plate, and the loss is 0.15 LSB. The fast and hot corner
+at low supply, not the one at high supply, is the worst case for the top switches. The
+converter does not lose a code to it at the ramp's inputs (next section): the tops stay this
+far from VCM only for the first trials, and every code of the ramp sits half an LSB from its
+transitions, so the loss in a real conversion stays under half an LSB there.
 
 ## Converter ramp at the edges of the common-mode ranges
 
@@ -123,6 +126,14 @@ conversion.
 | ff_cold | +10 | 0.475 | 0.639 | 0 | 64 192 320 448 576 704 832 960 | 0 |
 | ff_cold | +10 | 0.525 | | | not finished after 60 minutes | |
 | ff_cold | 0 | 0.5 | 0.606 | 0 | 64 192 320 448 576 704 832 960 | 0 |
+| ff_hot_low_slow_rc | 0 | 0.5 | | | 64 192 320 448 576 704 832 960 | 0 |
+| ff_hot_low_fast_rc | 0 | 0.5 | | | 64 192 320 448 576 704 832 960 | 0 |
+| ff_hot_high | 0 | 0.5 | | | stopped before the end of this record | |
+
+The three rows at the fast and hot crossings come from runs of one corner each (run folders
+`build/crossings/ramp_ff_hot_low_slow_rc`, `ramp_ff_hot_low_fast_rc` and `ramp_ff_hot_high`),
+of the form `signoff sim --schematic -j 1 bench/crossings/crossings.toml ramp_cm --corner
+ff_hot_low_slow_rc --at vic=0.5 --at vcm_shift=0.0`. Their codes are read from codes.txt.
 
 The three runs at Vic 0.525 V that did not finish ran while a whole sign-off run shared the
 machine, which makes one ngspice run about three times slower. Two of them and the nominal ss_cold run
