@@ -128,7 +128,7 @@ conversion.
 | ff_cold | 0 | 0.5 | 0.606 | 0 | 64 192 320 448 576 704 832 960 | 0 |
 | ff_hot_low_slow_rc | 0 | 0.5 | | | 64 192 320 448 576 704 832 960 | 0 |
 | ff_hot_low_fast_rc | 0 | 0.5 | | | 64 192 320 448 576 704 832 960 | 0 |
-| ff_hot_high | 0 | 0.5 | | | stopped before the end of this record | |
+| ff_hot_high | 0 | 0.5 | | | stopped before it finished | |
 
 The three rows at the fast and hot crossings come from runs of one corner each (run folders
 `build/crossings/ramp_ff_hot_low_slow_rc`, `ramp_ff_hot_low_fast_rc` and `ramp_ff_hot_high`),
