@@ -340,7 +340,7 @@ def mim(frame, net, plate, u, v, w, l):
     middle = v + l / 2
     island = u + w + 1.21
 
-    # the lead is 1.64 um high (TM1.a) over the whole cap, wider than a small cap's plate
+    # the TopMetal1 strap is 1.64 um high (TM1.a) over the whole cap, wider than a small cap's plate
     frame.box("tm1", u - 0.25, middle - 0.82, island + 0.63, middle + 0.82, net)
     frame.box("tv1", island - 0.21, middle - 0.21, island + 0.21, middle + 0.21)
     frame.box("m5", island - 0.31, middle - 0.31, island + 0.31, middle + 0.31, net)
