@@ -32,10 +32,25 @@ module esker_ctrl (
   logic [9:0] trial;
   logic [4:0] next_cycle;
 
+  logic [1:0] reset_sync;
+  logic       run_n;
+
+  // reset synchroniser
+  // Reset asserts at once and releases on the second rising edge. The counter then starts at
+  // cycle 1, not 0, so the two edges are taken from the settle cycles and CAL_DONE still rises
+  // on the 28th edge after release.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign run_n = reset_sync[1];
+
   // sequencing on the rising edge
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      cycle    <= 5'd31;
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
+      cycle    <= 5'd1;
       frame    <= 4'd15;
       cal_done <= 1'b0;
       smp      <= 1'b0;
@@ -68,8 +83,8 @@ module esker_ctrl (
     for (int i = 0; i < 10; i++)
       trial[i] = frame == 4'(14 - i);
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge run_n) begin
+    if (!run_n) begin
       votes <= 2'b00;
       sign  <= 1'b0;
       mag   <= 4'd0;
@@ -104,8 +119,8 @@ module esker_ctrl (
   // trials at f5..f14.
   assign next_cycle = cycle + 5'd1;
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(negedge clk or negedge run_n) begin
+    if (!run_n)
       cmp_en <= 1'b0;
     else if (!cal_done)
       cmp_en <= next_cycle >= 5'd8 && next_cycle <= 5'd26 && next_cycle[1:0] != 2'd3;
