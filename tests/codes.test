@@ -59,4 +59,52 @@ test codes-shift-5 {a reference alone fails} -body {
     esker::codes::largest_shift {512}
 } -returnCodes error -match glob -result {*at least one more code}
 
+# model against transistors, conversion by conversion
+
+test codes-difference-1 {largest difference, larger one last and of the second list} -body {
+    esker::codes::largest_difference {64 192 320 448} {64 193 320 450}
+} -result 2
+
+test codes-difference-2 {largest difference, larger one first and of the first list} -body {
+    esker::codes::largest_difference {67 192 321 448} {64 192 320 448}
+} -result 3
+
+test codes-difference-3 {codes are paired by conversion, not sorted} -body {
+    esker::codes::largest_difference {64 192} {192 64}
+} -result 128
+
+test codes-difference-4 {lists of unequal length fail} -body {
+    esker::codes::largest_difference {64 192 320} {64 192}
+} -returnCodes error -match glob -result {*cannot be compared}
+
+test codes-difference-5 {empty lists fail} -body {
+    esker::codes::largest_difference {} {}
+} -returnCodes error -match glob -result {*cannot be compared}
+
+test codes-difference-6 {a word among the codes fails} -body {
+    esker::codes::largest_difference {64 none} {64 192}
+} -returnCodes error -match glob -result {*is not a code}
+
+# input breakpoints of a ramp deck
+
+test codes-inputs-1 {breakpoints of both sources, continuation lines joined, times in ns} -body {
+    esker::codes::ramp_inputs "title\nvinp a 0 pwl(0 0.25 100n 0.25\n+ 100.1n 1.0)\nvinn b 0 pwl(0 0.75 100n 0.75\n+ 100.1n 0.0)\n"
+} -result {{0.0 0.25 0.75} {100 0.25 0.75} {100.1 1.0 0.0}}
+
+test codes-inputs-2 {a source missing fails} -body {
+    esker::codes::ramp_inputs "title\nvinp a 0 pwl(0 0.25 100n 0.25)\n"
+} -returnCodes error -match glob -result {no pwl source vinn}
+
+test codes-inputs-3 {sources with different times fail} -body {
+    esker::codes::ramp_inputs "vinp a 0 pwl(0 0.25 100n 0.25)\nvinn b 0 pwl(0 0.75 90n 0.75)\n"
+} -returnCodes error -match glob -result {*do not share*}
+
+test codes-inputs-4 {a time in another unit fails} -body {
+    esker::codes::ramp_inputs "vinp a 0 pwl(0 0.25 1u 0.25)\nvinn b 0 pwl(0 0.75 1u 0.75)\n"
+} -returnCodes error -match glob -result {*unreadable breakpoint*}
+
+test codes-inputs-5 {an odd list of values fails} -body {
+    esker::codes::ramp_inputs "vinp a 0 pwl(0 0.25 100n)\nvinn b 0 pwl(0 0.75 100n)\n"
+} -returnCodes error -match glob -result {*unreadable breakpoint*}
+
 cleanupTests

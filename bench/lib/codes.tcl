@@ -2,7 +2,7 @@ package require Tcl 8.6-
 package provide esker::codes 1.0
 
 namespace eval esker::codes {
-    namespace export load largest_shift
+    namespace export load largest_shift largest_difference ramp_inputs
 }
 
 # codes of a converter run, one "conversion code" line each, in conversion order
@@ -51,4 +51,53 @@ proc esker::codes::largest_shift {codes} {
         }
     }
     return $worst
+}
+
+# largest distance between two code lists taken conversion by conversion
+proc esker::codes::largest_difference {first second} {
+    if {![llength $first] || [llength $first] != [llength $second]} {
+        error "code lists of [llength $first] and [llength $second] codes cannot be compared"
+    }
+    set worst 0
+    foreach one $first other $second {
+        if {![string is integer -strict $one] || ![string is integer -strict $other]} {
+            error "\"$one\" or \"$other\" is not a code"
+        }
+        set difference [expr {abs($one - $other)}]
+        if {$difference > $worst} {
+            set worst $difference
+        }
+    }
+    return $worst
+}
+
+# breakpoints of the two pwl input sources vinp and vinn of a deck: {time_ns vinp vinn} each
+proc esker::codes::ramp_inputs {text} {
+    set sources {}
+    foreach name {vinp vinn} {
+        set joined [regsub -all {\n\+} $text { }]
+        if {![regexp -nocase -line "^$name\\s+\\S+\\s+\\S+\\s+pwl\\((\[^)\]*)\\)" $joined -> body]} {
+            error "no pwl source $name"
+        }
+        set points {}
+        foreach {time value} $body {
+            if {![regexp {^([0-9.eE+-]+)(n?)$} $time -> number scale]
+                    || ![string is double -strict $number] || ![string is double -strict $value]} {
+                error "$name: unreadable breakpoint \"$time $value\""
+            }
+            lappend points [list [expr {$scale eq "n" ? $number : $number * 1e9}] $value]
+        }
+        if {[llength $body] % 2 || [llength $points] < 2} {
+            error "$name: the pwl has no whole list of breakpoints"
+        }
+        dict set sources $name $points
+    }
+    set rows {}
+    foreach plus [dict get $sources vinp] minus [dict get $sources vinn] {
+        if {$plus eq "" || $minus eq "" || [lindex $plus 0] != [lindex $minus 0]} {
+            error "vinp and vinn do not share their breakpoints"
+        }
+        lappend rows [list [lindex $plus 0] [lindex $plus 1] [lindex $minus 1]]
+    }
+    return $rows
 }

@@ -1,0 +1,55 @@
+# the ramp bench's eight conversions on transistors and on the model, in one run
+
+set root [pwd]
+source [file join $root bench lib spicerun.tcl]
+source [file join $root bench lib modelparams.tcl]
+source [file join $root bench lib modelrun.tcl]
+source [file join $root bench lib codes.tcl]
+
+if {[catch {
+    esker::spicerun::require modelramp {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_SEED}
+    set folder $env(SIGNOFF_DIR)
+    set ramp [file join $folder ramp]
+    esker::spicerun::prepare $ramp $root
+
+    # The transistor ramp is the ramp bench's own deck. Its title, its controller include (the
+    # run folder's copy is included instead) and its .end are left out.
+    set channel [open [file join $root bench ramp.spice]]
+    set text [read $channel]
+    close $channel
+    set lines [lrange [split [string trimright $text] \n] 1 end]
+    if {[lindex $lines end] ne ".end" || [lsearch -exact $lines ".include bench/esker_ctrl.spice"] < 0} {
+        error "bench/ramp.spice has no .end or no controller include where they are expected"
+    }
+    set lines [lsearch -all -inline -not -exact [lrange $lines 0 end-1] ".include bench/esker_ctrl.spice"]
+    esker::spicerun::deck $ramp "esker-trim modelramp: the ramp on transistors" $lines
+    set pipe [esker::spicerun::run $ramp]
+
+    # model parameters while the transistors run
+    set failure [catch {esker::modelparams::extract $folder $root} message]
+    set finished [esker::spicerun::finish $ramp $pipe]
+    if {$failure} {
+        error $message
+    }
+    if {!$finished} {
+        error "the transistor ramp failed or stopped, see ramp/run.log"
+    }
+    set transistors [esker::codes::load [file join $ramp codes.txt] 8]
+
+    # the same breakpoints on the model
+    set inputs [open [file join $folder inputs.txt] w]
+    foreach row [esker::codes::ramp_inputs $text] {
+        puts $inputs [join $row " "]
+    }
+    close $inputs
+    set vvp [esker::modelrun::build $folder $root model_ramp.sv esker_model_ramp [list \
+        VDD $env(SIGNOFF_VDD) VREF $env(SIGNOFF_VREF) SEED $env(SIGNOFF_SEED)]]
+    esker::modelrun::simulate $folder $vvp model.log
+    set model [esker::codes::load [file join $folder model_codes.txt] 8]
+
+    set match [esker::codes::largest_difference $model $transistors]
+} message]} {
+    puts stderr "modelramp: $message"
+    exit 1
+}
+puts "ramp_match_lsb = $match"
