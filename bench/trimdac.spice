@@ -132,7 +132,17 @@ end
 let stepmean = mean(steps)
 let stepmax = vecmax(steps)
 print steps
+
+* trip points of both banks for the plots, one line per code: code, bank p and bank n in mV
+shell rm -f trips.txt
 if $failed = 0
+  let index = 0
+  while index < 16
+    let tripp = 1000 * tp[index]
+    let tripn = 1000 * tn[index]
+    echo "$&index $&tripp $&tripn" >> trips.txt
+    let index = index + 1
+  end
   echo range_mv = $&range
   echo step_mv = $&stepmean
   echo step_max_mv = $&stepmax

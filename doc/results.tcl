@@ -3,137 +3,25 @@
 # RUN_FOLDER is the run's build/signoff/esker folder and LABEL names the run. With FILE, the
 # tables replace the text between its two marker lines; without it they go to stdout.
 
-package require csv
-
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root doc run_values.tcl]
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh doc/results.tcl RUN_FOLDER LABEL ?FILE?"
     exit 1
 }
 lassign $argv run label target
 set run [file normalize $run]
-set corners {tt ss_hot ss_cold ff_cold}
 
 proc fail {message} {
     puts stderr "results: $message"
     exit 1
 }
 
-# rows of the configuration and its locked part: name, figure, min, max, stretch
-proc read_rows {path} {
-    set rows {}
-    set channel [open $path]
-    set row {}
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {$line eq {[[spec]]}} {
-            if {[dict size $row]} {
-                lappend rows $row
-            }
-            set row [dict create stretch false]
-        } elseif {[string match {\[*} $line]} {
-            if {[dict size $row]} {
-                lappend rows $row
-            }
-            set row {}
-        } elseif {[dict size $row] && [regexp {^(name|figure|min|max|stretch|unit)\s*=\s*"?([^"#]*)"?} $line -> key value]} {
-            dict set row $key [string trim $value]
-        }
-    }
-    if {[dict size $row]} {
-        lappend rows $row
-    }
-    close $channel
-    return $rows
-}
-
-proc limit_text {row} {
-    set parts {}
-    if {[dict exists $row min]} {
-        lappend parts ">= [dict get $row min]"
-    }
-    if {[dict exists $row max]} {
-        lappend parts "<= [dict get $row max]"
-    }
-    if {![llength $parts]} {
-        return printed
-    }
-    set text [join $parts ", "]
-    if {[dict get $row stretch]} {
-        append text " (stretch)"
-    }
-    return $text
-}
-
-# the worst value at each corner: the largest against a max, the smallest against a min
-proc worse {row a b} {
-    if {[dict exists $row min] && ![dict exists $row max]} {
-        return [expr {$b < $a ? $b : $a}]
-    }
-    return [expr {abs($b) > abs($a) ? $b : $a}]
-}
-
-# which netlist of the core a bench simulated, read from the cells that the run gave ngspice
-proc netlist_of {run bench fallback} {
-    if {$fallback eq "layout"} {
-        return "drawn core"
-    }
-    set files [glob -nocomplain [file join $run spec $bench * cells.spice]]
-    if {![llength $files]} {
-        fail "no cells.spice for bench $bench in $run"
-    }
-    set channel [open [lindex $files 0]]
-    set text [read $channel]
-    close $channel
-    if {[string match "*esker_comp, extracted by Magic*" $text]} {
-        return "extracted core"
-    }
-    return schematic
-}
-
-set values [file join $run spec values.csv]
-if {![file exists $values]} {
-    fail "$values is missing"
-}
 set rows [concat [read_rows [file join $root signoff esker.limits.toml]] [read_rows [file join $root signoff esker.toml]]]
-
-set channel [open $values]
-gets $channel header
-if {$header ne "row,where,value,unit,netlist"} {
-    fail "unexpected header in $values: $header"
-}
-set table {}
+set table [read_values $run $rows]
 set netlists {}
-while {[gets $channel line] >= 0} {
-    if {$line eq ""} {
-        continue
-    }
-    lassign [csv::split $line] name where value unit netlist
-    set corner [lindex $where 0]
-    if {[string match "the bounding box of *" $where]} {
-        # the area comes from the layout, once for every corner
-        set corner [lindex $corners 0]
-        set netlist layout
-    }
-    if {$corner ni $corners || ![string is double -strict $value]} {
-        fail "unparsed line in $values: $line"
-    }
-    set row [lsearch -inline -index 1 -exact [lmap r $rows {list $r [dict get $r name]}] $name]
-    if {$row eq ""} {
-        fail "row $name of $values is in no configuration"
-    }
-    set row [lindex $row 0]
-    if {[dict exists $table $name $corner]} {
-        dict set table $name $corner [worse $row [dict get $table $name $corner] $value]
-    } else {
-        dict set table $name $corner $value
-    }
-    dict set netlists $name [netlist_of $run [lindex [split [dict get $row figure] .] 0] $netlist]
-    dict set table $name row $row
-}
-close $channel
-if {![dict size $table]} {
-    fail "$values holds no value"
+dict for {name entry} $table {
+    dict set netlists $name [netlist_of $run [bench_of [dict get $entry row]] [dict get $entry netlist]]
 }
 
 set lines {}

@@ -323,4 +323,68 @@ test enob-3.1 {command line prints a figure} -setup {
     removeFile enob_codes.txt
 } -result ok
 
+# spectrum
+
+proc bin_level {bins bin} {
+    foreach pair $bins {
+        if {[lindex $pair 0] == $bin} {
+            return [lindex $pair 1]
+        }
+    }
+    error "no bin $bin"
+}
+
+test spectrum-1.1 {signal bin at 0 dB} -match near -body {
+    bin_level [esker::enob::spectrum [sine 256 5 100.0 0 3 1.0]] 5
+} -result 0.0
+
+test spectrum-1.2 {harmonic 40 dB down, tone below the spur} -match near -body {
+    bin_level [esker::enob::spectrum [sine 256 5 100.0 0 3 1.0]] 15
+} -result -40.0
+
+test spectrum-1.3 {spur 40 dB down below the tone} -match near -body {
+    set sum {}
+    foreach a [sine 256 45 100.0 0] b [sine 256 7 1.0 0] {
+        lappend sum [expr {$a + $b}]
+    }
+    set bins [esker::enob::spectrum $sum]
+    expr {abs([bin_level $bins 45]) + [bin_level $bins 7]}
+} -result -40.0
+
+test spectrum-1.4 {half amplitude is 6.02 dB down} -match near -body {
+    bin_level [esker::enob::spectrum [sine 256 5 100.0 0 2 50.0]] 10
+} -result [expr {20.0 * log10(0.5)}]
+
+test spectrum-1.5 {one bin for each of 1 to count / 2} -body {
+    set bins [esker::enob::spectrum [sine 64 7 511.5 10]]
+    list [llength $bins] [lindex $bins 0 0] [lindex $bins end 0]
+} -result {32 1 32}
+
+test spectrum-1.6 {quantisation floor of an ideal 10-bit converter} -body {
+    set floor -300.0
+    foreach pair [esker::enob::spectrum [sine 1024 31 511.5 10]] {
+        lassign $pair bin level
+        if {$bin != 31} {
+            set floor [expr {max($floor, $level)}]
+        }
+    }
+    expr {$floor < -60.0 && $floor > -100.0 ? "ok" : $floor}
+} -result ok
+
+test spectrum-2.1 {garbled value} -body {
+    esker::enob::spectrum [lreplace [sine 64 7 511.5 10] 10 10 5x]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test spectrum-2.2 {length not a power of two} -body {
+    esker::enob::spectrum [sine 1000 31 511.5 10]
+} -returnCodes error -match glob -result {*not a power of two*}
+
+test spectrum-2.3 {constant record} -body {
+    esker::enob::spectrum [lrepeat 64 512]
+} -returnCodes error -match glob -result {*constant*}
+
+test spectrum-2.4 {empty record} -body {
+    esker::enob::spectrum {}
+} -returnCodes error -match glob -result {*not a power of two*}
+
 cleanupTests

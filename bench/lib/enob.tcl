@@ -5,15 +5,15 @@ package provide esker::enob 1.0
 source [file join [file dirname [file normalize [info script]]] record.tcl]
 
 namespace eval esker::enob {
-    namespace export sinad enob
+    namespace export sinad enob spectrum
 }
 
 proc esker::enob::Number {value} {
     return [esker::record::number $value]
 }
 
-# signal to noise and distortion in dB of a coherently sampled sine
-proc esker::enob::sinad {codes} {
+# power of every bin but DC, bins 1 to count - 1
+proc esker::enob::Power {codes} {
     set count [llength $codes]
     if {$count < 8 || ($count & ($count - 1)) != 0} {
         error "record length $count is not a power of two of at least 8"
@@ -23,25 +23,37 @@ proc esker::enob::sinad {codes} {
         lappend samples [Number $code]
     }
 
-    # power of every bin but DC
     set power {}
     foreach bin [lrange [math::fourier::dft $samples] 1 end] {
         lassign $bin real imaginary
         lappend power [expr {$real * $real + $imaginary * $imaginary}]
     }
-    set total [tcl::mathop::+ {*}$power]
-    if {$total == 0.0} {
+    if {[tcl::mathop::+ {*}$power] == 0.0} {
         error "record is constant"
     }
+    return $power
+}
 
-    # signal bin and its mirror
-    set half [expr {$count / 2}]
+# largest bin from 1 to count / 2
+proc esker::enob::SignalBin {power} {
+    set half [expr {([llength $power] + 1) / 2}]
     set signal 1
     for {set k 2} {$k <= $half} {incr k} {
         if {[lindex $power $k-1] > [lindex $power $signal-1]} {
             set signal $k
         }
     }
+    return $signal
+}
+
+# signal to noise and distortion in dB of a coherently sampled sine
+proc esker::enob::sinad {codes} {
+    set power [Power $codes]
+    set total [tcl::mathop::+ {*}$power]
+
+    # signal bin and its mirror
+    set half [expr {[llength $codes] / 2}]
+    set signal [SignalBin $power]
     set signalPower [lindex $power $signal-1]
     if {$signal != $half} {
         set signalPower [expr {$signalPower + [lindex $power end-[expr {$signal - 1}]]}]
@@ -56,6 +68,36 @@ proc esker::enob::sinad {codes} {
 
 proc esker::enob::enob {codes} {
     return [expr {([sinad $codes] - 1.76) / 6.02}]
+}
+
+# one-sided power of bins 1 to count / 2 in dB against the signal bin, as {bin dB} pairs
+proc esker::enob::spectrum {codes} {
+    set power [Power $codes]
+    set count [llength $codes]
+    set half [expr {$count / 2}]
+
+    set folded {}
+    for {set k 1} {$k <= $half} {incr k} {
+        set value [lindex $power $k-1]
+        if {$k != $half} {
+            set value [expr {$value + [lindex $power [expr {$count - $k - 1}]]}]
+        }
+        lappend folded $value
+    }
+    set reference [lindex $folded [SignalBin $power]-1]
+
+    # A bin with no power at all is given -300 dB, so that the list holds numbers only.
+    set bins {}
+    set k 1
+    foreach value $folded {
+        if {$value > 0.0} {
+            lappend bins [list $k [expr {10.0 * log10($value / $reference)}]]
+        } else {
+            lappend bins [list $k -300.0]
+        }
+        incr k
+    }
+    return $bins
 }
 
 proc esker::enob::ReadCodes {path column} {

@@ -1,0 +1,274 @@
+# esker-trim datasheet
+
+esker-trim is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on IHP SG13G2 with sg13_lv
+devices. It is intended for a processor die, where it digitizes on-die voltage and temperature
+sense nodes. The converter samples on the bottom plates of two binary cap_cmim arrays, and a
+StrongArm comparator behind a resistively loaded preamplifier makes one decision a clock cycle.
+At every power-up the controller trims the comparator offset with two banks of trim transistors
+in the preamplifier, so the residual offset stays within one LSB beside switching logic. The
+trim code is available on the TRIM pins.
+
+Full scale is +/-VREF differential, and a conversion takes 16 cycles of CLK. The macro contains
+the analog top (DAC arrays, top-plate switches, VCM buffer and comparator core) and the
+controller, a SystemVerilog design for sg13g2_stdcell that runs from DVDD.
+
+## Pins
+
+| Pin | Direction | Supply | Function |
+| --- | --- | --- | --- |
+| AINP | analog input | AVDD | positive input, sampled onto the P array |
+| AINN | analog input | AVDD | negative input, sampled onto the N array |
+| VREF | analog input | | reference, which sets full scale and VCM (0.6 VREF) and feeds every bias current |
+| AVDD | supply | | analog supply |
+| AVSS | ground | | ground of the analog blocks and of the controller |
+| DVDD | supply | | supply of the controller |
+| CLK | input | DVDD | conversion and calibration clock |
+| RST_N | input | DVDD | active-low reset, whose release starts the offset trim |
+| DOUT<9:0> | output | DVDD | conversion result, straight binary |
+| DVALID | output | DVDD | high for one cycle when DOUT is loaded |
+| TRIM<4:0> | output | DVDD | trim code found at power-up, with the sign in TRIM<4> and the magnitude in TRIM<3:0> |
+| CAL_DONE | output | DVDD | high once the trim search has ended |
+
+Every analog block takes its bias current from VREF through an rppd resistor, so a step on AVDD
+does not move the bias. No block is self-biased, and there is no start-up state.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit | Condition |
+| --- | --- | --- | --- | --- | --- |
+| AVDD | 1.08 | 1.2 | 1.32 | V | |
+| DVDD | 1.08 | 1.2 | 1.32 | V | equal to AVDD in every testbench |
+| Temperature | 0 | 27 | 110 | C | |
+| VREF | | 1.0 | | V | |
+| VREF source impedance | | | 2 | ohm | |
+| VREF current | | (figure from the release run) | | uA | converting at 1 MS/s |
+| CLK frequency | | 16 | | MHz | 50 % duty cycle |
+| Differential input AINP - AINN | -VREF | | +VREF | V | |
+| Input common mode | VREF/2 - 25 mV | VREF/2 | VREF/2 + 25 mV | V | |
+| Input hold after the sampling edge | 5 | | | ns | rising CLK edge that starts f4 |
+| RST_N release after AVDD and VREF are up | 1 | | | us | |
+
+The VREF pin carries the switching charge of the DAC arrays besides the bias currents, and no
+VREF decoupling is placed inside the macro. Every converter testbench drives VREF through 2 ohm,
+so a reference with a higher source impedance is not covered by the results below. The
+testbenches drive each analog input through 25 ohm (50 ohm differential) with 100 ps edges, and
+CLK and RST_N through 50 ohm with 100 ps edges. Each input sees the bottom plates of its array,
+about 2.25 pF, while it is sampled.
+
+The reset release must wait at least 1 us after AVDD and VREF are up, because the VCM buffer
+settles from 0 V within that time and the trim search is made at VCM. Every testbench that
+calibrates starts with VCM at 0 V and uses this delay.
+
+## Conversion
+
+Conversions start after CAL_DONE rises and follow each other without a gap, one every 16 cycles
+of CLK. While SMP and SMPT are high, every bottom plate sits on its input and both top plates on
+VCM. Both fall at the rising edge that starts f4, which is the sampling instant. The DAC delays
+its own sample enable by 1.6 to 3.0 ns, so the top plates always open first, and the input must
+stay where it was for the hold time after that edge. Ten binary trials follow, and DOUT is loaded
+at the start of f15.
+
+| Cycle | Activity |
+| --- | --- |
+| f0 to f3 | tracking, with the bottom plates on AINP and AINN, the top plates on VCM and the latch held in reset |
+| f4 | sampling edge at its start, bottom plates driven to mid-code a few ns later |
+| f5 to f14 | one trial a cycle, MSB first, with the decision at the rising edge and the DAC move at the falling edge |
+| f15 | DOUT loaded and DVALID high for the cycle, latch held in reset |
+
+The rising edge that starts f0 of the first conversion is the one after CAL_DONE rises, so the
+first sampling edge is the 33rd rising edge after reset release and the first DVALID starts at
+the 44th. DOUT changes only at the rising edge that starts f15 and then holds for 16 cycles. A
+receiver clocked by CLK captures DOUT at the next rising edge, where it still sees DVALID high.
+The delay from sampling to a new DOUT is 11 cycles.
+
+The testbenches apply each new input at the rising edge that starts f0, 250 ns before the
+sampling edge, with a step of up to full scale.
+
+DOUT is straight binary. With Vd = AINP - AINN, the ideal code is floor(512 (1 + Vd / VREF)),
+limited to 0 to 1023, so code 512 starts at Vd = 0 and 1 LSB is 2 VREF / 1024 (1.953 mV at
+VREF = 1.0 V).
+
+## Power-up calibration
+
+The controller holds every register in reset while RST_N is low. Reset is asserted
+asynchronously and released synchronously, by a two-stage synchroniser that releases the
+controller at the second rising edge of CLK after RST_N rises. The two edges of the synchroniser are taken from
+the settle cycles, so CAL_DONE rises on the 28th rising edge after reset release. A release that
+meets the first edge within the synchroniser's recovery time can add one cycle.
+
+During the whole search SMP stays low and SMPT high, so both top plates sit on VCM and the
+bottom plates are driven at mid-code. The inputs are not sampled and may move freely. Cycles are
+counted from the first rising edge after reset release (c0).
+
+| Cycles | Activity |
+| --- | --- |
+| c0 to c7 | trim off, settling |
+| c8 to c10 | three decisions, whose majority gives the sign and picks the bank that opposes the offset |
+| c11 to c14 | magnitude bit 3 set, three decisions, bit kept if the majority still reads the first polarity |
+| c15 to c18 | the same for bit 2 |
+| c19 to c22 | the same for bit 1 |
+| c23 to c26 | the same for bit 0 |
+| c27 | half unit off, CAL_DONE rises |
+
+From the trial of bit 3 onwards the half unit of the other bank is on, adding half a step in the
+direction of the offset, so the search rounds to the nearest code instead of truncating. An
+offset beyond the trim range ends at full code. TRIM<4:0> follows the search while CAL_DONE is
+low and is final once CAL_DONE is high.
+
+| TRIM bit | Meaning |
+| --- | --- |
+| TRIM<4> | 1 selects bank n, which moves the trip point up, and 0 selects bank p, which moves it down |
+| TRIM<3:0> | number of thermometer units switched on in the selected bank, 0 to 15 |
+
+Each step is about 2 mV input-referred at tt, and the range is at least 25 mV each way at every
+corner (rows trim_step and trim_range below).
+
+## Results by corner
+
+The corners tie process, supply, temperature and the passives together as follows. VREF is 1.0 V
+at every corner.
+
+| Corner | Process | AVDD and DVDD (V) | Temperature (C) | rppd and cap_cmim |
+| --- | --- | --- | --- | --- |
+| tt | tt | 1.2 | 27 | typical |
+| ss_hot | ss | 1.08 | 110 | wcs |
+| ss_cold | ss | 1.08 | 0 | wcs |
+| ff_cold | ff | 1.32 | 0 | bcs |
+
+Every bench that holds the comparator core simulates the C-only extraction of the drawn core
+inside the otherwise schematic converter. The DAC arrays, the top-plate switches and the VCM
+buffer are schematic with estimated wire loads. The comparator noise is an estimate from `.noise`,
+because ngspice has no periodic noise analysis and its devices are silent in transient. Rows
+marked as stretch are printed and gate nothing. The descriptions are those of the esker-trim
+specification, and where one names the schematic, the Source column gives the netlist that the
+run simulated.
+
+<!-- results by corner: written by doc/datasheet.tcl, do not edit by hand -->
+
+Generated by doc/datasheet.tcl from spec/values.csv of the clean-clone CI run of commit 72d2a94.
+
+Each cell gives the worst figure at its corner, over the 20 mismatch samples of the offset rows and over the two loads or input levels where a bench prints two. A blank cell is a corner at which the row is not judged, and "not run" marks a judged corner for which the run gave no figure.
+
+| Row | Description | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ramp_inl | 8-point full-scale ramp after trim: largest code error from the endpoint line | <= 2 | LSB | 0 | 0 | 0 | 0 | extracted core |
+| offset_after_trim | residual comparator offset after the power-up trim, 20 mismatch samples | <= 1.5 | mV | 1.304 | 1.052 | 1.055 | 1.307 | extracted core |
+| offset_before_trim | comparator offset before trim, printed only | printed | mV | 7.313 | 7.34 | 7.427 | 7.291 | extracted core |
+| cal_cycles | clock cycles from reset release to the end of the trim search, on transistors | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core |
+| supply_step | code change for a 60 mV AVDD step during conversion, input at quarter scale | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core |
+| comparator_noise | comparator input-referred noise, an estimate from .noise on the schematic | <= 400 | uV |  | 195.5 |  |  | extracted core |
+| enob_model | ENOB for a near-Nyquist sine, on the real-number model | >= 9.3 | bits | not run | not run | not run | not run | model |
+| avdd_current | AVDD current converting at 1 MS/s, on transistors | <= 300 | uA | 65.81 |  |  |  | extracted core |
+| offset_after_trim_stretch | stretch: residual offset after trim | <= 0.8 (stretch) | mV | 1.304 | 1.052 | 1.055 | 1.307 | extracted core |
+| enob_model_stretch | stretch: ENOB on the model | >= 9.6 (stretch) | bits | not run | not run | not run | not run | model |
+| model_agreement | largest code difference between the model and the transistor-level 8-point ramp, both in one run | <= 1 | LSB | not run | not run | not run | not run | model |
+| trim_range | input-referred offset shift at full trim code, the smaller of the two signs | >= 25 | mV | 30.66 | 26.31 | 29.62 | 34.7 | extracted core |
+| trim_step | mean input-referred trim step at typical, 2 mV nominal | >= 1.8, <= 2.2 | mV | 2.044 |  |  |  | extracted core |
+| sine_transistors | main function at typical: ENOB of a near-Nyquist sine converted on transistors | >= 9.3 | bits | 9.88 |  |  |  | extracted core |
+| vcm_stability | phase margin of the common-mode buffer's loop, lightest and heaviest load | >= 60 | deg | 86.23 | 90.54 | 87.28 | 84.07 | schematic |
+| core_area | area of the drawn comparator core | printed | um2 | 2852 |  |  |  | drawn core |
+| logic_bench | failures of the controller's self-checking bench around the model | <= 0 | failures | not run |  |  |  | controller RTL |
+| logic_reset | controller outputs still unknown after reset, in Icarus | <= 0 | outputs | not run |  |  |  | controller RTL |
+| flow_slack_slow | worst setup or hold slack of the routed controller at the slow corner, 5% derate | >= 0 | ns | not run |  |  |  | routed controller |
+| flow_slack_fast | worst setup or hold slack of the routed controller at the fast corner, 5% derate | >= 0 | ns | not run |  |  |  | routed controller |
+| flow_violations | routing and design-rule violations of the routed controller | <= 0 | violations | not run |  |  |  | routed controller |
+| smp_low_in_calibration | time SMP is high between reset release and CAL_DONE, so the bottom plates stay driven through the trim search | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core |
+| input_hold | change of the held sample when the input jumps to the opposite full scale at the stated hold time after the sampling edge | <= 0.5 | LSB | 0.001024 | 0.003072 | 0.001536 | 0.000768 | extracted core |
+
+<!-- end of results by corner -->
+
+The real-number model of the macro gives an ENOB of (figure from the release run) bits for a
+near-Nyquist sine, and its codes match the transistor-level ramp within (figure from the release
+run) LSB. The controller's self-checking bench around the model reports (figure from the release
+run) failures, and the reset test in Icarus leaves (figure from the release run) outputs unknown.
+The routed controller has a worst slack of (figure from the release run) ns at the slow corner
+and (figure from the release run) ns at the fast corner with a 5 % derate, and (figure from the
+release run) violations.
+
+## Power
+
+The AVDD current converting at 1 MS/s is 65.81 uA at tt, averaged over six conversions of the
+ramp bench (extracted core, clean-clone CI run of commit 72d2a94), which is 79.0 uW at 1.2 V.
+The VREF current is (figure from the release run). The controller runs as a logic co-simulation
+in every converter testbench, so its DVDD current does not appear there. It is (figure from the
+release run).
+
+| Block | AVDD current at tt | Budget of the architecture |
+| --- | --- | --- |
+| preamplifier with its bias, trim banks, latch and clock gate (esker_comp) | (figure from the release run) | 165 uA |
+| VCM buffer (esker_vcm) | (figure from the release run) | 30 uA |
+| switch drivers of both DAC sides and both top-plate switches (esker_cdac, esker_tgsw) | (figure from the release run) | 20 uA |
+| Total | 65.81 uA | 215 uA |
+
+## Figure of merit
+
+The figure of merit (Walden) is FOM = (P_AVDD + P_VREF) / (2^ENOB fs), with fs = 1 MS/s and the ENOB of
+the transistor-level sine at tt (row sine_transistors, 9.88 bits, extracted core, clean-clone CI
+run of commit 72d2a94). It is (figure from the release run) fJ per conversion step. AVDD alone
+contributes 83.8 fJ per conversion step in the same run.
+
+## Area
+
+| Part | Area | Source |
+| --- | --- | --- |
+| comparator core (esker_comp) | 2852 um2 (71.04 x 40.14 um) | drawn core, bounding box, clean-clone CI run of commit 72d2a94 |
+| two DAC arrays with wiring | about 0.012 mm2 | estimate of the architecture |
+| VCM buffer with its decoupling | about 0.01 mm2 | estimate of the architecture, made for 10 pF of decoupling against the 6 pF that the schematic carries |
+| controller | about 0.005 mm2 | estimate of the architecture |
+| macro | at most 0.05 mm2 | estimate of the architecture |
+
+![Layout of the comparator core](esker_comp_layout.png)
+
+The comparator core is drawn from the kit's KLayout PCells. The input pair is an ABBA common
+centroid with a dummy finger at each end, the two trim banks are mirrored about the pair's axis
+with each unit beside its tail switch, the rppd loads are interdigitated between dummies, and the
+latch sits above on the same axis.
+
+## Offset drift after power-up
+
+The trim is found once, at power-up, and the code is then held while the die warms. The drift of
+the trimmed offset was recorded by `make drift` on the schematic core, with 20 mismatch samples
+at tt, on the circuit of commit 071a07d (Crossings and recorded sweeps, section Offset drift
+after power-up). The search is made by DC trip sweeps of the preamplifier at the power-up
+temperature, and the trip point is then found at 0 C and at 110 C with the code held. The latch's
+own offset is not in these figures.
+
+| Power-up temperature | Worst drift | Samples over half an LSB (0.98 mV) |
+| --- | --- | --- |
+| 0 C | 3.19 mV (1.63 LSB), held at 110 C | 9 of 20 |
+| 27 C | 2.29 mV (1.17 LSB), held at 110 C | 4 of 20 |
+
+Most of the drift is the sample's own offset moving with temperature, not a change of the trim
+step. In the same record, one sample trimmed at 0 C keeps 1.53 mV after trim, above the 1.5 mV
+of offset_after_trim, because one of its trim steps is about 2.6 mV, too large for the half unit
+to round. A system that can pause conversion can assert RST_N once the die has reached its
+operating temperature, to repeat the search there. This use of the reset is not simulated.
+
+## Curves
+
+The curves are drawn by doc/plots.tcl from the run folders of the benches.
+
+![Ramp codes at the four corners](ramp_codes.png)
+
+Codes of the 8-point ramp after trim at the four corners (ramp bench, extracted core, clean-clone
+CI run of commit 72d2a94). Conversion k has the input -0.875 + 0.25 k + 1/1024 V, at the centre of
+a code.
+
+![Spectrum of the transistor-level sine](sine_spectrum.png)
+
+Spectrum of the 64-conversion coherent sine at tt, 31 cycles in 64 conversions at -0.5 dBFS, each
+bin's power against the signal bin (sine bench, extracted core, clean-clone CI run of commit
+72d2a94). The eight segments of the record each start from their own calibration.
+
+The spectrum of the model's 1024-conversion sine at tt is (figure from the release run).
+
+![Offset before and after trim](trim_offsets.png)
+
+Signed offset before and after the power-up trim of the 20 mismatch samples at each corner
+(trim bench with the controller, extracted core, clean-clone CI run of commit 72d2a94).
+
+![Trip point against trim code](trim_trip_points.png)
+
+Trip point of the comparator core without mismatch against the trim code of each bank at the
+four corners (trimdac bench, extracted core, `signoff sim signoff/esker.toml trimdac` at the four
+corners on commit 98c55a4).
