@@ -23,10 +23,11 @@ rinp ainp_src ainp 25
 rinn ainn_src ainn 25
 
 .control
-save smp cal_done dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vavdd#branch
+save smp cal_done dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vavdd#branch vvref#branch
 tran 0.5n 10.9u 0 2n
 let charge = integ(-vavdd#branch)
-linearize charge smp cal_done dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+let refcharge = integ(-vvref#branch)
+linearize charge refcharge smp cal_done dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 let step = 0.5n
 let level = dvdd / 2
 
@@ -45,6 +46,8 @@ let first = floor(3906.25n / step)
 let last = floor(9906.25n / step)
 let iavdd_ua = (charge[last] - charge[first]) / (6u) * 1e6
 echo "iavdd_ua = $&iavdd_ua"
+let ivref_ua = (refcharge[last] - refcharge[first]) / (6u) * 1e6
+echo "ivref_ua = $&ivref_ua"
 
 let conversions = 8
 .endc

@@ -9,7 +9,8 @@ einp inps 0 vol='0.6 + v(diff)/2'
 einn inns 0 vol='0.6 - v(diff)/2'
 rinp inps inp 1k
 rinn inns inn 1k
-vclk clk 0 0
+* clock low for the dc sweeps; it runs only in the transient for the supply current
+vclk clk 0 pulse(0 {dvdd} 62.5n 100p 100p {31.25n - 100p} 62.5n)
 
 * trim inputs, all off
 vtp15 tp15 0 0
@@ -51,6 +52,7 @@ ccmp cmp 0 20f
 .control
 op
 let high = v(logic)
+
 set highv = $&high
 set failed = 0
 
@@ -149,6 +151,22 @@ if $failed = 0
 else
   echo error: a trip point was not found where it was expected
 end
+
+* supply and reference currents deciding at every clock edge, 2 mV input, trim off, averaged
+* over three cycles after the first edge: a dc operating point would leave the output latch
+* balanced and drawing current
+alter vdiff dc = 0.002
+tran 0.1n 260n
+let qavdd = integ(-i(vavdd))
+let qvref = integ(-i(vvref))
+meas tran qavdd_start find qavdd at=62.5n
+meas tran qavdd_end find qavdd at=250n
+meas tran qvref_start find qvref at=62.5n
+meas tran qvref_end find qvref at=250n
+let core_iavdd_ua = (qavdd_end - qavdd_start) / 187.5n * 1e6
+let core_ivref_ua = (qvref_end - qvref_start) / 187.5n * 1e6
+echo core_iavdd_ua = $&core_iavdd_ua
+echo core_ivref_ua = $&core_ivref_ua
 
 * simulation time of this run, for the table of bench times
 rusage all

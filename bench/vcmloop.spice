@@ -52,6 +52,13 @@ echo "unity_mhz_load = $&uload"
 echo "pm_deg = $&pmbare"
 echo "pm_deg = $&pmload"
 
+* one buffer's supply and reference currents, for the table of power by block
+op
+let vcm_iavdd_ua = -1e6 * i(vdd) / 2
+let vcm_ivref_ua = -1e6 * i(vref) / 2
+echo "vcm_iavdd_ua = $&vcm_iavdd_ua"
+echo "vcm_ivref_ua = $&vcm_ivref_ua"
+
 * simulation time of this run, for the table of bench times
 rusage all
 .endc
