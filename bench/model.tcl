@@ -1,6 +1,7 @@
 # near-Nyquist sine on the real-number model, with its parameters from block runs at this corner
 
 set root [pwd]
+set start [clock milliseconds]
 source [file join $root bench lib spicerun.tcl]
 source [file join $root bench lib modelparams.tcl]
 source [file join $root bench lib modelrun.tcl]
@@ -35,3 +36,4 @@ if {[catch {
 }
 puts "enob_bits = [format %.3f $enob]"
 puts "model_trim_code = $code"
+puts "wall_seconds = [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]"

@@ -1,6 +1,7 @@
 # the ramp bench's eight conversions on transistors and on the model, in one run
 
 set root [pwd]
+set start [clock milliseconds]
 source [file join $root bench lib spicerun.tcl]
 source [file join $root bench lib modelparams.tcl]
 source [file join $root bench lib modelrun.tcl]
@@ -53,3 +54,4 @@ if {[catch {
     exit 1
 }
 puts "ramp_match_lsb = $match"
+puts "wall_seconds = [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]"

@@ -27,8 +27,9 @@ in its configuration.
        that is not chosen is on, which adds half a step in the direction of the offset, so the
        search rounds. It is switched off when CAL_DONE rises.
      - ``trim`` bench, row offset_after_trim, 20 seeds at each of the four corners. The
-       controller bench with offsets at (k+0.4) and (k+0.6) steps is not built yet and is
-       listed in signoff/pending.
+       controller's testbench (``logic`` bench, row logic_bench) calibrates the model at
+       offsets of (k+0.4) and (k+0.6) steps of both signs for k = 0..14 and checks the code and
+       a residual within half a step.
    * - R2
      - Binary-weighted parallel trim units give their largest step near code 0, because the
        shift follows (Id/gm) ln(1 + kx). The first step is 2.5 mV at tt and 3.1 mV at ss_hot,
@@ -149,6 +150,20 @@ in its configuration.
      - `make drift`, 20 mismatch samples at tt, recorded outside CI. Worst drift 3.19 mV
        (1.6 LSB) for a trim found at 0 C and held at 110 C, 2.29 mV from 27 C. It is over half
        an LSB, so the background trim is the first mode after the specification.
+   * - R15
+     - A reset synchroniser added to the controller delays CAL_DONE and every frame by two
+       clock cycles. The benches read DVALID, the codes and CAL_DONE at fixed times, and the
+       trim bench stops the controller's clock at 2878 ns, so every converter bench and all
+       80 trim samples would fail.
+     - high
+     - Reset asserts asynchronously and releases through two flip-flops on the rising edge.
+       The cycle counter starts at 1 instead of 31 after the internal release, so the two
+       edges of the synchroniser are taken from the eight settle cycles and CAL_DONE still
+       rises on the 28th edge after the release of RST_N.
+     - ``logic`` bench: every calibration of the testbench checks that CAL_DONE rises after
+       the 28th edge, also with the clock held for 3 us in the search, and the reset test
+       checks every output after reset from an unknown state. Row cal_cycles at every corner
+       and every converter row, whose benches read at fixed times.
    * - R16
      - Once the core has a layout key, a planted fault that patches only the core's SPICE no
        longer reaches any simulation, which reads the extraction of the GDS.
@@ -157,7 +172,9 @@ in its configuration.
        fault that touches the core rebuilds the GDS (``build = "make layout"``). The DAC
        stays schematic, so the fault aimed at the model's ENOB goes there.
      - The faults check of ``signoff run`` in both configurations: the trim unit fault fails
-       trim_step through the GDS, and the layout fault is caught by LVS.
+       trim_step through the GDS, the layout fault is caught by LVS, and the DAC fault
+       (bit 8 built from 128 units) fails enob_model through the unit counts that the model
+       bench reads from the netlist.
    * - R17
      - The extracted core, the model's own transistor ramp, the drift run and the fault
        reruns add about 50 minutes to a sign-off run of 38 to 43 minutes.

@@ -67,11 +67,39 @@ foreach folder [lsort [glob -nocomplain -type d [file join $run spec *]]] {
     }
 }
 
+# wall time that each command bench prints for itself, its block runs and Icarus included
+set walls {}
+foreach folder [lsort [glob -nocomplain -type d [file join $run spec *]]] {
+    set bench [file tail $folder]
+    set runs 0
+    set total 0.0
+    set longest 0.0
+    foreach log [exec find $folder -name command.log] {
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line {^wall_seconds = ([0-9.]+)$} $text -> seconds]} {
+            continue
+        }
+        incr runs
+        set total [expr {$total + $seconds}]
+        set longest [expr {max($longest, $seconds)}]
+    }
+    if {$runs} {
+        lappend walls "| $bench | $runs | [format %.1f [expr {$total / 60}]] | [format %.1f [expr {$longest / 60}]] |"
+    }
+}
+
 set text "Results of $label, made by doc/results.tcl from its spec/values.csv.\n\n"
 append text [join $lines \n]
 append text "\n\nSimulation time of each bench in the same run, the total elapsed time that ngspice prints (rusage all) at the end of each run. Every run is one thread on one core, and the runs of the sine bench run side by side.\n\n"
 append text "| Bench | ngspice runs | minutes, all runs | longest run, minutes |\n| --- | --- | --- | --- |\n"
 append text [join $times \n]
+if {[llength $walls]} {
+    append text "\n\nWall time of each command bench that prints its own (wall_seconds), from start to its figures. It holds the block runs for the model's parameters and the Icarus or OpenROAD runs, and counts ngspice runs again that the table above lists.\n\n"
+    append text "| Bench | runs | minutes, all runs | longest run, minutes |\n| --- | --- | --- | --- |\n"
+    append text [join $walls \n]
+}
 if {$target eq ""} {
     puts $text
     exit 0

@@ -1,6 +1,8 @@
 package require Tcl 8.6
 package require json
 
+set start [clock milliseconds]
+
 proc fail {message} {
     puts stderr "flow: $message"
     exit 1
@@ -116,3 +118,4 @@ foreach corner {slow fast} {
     puts [format "slack_%s_ns = %.4f" $corner $worst]
 }
 puts "violations = $violations"
+puts "wall_seconds = [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]"

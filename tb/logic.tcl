@@ -1,6 +1,7 @@
 # the controller's self-checking testbench around the model, and its reset test
 
 set root [pwd]
+set start [clock milliseconds]
 
 proc run {folder name sources} {
     set vvp [file join $folder $name.vvp]
@@ -41,3 +42,4 @@ if {[catch {
 }
 puts "failures = $failures"
 puts "reset_unknown = $unknown"
+puts "wall_seconds = [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]"
