@@ -4,7 +4,7 @@ CORNER ?= tt
 
 rtl_sources := rtl/esker_ctrl.sv rtl/esker_ctrl_cosim.sv
 
-.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift
+.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift docs
 
 all: rtl layout
 
@@ -76,6 +76,15 @@ layout:
 
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/esker_comp_png.py
+
+# tables of the README and the datasheet, and the datasheet's curves, from one whole run
+RUN ?= build/signoff/esker
+LABEL ?= the run in $(RUN)
+
+docs:
+	tclsh doc/results.tcl $(RUN) "$(LABEL)" README.md
+	tclsh doc/datasheet.tcl $(RUN) "$(LABEL)" doc/datasheet.md
+	tclsh doc/plots.tcl $(RUN) doc
 
 clean:
 	rm -rf build
