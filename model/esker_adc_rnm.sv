@@ -23,7 +23,7 @@ module esker_adc_rnm #(
   real cp[0:10], cn[0:10];
   real cp_par, cn_par;
   real trip_p[0:15], trip_n[0:15], trip_ph[0:15], trip_nh[0:15];
-  real noise_v, delay_1mv, tau_regen, t_sample, tau_track;
+  real noise_v, delay_1mv, tau_regen, t_sample, tau_track, offset_v;
 
   // knobs for the controller's testbench, zero in every bench of the converter
   real  offset_shift = 0.0;
@@ -54,8 +54,8 @@ module esker_adc_rnm #(
   );
 
   // parameter file
-  // Each of the 95 names must be given exactly once; vref is the bench's and is read from the pin.
-  logic [94:0] seen = '0;
+  // Each of the 96 names must be given exactly once; vref is the bench's and is read from the pin.
+  logic [95:0] seen = '0;
 
   function automatic void fail(input string message);
     $fatal(1, "esker_adc_rnm: %s", message);
@@ -84,7 +84,7 @@ module esker_adc_rnm #(
     end
     $fclose(file);
     if (seen !== '1)
-      fail({path, " lacks some of the 95 parameters"});
+      fail({path, " lacks some of the 96 parameters"});
     if (tau_track <= 0.0 || t_sample < 0.0 || tau_regen <= 0.0 || delay_1mv <= 0.0)
       fail({path, ": a time constant or delay is not positive"});
   endfunction
@@ -104,6 +104,7 @@ module esker_adc_rnm #(
     else if (name == "tau_regen") begin tau_regen = value; set = 8;  end
     else if (name == "t_sample")  begin t_sample = value;  set = 9;  end
     else if (name == "tau_track") begin tau_track = value; set = 10; end
+    else if (name == "offset_v")  begin offset_v = value;  set = 95; end
     else if (name.len() == 3 && $sscanf(name, "cp%d", index) == 1 && index >= 0 && index <= 9)
       begin cp[index] = value; set = 11 + index; end
     else if (name.len() == 3 && $sscanf(name, "cn%d", index) == 1 && index >= 0 && index <= 9)
@@ -233,7 +234,7 @@ module esker_adc_rnm #(
 
   always @(posedge clk) begin
     if (cmp_en === 1'b1) begin
-      overdrive = top_p - top_n + noise_v * gauss() - (trip(trim_p, trim_n) + offset_shift);
+      overdrive = top_p - top_n + noise_v * gauss() - (trip(trim_p, trim_n) + offset_v + offset_shift);
       decision = overdrive > 0.0;
       if (flip_next) begin
         decision = !decision;

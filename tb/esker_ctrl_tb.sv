@@ -71,7 +71,7 @@ module esker_ctrl_tb #(
 
   // trip point left by the search, with the half unit off
   function automatic real residual();
-    residual = dut.trip(dut.trim_p, dut.trim_n) + dut.offset_shift;
+    residual = dut.trip(dut.trim_p, dut.trim_n) + dut.offset_v + dut.offset_shift;
   endfunction
 
   // power-up trim at an offset; the clock stops for hold ns after edge stop_edge when hold > 0

@@ -1,0 +1,11 @@
+* operating point of the vcm buffer on its own
+
+vavdd avdd 0 {vdd}
+vvref vref 0 {vref}
+xvcm vref vcm avdd 0 esker_vcm
+
+.control
+op
+let out = v(vcm)
+echo param vcm = $&out
+.endc
