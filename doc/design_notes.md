@@ -47,12 +47,15 @@ capacitance, and gave 5 mV. With cjd and cgdol, a 2 um latch tail still integrat
 2.2 fF integration caps, and the preamp is band-limited by 85 fF, which gives 204 uV rms at
 ss_hot (`noise` bench).
 
-### Tail headroom at ss_cold (open)
+### Tail headroom at ss_cold
 At input common mode 0.565 V and ss_cold the preamp tail sits at 0.105 V, 35 mV below saturation
 against a budget of 0.1 V above it. sg13_lv_nmos shows a strong reverse short-channel effect, so
 the 0.13 um pair has a threshold of 0.45 V there. A longer pair would fix the headroom but would
 need trim units of well over 10 um2 a bank at four times its length. The trim rows are met at
-every corner with the tail in the linear region, so the budget is left open.
+every corner with the tail in the linear region, and the converter ramp at ss_cold with the
+comparator at its lowest common mode (Vic 0.525 V, VCM 10 mV low, 0.562 V at the comparator)
+gave exact codes (crossings record), so the architecture's budget now accepts the tail in the
+linear region there.
 
 ## Comparator layout
 
@@ -94,6 +97,34 @@ With the extracted core the transistor sine at tt gave 9.88 bits, against 10.02 
 schematic core (clean-clone CI run of commit 9c7be82, and `signoff sim signoff/esker.toml sine
 --corner tt` before the layout). The row's 9.3 bits is met. The cause of the 0.14 bit is not
 found yet; the extracted core adds 315 fF of wiring, of which the inputs carry 12 fF each.
+
+## Model
+
+### Offset of the drawn latch missing from the trim table
+The first trim table of the model came from DC trip sweeps of the preamp outputs, as in the
+`trimdac` bench, and gave a trip point of 2e-8 V without trim. The clocked core decides at
+-0.50 to -0.78 mV over the four corners (delay deck of the `model` bench, extracted core), while
+the schematic core decides within 0.02 mV. The drawn core couples its preamp and latch outputs
+unevenly (preamp outn to latch outn 0.81 fF against 0.12 fF on the other side, q to latch outp
+0.58 fF against 0.06 fF). The parameter file now carries this offset (offset_v, the clocked trip
+point less the DC one), and the model adds it to every trim state. The power-up search sees it
+and trims it out with the rest. With it the model's ENOB at tt moved from 9.865 to 9.835 bits
+(`signoff sim signoff/esker.toml model --corner tt`).
+
+### Top-plate parasitic twice the estimate
+The parameter runs give 193 to 204 fF on each top plate besides its array, so the DAC's swing
+reaches the comparator at k = 0.92, against the plan's 0.96. The top switch, its dummies and the
+40 fF route account for about 89 fF, and the comparator's input with its Miller part for about
+110 fF. Codes do not depend on k, because the input and the DAC share the attenuation, and the
+comparator's noise referred to the input grows by 4 %. The model takes k from the run, so the
+figure is in every model result.
+
+### Decisions that depend on the last one
+The delay deck first found its trip point from 0.1 mV steps around the DC trip point, and those
+decisions went the wrong way because of the latch's own offset. The trip point also moves by
+some tens of uV with the previous decisions, and by up to 1 mV for the first decision after the
+operating point. The deck now finds the trip point by a binary search over ten clocked decisions
+and measures the delays at 10, 1 and 0.3 mV beyond it.
 
 ## Controller and benches
 
