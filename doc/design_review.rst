@@ -63,10 +63,10 @@ in its configuration.
      - medium
      - Input common mode VREF/2 +/- 25 mV and VCM within +/- 10 mV.
      - `make crossings`, recorded outside CI. The ramp at ss_cold and ff_cold with Vic
-       0.475 V and VCM 10 mV off either way gave exact codes, and so did the ramp at ss_cold
-       with Vic 0.55 V. Two runs at Vic 0.525 V did not finish within 60 minutes, and the top
-       plate loses up to 6.7 LSB over a conversion at ff, 1.08 V, 110 C (upper bound), more
-       than at 1.32 V. Both are listed in signoff/pending.
+       0.475 and 0.525 V and VCM 10 mV off either way gave exact codes, and so did the ramp at
+       ss_cold with Vic 0.55 V. The top plate loses up to 6.7 LSB over a conversion at ff,
+       1.08 V, 110 C (droop bench, an upper bound), more than at 1.32 V, and the converter
+       ramp gives exact codes at both.
    * - R6
      - An active trim bank adds gate capacitance to one top plate only, so an input common
        mode away from VREF/2 becomes a differential offset that calibration never sees.

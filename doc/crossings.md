@@ -119,32 +119,35 @@ conversion.
 | ss_cold | -10 | 0.475 | 0.610 | 0 | 64 192 320 448 576 704 832 960 | 0 |
 | ss_cold | -10 | 0.525 | 0.562 | 0 | 64 192 320 448 576 704 832 960 | 0 |
 | ss_cold | +10 | 0.475 | 0.630 | 16 | 64 192 320 448 576 704 832 960 | 0 |
-| ss_cold | +10 | 0.525 | | | not finished after 60 minutes | |
-| ss_cold | 0 | 0.5 | | | stopped (exit code -15) | |
+| ss_cold | +10 | 0.525 | 0.582 | 16 | 64 192 320 448 576 704 832 960 | 0 |
+| ss_cold | 0 | 0.5 | 0.596 | 0 | 64 192 320 448 576 704 832 960 | 0 |
 | ff_cold | -10 | 0.475 | 0.619 | 0 | 64 192 320 448 576 704 832 960 | 0 |
-| ff_cold | -10 | 0.525 | | | not finished after 60 minutes | |
+| ff_cold | -10 | 0.525 | 0.572 | 0 | 64 192 320 448 576 704 832 960 | 0 |
 | ff_cold | +10 | 0.475 | 0.639 | 0 | 64 192 320 448 576 704 832 960 | 0 |
-| ff_cold | +10 | 0.525 | | | not finished after 60 minutes | |
+| ff_cold | +10 | 0.525 | 0.592 | 0 | 64 192 320 448 576 704 832 960 | 0 |
 | ff_cold | 0 | 0.5 | 0.606 | 0 | 64 192 320 448 576 704 832 960 | 0 |
 | ff_hot_low_slow_rc | 0 | 0.5 | | | 64 192 320 448 576 704 832 960 | 0 |
 | ff_hot_low_fast_rc | 0 | 0.5 | | | 64 192 320 448 576 704 832 960 | 0 |
-| ff_hot_high | 0 | 0.5 | | | stopped before it finished | |
+| ff_hot_high | 0 | 0.5 | 0.609 | 16 | 64 192 320 448 576 704 832 960 | 0 |
 
 The three rows at the fast and hot crossings come from runs of one corner each (run folders
 `build/crossings/ramp_ff_hot_low_slow_rc`, `ramp_ff_hot_low_fast_rc` and `ramp_ff_hot_high`),
 of the form `signoff sim --schematic -j 1 bench/crossings/crossings.toml ramp_cm --corner
 ff_hot_low_slow_rc --at vic=0.5 --at vcm_shift=0.0`. Their codes are read from codes.txt.
 
-The three runs at Vic 0.525 V that did not finish ran while a whole sign-off run shared the
-machine, which makes one ngspice run about three times slower. Two of them and the nominal ss_cold run
-were started again with the machine less loaded, one run at a time each, for example
+The runs at Vic 0.525 V stopped at the bench's 60-minute limit the first time, while a whole
+sign-off run shared the machine, which makes one ngspice run about three times slower. Each was
+made again alone, one run at a time, for example
 
     signoff sim --schematic -j 1 bench/crossings/crossings.toml ramp_cm --corner ss_cold --at vic=0.525 \
-        --at vcm_shift=0.01 --out build/crossings/ramp_cm_rerun1
+        --at vcm_shift=0.01 --out build/crossings/ramp_cm_rerun9
 
-and they had not finished when this record was written, after 22 minutes of CPU time for
-each run at Vic 0.525 V, against about 12 minutes for a ramp at the locked corners. They are listed in
-signoff/pending.
+and the rows above come from those runs: ff_cold with VCM 10 mV low (`ramp_cm_rerun6`, 3779 CPU
+seconds), ss_cold nominal (`ramp_cm_rerun7`, 1745 s) and ff_hot_high (`ramp_ff_hot_high`,
+1304 s) on the circuit of commit 8032c73, and ss_cold and ff_cold with VCM 10 mV high
+(`ramp_cm_rerun9`, 4005 s, and `ramp_cm_rerun10`, 5081 s) on the same circuit with the controller's reset
+synchroniser of commit 98c55a4. A ramp at Vic 0.525 V takes five to six times the CPU of one at
+the locked corners, because the transient takes short steps around each decision there.
 
 The ramp at ss_cold with input common mode 0.55 V and VCM nominal, the case in which a
 converter run stopped with 'timestep too small' before the latch clock enable, ran through with
@@ -304,14 +307,16 @@ of more than 1.53 mV plus the half unit, about 2.6 mV. The same sample trimmed a
 - Every block works at the four crossing corners, and every row that holds at every corner is
   met there (block benches).
 - At ff, 1.08 V, 110 C the held top plate loses up to 6.7 LSB over a conversion (droop bench,
-  an upper bound). The converter ramp at that corner is not run yet.
-- The converter ramp gives exact codes at ss_cold and ff_cold with Vic 0.475 V and VCM 10 mV
-  off either way, at ss_cold with Vic 0.525 V and VCM 10 mV low, and at ss_cold with Vic 0.55 V.
-  Three runs at Vic 0.525 V did not finish.
+  an upper bound). The converter ramp at that corner, with either set of passives, and at ff,
+  1.32 V, 110 C gives exact codes.
+- The converter ramp gives exact codes at ss_cold and ff_cold with Vic 0.475 and 0.525 V and
+  VCM 10 mV off either way, and at ss_cold with Vic 0.55 V.
 - The trim found at VCM holds at the common mode of conversion within one step of the fine
   ramp (0.235 mV).
-- Under mismatch every trim bank is monotonic, but the largest step exceeds the plan's 2.6 mV
-  in 12 of 30 samples (3.06 mV), and one unit's spread is 0.41 mV.
+- Under mismatch every trim bank is monotonic, but one unit's step spread is 0.41 mV against
+  the plan's 0.4 mV, and the largest step of a sample reaches 3.06 mV (12 of 30 samples have a
+  step above 2.6 mV, the plan's limit for the steps without mismatch, which are at most
+  2.07 mV at tt).
 - The offset drifts by up to 3.19 mV (1.6 LSB) from a power-up at 0 C to 110 C.
 - The DC search leaves one sample at 1.53 mV after trim with a power-up at 0 C, at tt.
 
@@ -327,6 +332,7 @@ CPU time of each command, from `/usr/bin/time` in the make targets (user seconds
 | droop at the locked corners (`build/crossings/droop`) | 81 |
 | ramp at the common-mode edges (`build/crossings/ramp_cm`, with the three runs stopped at 60 minutes) | 29222 |
 | ramp at Vic 0.55 V (`build/crossings/ramp_cm_high`) | 1970 |
+| ramps run again alone (`ramp_cm_rerun6`, `rerun7`, `rerun9`, `rerun10`, `ramp_ff_hot_high`) | 15914 |
 | trim at the common mode of conversion (`build/crossings/trim_cm`) | 3675 |
 | drift (`build/sweeps/drift`) | 276 |
 | trim-step mismatch (`build/sweeps/trimdac_mismatch`) | 428 |
