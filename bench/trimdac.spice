@@ -9,6 +9,10 @@ einp inps 0 vol='0.6 + v(diff)/2'
 einn inns 0 vol='0.6 - v(diff)/2'
 rinp inps inp 1k
 rinn inns inn 1k
+* the DAC top plates that the comparator sees in the converter: 512 units of 2.17 fF and
+* about 0.2 pF of wiring; they take the latch's kickback in the clocked transient
+cinp inp 0 1.3p
+cinn inn 0 1.3p
 * clock low for the dc sweeps; it runs only in the transient for the supply current
 vclk clk 0 pulse(0 {dvdd} 62.5n 100p 100p {31.25n - 100p} 62.5n)
 

@@ -188,3 +188,13 @@ machine less loaded. The results are in the crossings record.
 At ss_hot the top plates had not settled from the jump of the test voltage when the first
 decision of the fine ramp was recorded, 4 ns later, so the record did not ramp in one direction
 and the offset script refused it. Edges less than 100 ns after a jump are now left out.
+
+### Core current transient stopped at ff_cold
+The clocked transient that gives the core's supply and reference currents drove the comparator
+inputs through 1 kOhm with no capacitance. At ff_cold the latch's kickback on that bare node
+stopped the run with 'timestep too small' on `inp` 0.2 ns after the first clock edge, so the
+whole `trimdac` run gave no value in the sign-off (core_trim_range and trim_range at ff_cold).
+The bench now loads each input with the 1.3 pF that the DAC's top plate presents in the
+converter. The DC sweeps do not see the capacitors; the transient runs at every corner
+(`signoff sim signoff/esker_comp.toml trimdac`, extracted core: 47.87 uA from AVDD at ff_cold,
+40.03 uA at tt).
