@@ -17,27 +17,6 @@ proc fail {message} {
     exit 1
 }
 
-# where a row's figure comes from, also for a row that the run did not give
-proc source_of {run row table} {
-    set bench [bench_of $row]
-    switch -- $bench {
-        model - modelramp {return model}
-        logic {return "controller RTL"}
-        flow {return "routed controller"}
-    }
-    if {[regexp {\.(area_um2|width_um|height_um)$} [dict get $row figure]]} {
-        return "drawn core"
-    }
-    set name [dict get $row name]
-    if {[dict exists $table $name]} {
-        return [netlist_of $run $bench [dict get $table $name netlist]]
-    }
-    if {[llength [glob -nocomplain [file join $run spec $bench * cells.spice]]]} {
-        return [netlist_of $run $bench ""]
-    }
-    return "not run"
-}
-
 # corners at which a row is judged; the area is one figure of the layout
 proc judged {row} {
     global corners

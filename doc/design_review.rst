@@ -94,7 +94,10 @@ in its configuration.
      - The ENOB budget left out distortion and took MIM mismatch as 0.3 mV.
      - low
      - Budget restated with distortion at -0.5 dBFS. Comparator noise target 0.25 mV.
-     - The model is not built yet and is listed in signoff/pending.
+     - ``model`` bench at every corner, row enob_model: 9.791 to 9.86 bits on the model with
+       parameters from the extracted core (clean-clone CI run of commit df9ce37). The model
+       takes the nominal capacitors of the DAC netlist, so MIM mismatch is not in this
+       figure.
    * - R10
      - The sampling time constant left out the top switch in series. With SMP on during
        calibration a moving input pushes charge through the top switches.
@@ -182,4 +185,5 @@ in its configuration.
      - The model's figures are split into two benches. The drift and the crossings are make
        targets outside CI. The latch enable lets the ``trim`` and ``sine`` benches run at
        reltol 1e-3. Each bench's simulation time is printed in the README.
-     - CI wall time and the table of bench times in the README, from one whole run.
+     - CI wall time and the table of bench times in the README, from one whole run: the
+       clean-clone CI run of commit df9ce37 took 2557 s (42.6 minutes) on this machine.

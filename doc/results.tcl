@@ -21,7 +21,7 @@ set rows [concat [read_rows [file join $root signoff esker.limits.toml]] [read_r
 set table [read_values $run $rows]
 set netlists {}
 dict for {name entry} $table {
-    dict set netlists $name [netlist_of $run [bench_of [dict get $entry row]] [dict get $entry netlist]]
+    dict set netlists $name [source_of $run [dict get $entry row] $table]
 }
 
 set lines {}

@@ -82,6 +82,27 @@ proc netlist_of {run bench fallback} {
     return schematic
 }
 
+# where a row's figure comes from, also for a row that the run did not give
+proc source_of {run row table} {
+    set bench [bench_of $row]
+    switch -- $bench {
+        model - modelramp {return model}
+        logic {return "controller RTL"}
+        flow {return "routed controller"}
+    }
+    if {[regexp {\.(area_um2|width_um|height_um)$} [dict get $row figure]]} {
+        return "drawn core"
+    }
+    set name [dict get $row name]
+    if {[dict exists $table $name]} {
+        return [netlist_of $run $bench [dict get $table $name netlist]]
+    }
+    if {[llength [glob -nocomplain [file join $run spec $bench * cells.spice]]]} {
+        return [netlist_of $run $bench ""]
+    }
+    return "not run"
+}
+
 # Reads spec/values.csv of a run against the rows, and returns a dict by row name of the worst
 # value at each corner, the row itself and the netlist column ("layout" for the area).
 proc read_values {run rows} {

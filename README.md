@@ -101,21 +101,24 @@ from the folder of one whole sign-off run.
 ## Results
 
 The figures below come from one whole `signoff run signoff/esker.toml`, made by `.ci/run` in a
-clean clone of commit 72d2a94 with an empty HOME on this machine (8 cores, shared during that run
-with up to three ngspice runs of the crossing sweep). Every bench that holds esker_comp simulated the
-C-only extraction of the drawn core inside the otherwise schematic converter (Netlist column);
-the DAC, the top switches and the VCM buffer are schematic. No figure comes from a model, because
-the real-number model is not built yet. The comparator noise is an estimate from `.noise` (ngspice
+clean clone of commit df9ce37 with an empty HOME on this machine (8 cores, with nothing else
+running). Every bench that holds esker_comp simulated the C-only extraction of the drawn core
+inside the otherwise schematic converter (Netlist column); the DAC, the top switches and the VCM
+buffer are schematic. The rows enob_model and model_agreement come from the real-number model,
+whose parameters the `model` and `modelramp` benches simulated in the same run from the block
+netlists with the extracted core; model_agreement compares it with the transistor-level ramp run
+beside it. The logic rows come from Icarus runs of the controller's RTL, and the flow rows from
+the routed controller. The comparator noise is an estimate from `.noise` (ngspice
 has no periodic noise analysis), here on the extracted core, which gives 195.5 uV against
 204.4 uV on the schematic at ss_hot. The same run of `signoff run signoff/esker_comp.toml` gave
 SIGNOFF PASS: zero DRC errors, an LVS match, and the trim range of the extracted core at every
-corner. The stretch row of 0.8 mV residual offset is missed at every corner. Rows that are not
-built yet, and the other open items, are listed in `signoff/pending`, and `signoff run` ends in
-SIGNOFF OPEN.
+corner. Both runs ended in SIGNOFF PASS, and all four planted faults were caught. The stretch row
+of 0.8 mV residual offset is missed at every corner. The two open findings of the recorded
+sweeps, which no locked row judges, are listed in `signoff/pending`.
 
 <!-- results: written by doc/results.tcl, do not edit by hand -->
 
-Results of the clean-clone CI run of commit 72d2a94, made by doc/results.tcl from its spec/values.csv.
+Results of the clean-clone CI run of commit df9ce37, made by doc/results.tcl from its spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -123,7 +126,15 @@ Results of the clean-clone CI run of commit 72d2a94, made by doc/results.tcl fro
 | cal_cycles | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core | ramp |
 | comparator_noise | <= 400 | uV |  | 195.5 |  |  | extracted core | noise |
 | core_area | printed | um2 | 2852 |  |  |  | drawn core | esker_comp |
+| enob_model | >= 9.3 | bits | 9.835 | 9.791 | 9.86 | 9.849 | model | model |
+| enob_model_stretch | >= 9.6 (stretch) | bits | 9.835 | 9.791 | 9.86 | 9.849 | model | model |
+| flow_slack_fast | >= 0 | ns | 0.1265 |  |  |  | routed controller | flow |
+| flow_slack_slow | >= 0 | ns | 0.3684 |  |  |  | routed controller | flow |
+| flow_violations | <= 0 | violations | 0 |  |  |  | routed controller | flow |
 | input_hold | <= 0.5 | LSB | 0.001024 | 0.003072 | 0.001536 | 0.000768 | extracted core | hold |
+| logic_bench | <= 0 | failures | 0 |  |  |  | controller RTL | logic |
+| logic_reset | <= 0 | outputs | 0 |  |  |  | controller RTL | logic |
+| model_agreement | <= 1 | LSB | 0 | 0 | 0 | 0 | model | modelramp |
 | offset_after_trim | <= 1.5 | mV | 1.304 | 1.052 | 1.055 | 1.307 | extracted core | trim |
 | offset_after_trim_stretch | <= 0.8 (stretch) | mV | 1.304 | 1.052 | 1.055 | 1.307 | extracted core | trim |
 | offset_before_trim | printed | mV | 7.313 | 7.34 | 7.427 | 7.291 | extracted core | trim |
@@ -139,22 +150,33 @@ Simulation time of each bench in the same run, the total elapsed time that ngspi
 
 | Bench | ngspice runs | minutes, all runs | longest run, minutes |
 | --- | --- | --- | --- |
-| hold | 4 | 6.7 | 1.8 |
+| hold | 4 | 3.2 | 1.0 |
+| modelramp | 4 | 58.3 | 20.2 |
 | noise | 1 | 0.0 | 0.0 |
-| pstep | 4 | 53.9 | 17.7 |
-| ramp | 4 | 78.1 | 33.8 |
-| sine | 8 | 97.3 | 12.4 |
-| trim | 80 | 114.7 | 1.9 |
-| trimdac | 4 | 2.9 | 1.0 |
-| vcmloop | 4 | 0.1 | 0.0 |
+| pstep | 4 | 31.0 | 13.0 |
+| ramp | 4 | 53.9 | 21.2 |
+| sine | 8 | 59.3 | 7.6 |
+| trim | 80 | 86.3 | 1.5 |
+| trimdac | 4 | 2.2 | 0.6 |
+| vcmloop | 4 | 0.0 | 0.0 |
+
+Wall time of each command bench that prints its own (wall_seconds), from start to its figures. It holds the block runs for the model's parameters and the Icarus or OpenROAD runs, and counts ngspice runs again that the table above lists.
+
+| Bench | runs | minutes, all runs | longest run, minutes |
+| --- | --- | --- | --- |
+| flow | 1 | 2.9 | 2.9 |
+| logic | 1 | 0.0 | 0.0 |
+| model | 4 | 7.7 | 2.1 |
+| modelramp | 4 | 58.3 | 20.2 |
 
 <!-- end of results -->
 
-That `.ci/run` took 2431 s (40.5 minutes) of wall time, 2397 s of it in the sign-off of esker.
-The sine bench runs its eight segments at once, so it holds eight cores for its longest segment.
-Elapsed times grow when many runs share the machine: the ramp at tt took 690 s with about four
-other runs beside it (`signoff sim signoff/esker.toml ramp --corner tt`, on an earlier build of
-the layout) and 2027 s in that run, so the times in the table are those of a loaded machine.
+That `.ci/run` took 2557 s (42.6 minutes) of wall time, 2522 s of it in the sign-off of esker
+(2352 s for the rows, 170 s for the faults). The sine bench runs its eight segments at once, so
+it holds eight cores for its longest segment. Elapsed times grow when many runs share the
+machine: the ramp at tt took 690 s with about four other runs beside it (`signoff sim
+signoff/esker.toml ramp --corner tt`, on an earlier build of the layout) and 1272 s in that run,
+so the times in the table are those of a loaded machine.
 
 ## Offset drift and crossings
 

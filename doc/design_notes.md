@@ -40,6 +40,19 @@ length on the 10 nm grid, and a bank with its half unit takes 3.46 um2 of the 3.
 The spread of a single step in a 30-seed run of the preamplifier at tt fell from 0.30 to
 0.24 mV, and the worst residual of the 20 samples at tt fell to 1.11 mV.
 
+### Step spread a unit over the plan's 0.4 mV
+The plan asks for a mismatch sigma of at most 0.4 mV for each trim step. Three designs of the
+units were run: widths graded from the logarithmic law alone (steps 2.1 to 2.7 mV without
+mismatch), per-unit width correction from the simulated steps (largest step 2.07 mV at tt without
+mismatch, units 0.52 um long), and the units lengthened to 0.72 um at 0.18 to 0.23 um2 (previous
+note). The last is the best: in `make trimdac-mismatch` (30 samples at tt, schematic) one unit's
+step (bank n, unit 5) has a sigma of 0.41 mV, while the others lie between 0.19 and 0.32 mV
+(0.26 mV on average) and the same unit of bank p, of the same geometry, gives 0.29 mV. Every bank
+is monotonic, and the largest step of a sample reaches 3.06 mV. A bank with its half unit takes
+3.46 of the 3.6 um2 that the plan allows for its gate capacitance, so the units cannot all grow
+by the 5 % of area that a 2.5 % smaller sigma needs. The item stays open in the pending list
+with the figure of 0.41 mV.
+
 ### Latch noise
 The first estimate of the latch's own noise used PSP's cdd, a transcapacitance, as the node
 capacitance, and gave 5 mV. With cjd and cgdol, a 2 um latch tail still integrated for only
