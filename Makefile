@@ -4,7 +4,7 @@ CORNER ?= tt
 
 rtl_sources := rtl/esker_ctrl.sv rtl/esker_ctrl_cosim.sv
 
-.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift docs
+.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift coldtrim docs
 
 all: rtl layout
 
@@ -65,6 +65,23 @@ drift:
 	cat build/sweeps/drift.txt; \
 	for run in build/sweeps/drift/spec/drift/*; do \
 		echo "$${run##*/}: $$(grep -E '^(trim_code|offset_before_mv|trip_up_mv|trip_cold_mv|trip_hot_mv|drift_mv) = ' $$run/run.log | tr '\n' ' ')"; \
+	done; \
+	exit $$status
+
+# the controller's clocked trim search with power-up at 0 C and tt models, 20 mismatch samples,
+# on the schematic core and on the extracted core
+coldtrim: rtl layout
+	mkdir -p build/sweeps
+	status=0; \
+	$(sweep) $(CONFIG) trim --corner tt --at temp=0 --samples 20 --out build/sweeps/coldtrim_schematic \
+		> build/sweeps/coldtrim_schematic.txt 2>&1 || status=1; \
+	/usr/bin/time -f "cpu_seconds = %U user, %S system" signoff sim -j 3 $(CONFIG) trim --corner tt --at temp=0 \
+		--samples 20 --out build/sweeps/coldtrim_extracted > build/sweeps/coldtrim_extracted.txt 2>&1 || status=1; \
+	for netlist in schematic extracted; do \
+		cat build/sweeps/coldtrim_$$netlist.txt; \
+		for run in build/sweeps/coldtrim_$$netlist/spec/trim/*; do \
+			echo "$$netlist $${run##*/}: $$(grep -hE '^(trim_code|offset_before_mv|offset_after_mv) = ' $$run/*.log | tr '\n' ' ')"; \
+		done; \
 	done; \
 	exit $$status
 

@@ -108,6 +108,30 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtn$code dc = 0
 end
 
+* half unit of each bank alone
+alter vtp0 dc = $highv
+let low = $zero - 0.004
+let top = $zero + 0.004
+dc vdiff $&low $&top 0.0001
+let trip = 1
+meas dc trip when v(xdut.outp) = v(xdut.outn)
+if abs(trip - $zero) > 0.0039
+  set failed = 1
+end
+set halfp = $&trip
+alter vtp0 dc = 0
+alter vtn0 dc = $highv
+let low = $zero - 0.004
+let top = $zero + 0.004
+dc vdiff $&low $&top 0.0001
+let trip = 1
+meas dc trip when v(xdut.outp) = v(xdut.outn)
+if abs(trip - $zero) > 0.0039
+  set failed = 1
+end
+set halfn = $&trip
+alter vtn0 dc = 0
+
 * steps, tp moves the trip point negative and tn positive
 setplot new
 let tp = vector(16)
@@ -152,6 +176,10 @@ if $failed = 0
   echo range_mv = $&range
   echo step_mv = $&stepmean
   echo step_max_mv = $&stepmax
+  let halfpmv = 1000 * ($zero - $halfp)
+  let halfnmv = 1000 * ($halfn - $zero)
+  echo half_p_mv = $&halfpmv
+  echo half_n_mv = $&halfnmv
 else
   echo error: a trip point was not found where it was expected
 end
