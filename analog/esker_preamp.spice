@@ -14,75 +14,75 @@ xcbandp OUTN AVSS cap_cmim w=7.5u l=7.5u  ; 85 fF, band limit near 100 MHz for n
 xcbandn OUTP AVSS cap_cmim w=7.5u l=7.5u  ; 85 fF, band limit near 100 MHz for noise
 
 * trim bank p
-* units at 0.77 um for step matching, widths from simulated steps because the kit's reverse
+* units at 0.72 um for step matching, widths from simulated steps because the kit's reverse
 * short-channel effect makes a longer unit stronger per square
-xmtp15 OUTN INP sp15 AVSS sg13_lv_nmos w=0.33u l=0.77u  ; unit 15, graded for equal steps
+xmtp15 OUTN INP sp15 AVSS sg13_lv_nmos w=0.32u l=0.72u  ; unit 15, graded for equal steps
 xmsp15 sp15 gp15 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp14 OUTN INP sp14 AVSS sg13_lv_nmos w=0.325u l=0.77u  ; unit 14, graded for equal steps
+xmtp14 OUTN INP sp14 AVSS sg13_lv_nmos w=0.32u l=0.72u  ; unit 14, graded for equal steps
 xmsp14 sp14 gp14 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp13 OUTN INP sp13 AVSS sg13_lv_nmos w=0.315u l=0.77u  ; unit 13, graded for equal steps
+xmtp13 OUTN INP sp13 AVSS sg13_lv_nmos w=0.31u l=0.72u  ; unit 13, graded for equal steps
 xmsp13 sp13 gp13 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp12 OUTN INP sp12 AVSS sg13_lv_nmos w=0.31u l=0.77u  ; unit 12, graded for equal steps
+xmtp12 OUTN INP sp12 AVSS sg13_lv_nmos w=0.30u l=0.72u  ; unit 12, graded for equal steps
 xmsp12 sp12 gp12 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp11 OUTN INP sp11 AVSS sg13_lv_nmos w=0.305u l=0.77u  ; unit 11, graded for equal steps
+xmtp11 OUTN INP sp11 AVSS sg13_lv_nmos w=0.30u l=0.72u  ; unit 11, graded for equal steps
 xmsp11 sp11 gp11 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp10 OUTN INP sp10 AVSS sg13_lv_nmos w=0.30u l=0.77u  ; unit 10, graded for equal steps
+xmtp10 OUTN INP sp10 AVSS sg13_lv_nmos w=0.29u l=0.72u  ; unit 10, graded for equal steps
 xmsp10 sp10 gp10 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp9 OUTN INP sp9 AVSS sg13_lv_nmos w=0.29u l=0.77u  ; unit 9, graded for equal steps
+xmtp9 OUTN INP sp9 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 9, graded for equal steps
 xmsp9 sp9 gp9 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp8 OUTN INP sp8 AVSS sg13_lv_nmos w=0.29u l=0.77u  ; unit 8, graded for equal steps
+xmtp8 OUTN INP sp8 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 8, graded for equal steps
 xmsp8 sp8 gp8 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp7 OUTN INP sp7 AVSS sg13_lv_nmos w=0.28u l=0.77u  ; unit 7, graded for equal steps
+xmtp7 OUTN INP sp7 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 7, graded for equal steps
 xmsp7 sp7 gp7 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp6 OUTN INP sp6 AVSS sg13_lv_nmos w=0.28u l=0.77u  ; unit 6, graded for equal steps
+xmtp6 OUTN INP sp6 AVSS sg13_lv_nmos w=0.27u l=0.72u  ; unit 6, graded for equal steps
 xmsp6 sp6 gp6 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp5 OUTN INP sp5 AVSS sg13_lv_nmos w=0.27u l=0.77u  ; unit 5, graded for equal steps
+xmtp5 OUTN INP sp5 AVSS sg13_lv_nmos w=0.27u l=0.72u  ; unit 5, graded for equal steps
 xmsp5 sp5 gp5 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp4 OUTN INP sp4 AVSS sg13_lv_nmos w=0.27u l=0.77u  ; unit 4, graded for equal steps
+xmtp4 OUTN INP sp4 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 4, graded for equal steps
 xmsp4 sp4 gp4 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp3 OUTN INP sp3 AVSS sg13_lv_nmos w=0.26u l=0.77u  ; unit 3, graded for equal steps
+xmtp3 OUTN INP sp3 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 3, graded for equal steps
 xmsp3 sp3 gp3 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp2 OUTN INP sp2 AVSS sg13_lv_nmos w=0.26u l=0.77u  ; unit 2, graded for equal steps
+xmtp2 OUTN INP sp2 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 2, graded for equal steps
 xmsp2 sp2 gp2 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp1 OUTN INP sp1 AVSS sg13_lv_nmos w=0.26u l=0.77u  ; unit 1, graded for equal steps
+xmtp1 OUTN INP sp1 AVSS sg13_lv_nmos w=0.25u l=0.72u  ; unit 1, graded for equal steps
 xmsp1 sp1 gp1 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp0a OUTN INP midp0 AVSS sg13_lv_nmos w=0.28u l=0.45u  ; half unit at 0.45 um, leaves the units the gate area
-xmtp0b midp0 INP sp0 AVSS sg13_lv_nmos w=0.28u l=0.45u  ; half unit in series, half a step at tt
+xmtp0a OUTN INP midp0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit, unit geometry so it tracks the units
+xmtp0b midp0 INP sp0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit in series, half a step at tt
 xmsp0 sp0 gp0 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
 
 * trim bank n
-xmtn15 OUTP INN sn15 AVSS sg13_lv_nmos w=0.33u l=0.77u  ; unit 15, graded for equal steps
+xmtn15 OUTP INN sn15 AVSS sg13_lv_nmos w=0.32u l=0.72u  ; unit 15, graded for equal steps
 xmsn15 sn15 gn15 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn14 OUTP INN sn14 AVSS sg13_lv_nmos w=0.325u l=0.77u  ; unit 14, graded for equal steps
+xmtn14 OUTP INN sn14 AVSS sg13_lv_nmos w=0.32u l=0.72u  ; unit 14, graded for equal steps
 xmsn14 sn14 gn14 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn13 OUTP INN sn13 AVSS sg13_lv_nmos w=0.315u l=0.77u  ; unit 13, graded for equal steps
+xmtn13 OUTP INN sn13 AVSS sg13_lv_nmos w=0.31u l=0.72u  ; unit 13, graded for equal steps
 xmsn13 sn13 gn13 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn12 OUTP INN sn12 AVSS sg13_lv_nmos w=0.31u l=0.77u  ; unit 12, graded for equal steps
+xmtn12 OUTP INN sn12 AVSS sg13_lv_nmos w=0.30u l=0.72u  ; unit 12, graded for equal steps
 xmsn12 sn12 gn12 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn11 OUTP INN sn11 AVSS sg13_lv_nmos w=0.305u l=0.77u  ; unit 11, graded for equal steps
+xmtn11 OUTP INN sn11 AVSS sg13_lv_nmos w=0.30u l=0.72u  ; unit 11, graded for equal steps
 xmsn11 sn11 gn11 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn10 OUTP INN sn10 AVSS sg13_lv_nmos w=0.30u l=0.77u  ; unit 10, graded for equal steps
+xmtn10 OUTP INN sn10 AVSS sg13_lv_nmos w=0.29u l=0.72u  ; unit 10, graded for equal steps
 xmsn10 sn10 gn10 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn9 OUTP INN sn9 AVSS sg13_lv_nmos w=0.29u l=0.77u  ; unit 9, graded for equal steps
+xmtn9 OUTP INN sn9 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 9, graded for equal steps
 xmsn9 sn9 gn9 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn8 OUTP INN sn8 AVSS sg13_lv_nmos w=0.29u l=0.77u  ; unit 8, graded for equal steps
+xmtn8 OUTP INN sn8 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 8, graded for equal steps
 xmsn8 sn8 gn8 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn7 OUTP INN sn7 AVSS sg13_lv_nmos w=0.28u l=0.77u  ; unit 7, graded for equal steps
+xmtn7 OUTP INN sn7 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 7, graded for equal steps
 xmsn7 sn7 gn7 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn6 OUTP INN sn6 AVSS sg13_lv_nmos w=0.28u l=0.77u  ; unit 6, graded for equal steps
+xmtn6 OUTP INN sn6 AVSS sg13_lv_nmos w=0.27u l=0.72u  ; unit 6, graded for equal steps
 xmsn6 sn6 gn6 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn5 OUTP INN sn5 AVSS sg13_lv_nmos w=0.27u l=0.77u  ; unit 5, graded for equal steps
+xmtn5 OUTP INN sn5 AVSS sg13_lv_nmos w=0.27u l=0.72u  ; unit 5, graded for equal steps
 xmsn5 sn5 gn5 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn4 OUTP INN sn4 AVSS sg13_lv_nmos w=0.27u l=0.77u  ; unit 4, graded for equal steps
+xmtn4 OUTP INN sn4 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 4, graded for equal steps
 xmsn4 sn4 gn4 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn3 OUTP INN sn3 AVSS sg13_lv_nmos w=0.26u l=0.77u  ; unit 3, graded for equal steps
+xmtn3 OUTP INN sn3 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 3, graded for equal steps
 xmsn3 sn3 gn3 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn2 OUTP INN sn2 AVSS sg13_lv_nmos w=0.26u l=0.77u  ; unit 2, graded for equal steps
+xmtn2 OUTP INN sn2 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 2, graded for equal steps
 xmsn2 sn2 gn2 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn1 OUTP INN sn1 AVSS sg13_lv_nmos w=0.26u l=0.77u  ; unit 1, graded for equal steps
+xmtn1 OUTP INN sn1 AVSS sg13_lv_nmos w=0.25u l=0.72u  ; unit 1, graded for equal steps
 xmsn1 sn1 gn1 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn0a OUTP INN midn0 AVSS sg13_lv_nmos w=0.28u l=0.45u  ; half unit at 0.45 um, leaves the units the gate area
-xmtn0b midn0 INN sn0 AVSS sg13_lv_nmos w=0.28u l=0.45u  ; half unit in series, half a step at tt
+xmtn0a OUTP INN midn0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit, unit geometry so it tracks the units
+xmtn0b midn0 INN sn0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit in series, half a step at tt
 xmsn0 sn0 gn0 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
 
 * tp buffers

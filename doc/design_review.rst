@@ -153,6 +153,8 @@ in its configuration.
      - `make drift`, 20 mismatch samples at tt, recorded outside CI. Worst drift 3.19 mV
        (1.6 LSB) for a trim found at 0 C and held at 110 C, 2.29 mV from 27 C. It is over half
        an LSB, so the background trim is the first mode after the specification.
+       `make coldtrim`, the ``trim`` bench at tt with a power-up at 0 C: worst residual
+       1.30 mV on the extracted core, and 1.52 mV for one of 20 on the schematic core.
    * - R15
      - A reset synchroniser added to the controller delays CAL_DONE and every frame by two
        clock cycles. The benches read DVALID, the codes and CAL_DONE at fixed times, and the

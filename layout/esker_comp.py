@@ -468,9 +468,7 @@ def trim_slice(frame, preamp, side, bit, u, rows):
     # units and switch
     for name in names:
         unit = Mos(frame, preamp[name], u, GATE_ROW, order="ds")
-        # the contact sits at the poly's left end, so the half units and the longer units
-        # that face them across the input channel share it instead of abutting
-        unit.gate_to(0.0, unit.polys[0].left + 0.2)
+        unit.gate_to(0.0)
         for index, net in enumerate(unit.nets):
             unit.strip_to(index, track(net))
         u += unit.body.width() + 0.3

@@ -113,8 +113,9 @@ has no periodic noise analysis), here on the extracted core, which gives 195.5 u
 204.4 uV on the schematic at ss_hot. The same run of `signoff run signoff/esker_comp.toml` gave
 SIGNOFF PASS: zero DRC errors, an LVS match, and the trim range of the extracted core at every
 corner. Both runs ended in SIGNOFF PASS, and all four planted faults were caught. The stretch row
-of 0.8 mV residual offset is missed at every corner. The two open findings of the recorded
-sweeps, which no locked row judges, are listed in `signoff/pending`.
+of 0.8 mV residual offset is missed at every corner. The one open finding of the recorded
+sweeps, the step spread of one trim unit, which no locked row judges, is listed in
+`signoff/pending`.
 
 <!-- results: written by doc/results.tcl, do not edit by hand -->
 
@@ -184,9 +185,12 @@ The trim is found once, at power-up. `make drift` (20 mismatch samples at tt, sc
 controller's search done by DC trip sweeps) gives a worst change of the trimmed offset of
 3.19 mV (1.6 LSB) for a code found at 0 C and held at 110 C, and 2.29 mV for a code found at
 27 C. Nine of the 20 samples drift by more than half an LSB after a power-up at 0 C, so the
-background trim between conversions is the first mode after the specification is met. The
-crossing runs of `make crossings` and the trim-step mismatch sweep of `make trimdac-mismatch`
-are recorded in `doc/crossings.md`, and their open findings are listed in `signoff/pending`.
+background trim between conversions is the first mode after the specification is met.
+`make coldtrim` runs the `trim` bench at tt with a power-up at 0 C: the worst residual of 20
+samples is 1.30 mV on the extracted core, and one sample of a second set of 20, on the schematic
+core, keeps 1.52 mV. The crossing runs of `make crossings` and the trim-step mismatch sweep of
+`make trimdac-mismatch` are recorded in `doc/crossings.md` with these sweeps, and the step spread
+that misses the plan is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -222,7 +226,7 @@ Write the README's and the datasheet's tables and the datasheet's curves from a 
     make docs RUN=build/signoff/esker LABEL="the run of commit 1234567"
 
 The sweeps outside CI are make targets whose results are recorded in `doc/crossings.md`:
-`make crossings`, `make trimdac-mismatch` and `make drift`.
+`make crossings`, `make trimdac-mismatch`, `make drift` and `make coldtrim`.
 
 `bash .ci/run` installs what it uses, builds everything, runs the tests and then `signoff run` on
 each configuration in `signoff/`.

@@ -6,13 +6,14 @@ converter to the combinations that those corners leave out, to the edges of the 
 common-mode ranges, and through two mismatch sweeps that CI does not make: the spread of the trim
 steps and the drift of the trimmed offset when the die warms up after power-up.
 
-Every figure in this document is from the schematic: every block on transistors with the kit's
+Every figure in this document is from the schematic (every block on transistors with the kit's
 models and estimated wire loads, simulated in ngspice with `--schematic`, so the drawn comparator
-core is not in these runs. None is from an extracted layout or from the model. The circuit is the
+core is not in these runs), except the second run of the clocked trim at 0 C, which simulates the
+extracted core as CI does. None is from the model. The circuit is the
 one of commit 071a07d (latch clock enable), which the later commits did not change. The runs were
 made on this machine with at most three simulations at a time, and every command below is the
-one that made the figures under it. The make targets `crossings`, `trimdac-mismatch` and `drift`
-repeat them, and leave the run folders under `build/`.
+one that made the figures under it. The make targets `crossings`, `trimdac-mismatch`, `drift`
+and `coldtrim` repeat them, and leave the run folders under `build/`.
 
 ## Configurations
 
@@ -56,6 +57,7 @@ Each block's shortest bench was run once at each crossing:
 | trim range, smaller sign (mV) | trimdac | trim_range, at least 25 | 27.92 | 33.60 | 31.61 | 28.39 |
 | mean trim step (mV) | trimdac | trim_step, 1.8 to 2.2 at tt only | 1.861 | 2.240 | 2.108 | 1.893 |
 | largest trim step (mV) | trimdac | printed | 1.967 | 2.285 | 2.135 | 1.916 |
+| half unit's shift, bank p (mV) | trimdac | printed | 0.927 | 1.182 | 1.105 | 0.949 |
 | comparator noise, estimate from .noise (uV rms) | noise | comparator_noise, at most 400 at ss_hot | 151.1 | 228.7 | 238.5 | 219.2 |
 | VCM loop phase margin, no load and both tops on (deg) | vcmloop | vcm_stability, at least 60 | 85.8, 91.4 | 88.9, 91.7 | 88.7, 92.1 | 85.7, 89.1 |
 | VCM loop unity-gain frequency, no load and both tops on (MHz) | vcmloop | printed | 7.48, 4.35 | 4.91, 2.83 | 6.46, 3.74 | 7.04, 4.08 |
@@ -66,6 +68,13 @@ sim` reports trim_step as missed at ff_hot_low_slow_rc (2.240 mV) because `--cor
 each row's corners, but that row is judged at tt only. It is the one reason that the command
 ends with a non-zero status. The largest step stays under the 2.6 mV of the plan at every
 crossing. The noise figure is an estimate from `.noise`, as the bench states.
+
+The half unit's shift was added to the `trimdac` deck later and taken in a second run of
+that bench alone at the same corners, on the same circuit (the steps came out the same); it lies
+between 0.50 and 0.53 of the mean step.
+
+    signoff sim --schematic -j 4 bench/crossings/crossings.toml trimdac \
+        --corner ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high --out build/blk
 
 ## Top-plate droop
 
@@ -243,6 +252,10 @@ to half of the step at hand, so a sample whose search ends next to a large step 
 of more than 1.3 mV (half of 2.6 mV), close to the 1.5 mV of the offset_after_trim row. The
 `drift` bench shows such a case below (sample 14, 1.53 mV at 0 C).
 
+A fourth design, with a shorter half unit that leaves its gate area to units 0.77 um long, gave a
+largest spread of 0.386 mV in the same sweep, but its half unit tracked the units far worse over
+the corners, so it was not kept (Design notes, section Step spread a unit over the plan's 0.4 mV).
+
 ## Offset drift after power-up
 
 The trim is found once at power-up, and the die may then warm to 110 C. The `drift` bench follows
@@ -302,6 +315,48 @@ The DC search also leaves sample 14 at 1.53 mV after trim at 0 C (TRIM 2, offset
 of more than 1.53 mV plus the half unit, about 2.6 mV. The same sample trimmed at 27 C ends at
 0.66 mV with TRIM 3.
 
+## Clocked trim with power-up at 0 C
+
+The `trim` bench of CI (core, controller, VCM buffer and top switches, with the controller's
+clocked search and the latch) was run at tt with the temperature set to 0 C, over the 20 mismatch
+samples, once on the schematic core and once on the extracted core. The two netlists order their
+devices differently, so their mismatch samples are two different sets of 20.
+
+    signoff sim --schematic -j 3 signoff/esker.toml trim --corner tt --at temp=0 --samples 20 \
+        --out build/sweeps/coldtrim_schematic
+    signoff sim -j 3 signoff/esker.toml trim --corner tt --at temp=0 --samples 20 \
+        --out build/sweeps/coldtrim_extracted
+
+| Sample | TRIM, schematic | before trim (mV) | after trim (mV) | TRIM, extracted | before trim (mV) | after trim (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | 16 | 1.32 | 0.81 | 0 | 0.68 | 0.83 |
+| 2 | 2 | 4.68 | 0.11 | 16 | 1.32 | 0.58 |
+| 3 | 0 | 0.68 | 1.07 | 20 | 7.32 | 0.83 |
+| 4 | 16 | 1.32 | 1.05 | 0 | 0.68 | 0.60 |
+| 5 | 1 | 2.68 | 0.60 | 2 | 2.68 | 0.58 |
+| 6 | 1 | 2.68 | 0.36 | 17 | 1.32 | 0.11 |
+| 7 | 20 | 11.32 | 1.05 | 0 | 0.68 | 1.30 |
+| 8 | 19 | 7.32 | 0.36 | 19 | 5.32 | 0.60 |
+| 9 | 21 | 11.32 | 0.36 | 17 | 3.32 | 0.58 |
+| 10 | 5 | 8.68 | 0.81 | 18 | 5.32 | 0.81 |
+| 11 | 1 | 0.68 | 1.05 | 17 | 1.32 | 0.36 |
+| 12 | 1 | 2.68 | 0.11 | 17 | 3.32 | 0.34 |
+| 13 | 3 | 8.68 | 1.30 | 19 | 5.32 | 0.83 |
+| 14 | 16 | 0.68 | 0.11 | 17 | 1.32 | 0.83 |
+| 15 | 3 | 6.68 | 0.13 | 1 | 0.68 | 0.34 |
+| 16 | 17 | 1.32 | 0.13 | 17 | 3.32 | 0.81 |
+| 17 | 1 | 0.68 | 0.34 | 2 | 2.68 | 0.34 |
+| 18 | 0 | 0.68 | 0.60 | 18 | 3.32 | 0.83 |
+| 19 | 19 | 5.32 | 0.36 | 19 | 7.32 | 0.58 |
+| 20 | 18 | 7.32 | 1.52 | 2 | 4.68 | 0.36 |
+
+On the extracted core, the netlist with which CI judges offset_after_trim, the worst residual
+is 1.30 mV (sample 7), within the 1.5 mV of the row. On the schematic core one sample of the 20
+keeps 1.52 mV (sample 20, TRIM 18), so over the two runs 39 of 40 samples are within the row
+after a power-up at 0 C. The bench reads the offset with a fine ramp of about 0.24 mV a step, so
+every value is known to that step. The DC search of the `drift` bench, which leaves out the latch
+and the clock, gives 1.53 mV for its sample 14 (previous section).
+
 ## Findings
 
 - Every block works at the four crossing corners, and every row that holds at every corner is
@@ -318,9 +373,15 @@ of more than 1.53 mV plus the half unit, about 2.6 mV. The same sample trimmed a
   step above 2.6 mV, the plan's limit for the steps without mismatch, which are at most
   2.07 mV at tt).
 - The offset drifts by up to 3.19 mV (1.6 LSB) from a power-up at 0 C to 110 C.
-- The DC search leaves one sample at 1.53 mV after trim with a power-up at 0 C, at tt.
+- The DC search leaves one sample at 1.53 mV after trim with a power-up at 0 C, at tt, and the
+  clocked search on the schematic core one at 1.52 mV. On the extracted core the worst of 20 is
+  1.30 mV.
 
-Each open finding is listed in signoff/pending.
+The step spread of one unit is listed in signoff/pending. The steps over 2.6 mV under mismatch
+and the residuals over 1.5 mV at 0 C in the DC search and on the schematic core are listed here
+as misses of these recorded runs. The drift has no limit and is stated in the datasheet. The
+offset_after_trim row, judged on the extracted core, holds at the locked corners and at tt with a
+power-up at 0 C.
 
 ## CPU time
 
@@ -336,3 +397,5 @@ CPU time of each command, from `/usr/bin/time` in the make targets (user seconds
 | trim at the common mode of conversion (`build/crossings/trim_cm`) | 3675 |
 | drift (`build/sweeps/drift`) | 276 |
 | trim-step mismatch (`build/sweeps/trimdac_mismatch`) | 428 |
+| clocked trim at 0 C, schematic core (`build/sweeps/coldtrim_schematic`) | 1259 |
+| clocked trim at 0 C, extracted core (`build/sweeps/coldtrim_extracted`) | 1220 |

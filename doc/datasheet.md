@@ -249,9 +249,15 @@ own offset is not in these figures.
 | 27 C | 2.29 mV (1.17 LSB), held at 110 C | 4 of 20 |
 
 Most of the drift is the sample's own offset moving with temperature, not a change of the trim
-step. In the same record, one sample trimmed at 0 C keeps 1.53 mV after trim, above the 1.5 mV
-of offset_after_trim, because one of its trim steps is about 2.6 mV, too large for the half unit
-to round. A system that can pause conversion can assert RST_N once the die has reached its
+step.
+
+The residual right after a power-up at 0 C was recorded by `make coldtrim`, which runs the `trim`
+bench (the controller's clocked search) at tt and 0 C over 20 mismatch samples, once on the
+extracted core and once on the schematic core (Crossings and recorded sweeps, section Clocked
+trim with power-up at 0 C). On the extracted core the worst residual is 1.30 mV. On the schematic
+core, whose 20 mismatch samples are a different set, one sample keeps 1.52 mV, above the 1.5 mV
+of offset_after_trim, because one of its trim steps is too large for the half unit to round. The
+DC search of `make drift` leaves one sample at 1.53 mV for the same reason. A system that can pause conversion can assert RST_N once the die has reached its
 operating temperature, to repeat the search there. This use of the reset is not simulated.
 
 ## Curves

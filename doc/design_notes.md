@@ -24,53 +24,44 @@ and that of seed 14 from 1.49 to 0.91 mV. The worst, 1.51 mV at seed 13, is left
 ### Uneven trim steps from the first geometric grading
 Unit widths graded from the logarithmic law alone gave steps rising from 2.1 to 2.7 mV across the
 code (`trimdac` at tt). Rounds of per-unit width correction from the simulated steps brought the
-largest step to 2.07 mV at tt and 2.39 mV at ff_cold, with the units then at 0.72 um.
+largest step to 2.07 mV at tt and 2.39 mV at ff_cold, with the units now at 0.72 um.
 
 ### Half unit off half a step
 A single half unit at minimum width did not track the thermometer units: its shift moved from
-0.41 to 0.52 of a step over the corners. It was then made of two pieces of unit geometry (0.28 um
-by 0.72 um) in series behind one tail switch, which stayed between 0.499 and 0.507 of a step at
-every corner. To leave the gate area to the units (see the step spread below), the two pieces are
-now 0.28 um by 0.45 um. A single device of the same area tracked far worse (0.57 to 0.81 of a
-step), because its width is near the kit's minimum. The pair shifts the trip point by 1.04 mV at
-tt against a mean step of 2.04 mV, and by 0.45 (ss_cold) to 0.54 (ff_cold) of a step over the
-corners (`trimdac`, schematic, half_p_mv and step_mv), which moves a rounding point by at most
-0.1 mV.
+0.41 to 0.52 of a step over the corners. It is now two pieces of unit geometry (0.28 um by
+0.72 um) in series behind one tail switch, which shifts the trip point by 1.03 mV at tt against a
+mean step of 2.04 mV, and stays between 0.499 and 0.507 of a step at every corner (`trimdac`).
 
 ### Step mismatch left one sample at 1.51 mV
 With units of 0.12 to 0.17 um2 at 0.52 um length, one of 20 samples at tt (seed 13) had a step
 of about 2.6 mV, so the half unit no longer rounded it and the residual was 1.51 mV against the
-row's 1.5 mV (`trim` at tt). The units were then made 0.72 um long and 0.18 to 0.23 um2, every width and
-length on the 10 nm grid, and a bank with its half unit took 3.46 um2 of the 3.6 um2 allowed.
+row's 1.5 mV (`trim` at tt). The units are now 0.72 um long and 0.18 to 0.23 um2, every width and
+length on the 10 nm grid, and a bank with its half unit takes 3.46 um2 of the 3.6 um2 allowed.
 The spread of a single step in a 30-seed run of the preamplifier at tt fell from 0.30 to
 0.24 mV, and the worst residual of the 20 samples at tt fell to 1.11 mV.
 
 ### Step spread a unit over the plan's 0.4 mV
 The plan asks for a mismatch sigma of at most 0.4 mV for each trim step. Three designs of the
-units missed it or came close: widths graded from the logarithmic law alone (steps 2.1 to 2.7 mV
-without mismatch), per-unit width correction from the simulated steps (units 0.52 um long), and
-the units lengthened to 0.72 um at 0.18 to 0.23 um2. With the last, `make trimdac-mismatch`
-(30 samples at tt, schematic) gave 0.41 mV for one unit (bank n, unit 5), 0.26 mV on average,
-and a largest step of 3.06 mV. A bank with its half unit took 3.46 of the 3.6 um2 that the plan
-allows for its gate capacitance.
+units were run: widths graded from the logarithmic law alone (steps 2.1 to 2.7 mV without
+mismatch), per-unit width correction from the simulated steps (largest step 2.07 mV at tt without
+mismatch, units 0.52 um long), and the units lengthened to 0.72 um at 0.18 to 0.23 um2 (previous
+note). The last is the best: in `make trimdac-mismatch` (30 samples at tt, schematic) one unit's
+step (bank n, unit 5) has a sigma of 0.41 mV, while the others lie between 0.19 and 0.32 mV
+(0.26 mV on average) and the same unit of bank p, of the same geometry, gives 0.29 mV. Every bank
+is monotonic, and the largest step of a sample reaches 3.06 mV.
 
-The cause is the gate area. In weak inversion a step's spread is the step times the unit's
-threshold spread over n kT/q, so only a larger unit lowers it, and the half unit held 0.40 um2 of
-the bank. The half unit was shortened to two pieces of 0.28 um by 0.45 um (0.25 um2), and the
-units were lengthened to 0.77 um with widths corrected again from the simulated steps (0.26 to
-0.33 um, 0.20 to 0.25 um2, widths under 0.3 um on the 10 nm grid that the PCell needs for its
-contacts). A bank now takes 3.598 um2. In `make trimdac-mismatch` the largest
-spread is 0.386 mV (bank n, unit 5), the average 0.25 mV and the largest step of a sample
-3.04 mV, every bank is monotonic, and the steps without mismatch lie between 2.00 and 2.06 mV at
-tt (`trimdac`, schematic).
-
-### Gate contacts of the half units abutted
-With the half units shorter than the units, the gate contact of bank p's first half unit, at the
-middle of its poly, came 0.16 um from that of unit 8, which faces it across the input channel, and
-the two merged into a contact bar and a via bar that the kit's deck rejects (CntB.a1 and V1.a, two
-errors in `signoff run signoff/esker_comp.toml --only drc,lvs,pex`). Every unit now takes its gate
-contact 0.2 um from the left end of its poly, so facing units share one contact whatever their
-lengths. DRC then found nothing, and LVS matched.
+In weak inversion a step's spread is the step times the unit's threshold spread over n kT/q, so
+only a larger unit lowers it. A bank with its half unit takes 3.46 of the 3.6 um2 that the plan
+allows for its gate capacitance, and the half unit holds 0.40 um2 of it. A fourth design freed
+that area: the half unit was made of two pieces of 0.28 um by 0.45 um, and the units were
+lengthened to 0.77 um with widths corrected from the simulated steps, for 3.598 um2 a bank. It
+met the figure (largest spread 0.386 mV, bank n unit 5, average 0.25 mV, largest step 3.04 mV,
+every bank monotonic, same sweep), but the short half unit no longer tracked the units. Its shift
+moved from 0.45 of a step at ss_cold to 0.61 at ff, 1.08 V, 110 C (`trimdac`, schematic, at the
+locked and crossing corners), against 0.50 to 0.53 for the present half unit. That moves a
+rounding point by up to 0.23 mV, ten times what the smaller spread gains, so the fourth design
+was not kept. Half units of 0.55 and 0.6 um still spread over 0.11 of a step. The item stays
+open in the pending list with the figure of 0.41 mV.
 
 ### Latch noise
 The first estimate of the latch's own noise used PSP's cdd, a transcapacitance, as the node
