@@ -95,7 +95,7 @@ in its configuration.
      - low
      - Budget restated with distortion at -0.5 dBFS. Comparator noise target 0.25 mV.
      - ``model`` bench at every corner, row enob_model: 9.791 to 9.86 bits on the model with
-       parameters from the extracted core (clean-clone CI run of commit df9ce37). The model
+       parameters from the extracted core (clean-clone CI runs of commits df9ce37 and 03686d7). The model
        takes the nominal capacitors of the DAC netlist, so MIM mismatch is not in this
        figure.
    * - R10
@@ -188,4 +188,5 @@ in its configuration.
        targets outside CI. The latch enable lets the ``trim`` and ``sine`` benches run at
        reltol 1e-3. Each bench's simulation time is printed in the README.
      - CI wall time and the table of bench times in the README, from one whole run: the
-       clean-clone CI run of commit df9ce37 took 2557 s (42.6 minutes) on this machine.
+       clean-clone CI run of commit df9ce37 took 2557 s (42.6 minutes) on this machine, and
+       that of commit 03686d7, with the same circuit and figures, 3038 s (50.6 minutes).

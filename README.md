@@ -101,7 +101,7 @@ from the folder of one whole sign-off run.
 ## Results
 
 The figures below come from one whole `signoff run signoff/esker.toml`, made by `.ci/run` in a
-clean clone of commit df9ce37 with an empty HOME on this machine (8 cores, with nothing else
+clean clone of commit 03686d7 with an empty HOME on this machine (8 cores, with nothing else
 running). Every bench that holds esker_comp simulated the C-only extraction of the drawn core
 inside the otherwise schematic converter (Netlist column); the DAC, the top switches and the VCM
 buffer are schematic. The rows enob_model and model_agreement come from the real-number model,
@@ -119,7 +119,7 @@ sweeps, the step spread of one trim unit, which no locked row judges, is listed 
 
 <!-- results: written by doc/results.tcl, do not edit by hand -->
 
-Results of the clean-clone CI run of commit df9ce37, made by doc/results.tcl from its spec/values.csv.
+Results of the clean-clone CI run of commit 03686d7, made by doc/results.tcl from its spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -151,33 +151,37 @@ Simulation time of each bench in the same run, the total elapsed time that ngspi
 
 | Bench | ngspice runs | minutes, all runs | longest run, minutes |
 | --- | --- | --- | --- |
-| hold | 4 | 3.2 | 1.0 |
-| modelramp | 4 | 58.3 | 20.2 |
+| hold | 4 | 4.2 | 1.3 |
+| modelramp | 4 | 76.3 | 26.9 |
 | noise | 1 | 0.0 | 0.0 |
-| pstep | 4 | 31.0 | 13.0 |
-| ramp | 4 | 53.9 | 21.2 |
-| sine | 8 | 59.3 | 7.6 |
-| trim | 80 | 86.3 | 1.5 |
-| trimdac | 4 | 2.2 | 0.6 |
+| pstep | 4 | 37.0 | 16.5 |
+| ramp | 4 | 55.1 | 22.3 |
+| sine | 8 | 76.7 | 9.8 |
+| trim | 80 | 87.6 | 1.5 |
+| trimdac | 4 | 2.8 | 0.8 |
 | vcmloop | 4 | 0.0 | 0.0 |
 
 Wall time of each command bench that prints its own (wall_seconds), from start to its figures. It holds the block runs for the model's parameters and the Icarus or OpenROAD runs, and counts ngspice runs again that the table above lists.
 
 | Bench | runs | minutes, all runs | longest run, minutes |
 | --- | --- | --- | --- |
-| flow | 1 | 2.9 | 2.9 |
+| flow | 1 | 3.4 | 3.4 |
 | logic | 1 | 0.0 | 0.0 |
-| model | 4 | 7.7 | 2.1 |
-| modelramp | 4 | 58.3 | 20.2 |
+| model | 4 | 7.8 | 2.4 |
+| modelramp | 4 | 76.3 | 26.9 |
 
 <!-- end of results -->
 
-That `.ci/run` took 2557 s (42.6 minutes) of wall time, 2522 s of it in the sign-off of esker
-(2352 s for the rows, 170 s for the faults). The sine bench runs its eight segments at once, so
-it holds eight cores for its longest segment. Elapsed times grow when many runs share the
-machine: the ramp at tt took 690 s with about four other runs beside it (`signoff sim
-signoff/esker.toml ramp --corner tt`, on an earlier build of the layout) and 1272 s in that run,
-so the times in the table are those of a loaded machine.
+That `.ci/run` took 3038 s (50.6 minutes) of wall time, 2984 s of it in the sign-off of esker
+(2778 s for the rows, 206 s for the faults), which is over the 45 minutes that CI is held to. The
+clean-clone run of commit df9ce37, with the same circuit, the same figures and the same load,
+took 2557 s. Every bench of this run took 1 to 31 % longer (trimdac also makes two more DC
+sweeps now), so the difference lies in the machine's speed during the run, not in the project.
+The sine bench runs its eight segments at once, so it holds eight cores for its longest segment.
+Elapsed times grow when many runs share the machine: the ramp at tt took 690 s with about four
+other runs beside it (`signoff sim signoff/esker.toml ramp --corner tt`, on an earlier build of
+the layout) and 1272 s in the run of commit df9ce37, so the times in the table are those of a
+loaded machine.
 
 ## Offset drift and crossings
 
