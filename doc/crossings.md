@@ -12,8 +12,11 @@ core is not in these runs), except the second run of the clocked trim at 0 C, wh
 extracted core as CI does. None is from the model. The circuit is the
 one of commit 071a07d (latch clock enable), which the later commits did not change. The runs were
 made on this machine with at most three simulations at a time, and every command below is the
-one that made the figures under it. The make targets `crossings`, `trimdac-mismatch`, `drift`
-and `coldtrim` repeat them, and leave the run folders under `build/`.
+one that made the figures under it. All of them ran with the simulator options of that time,
+abstol 0.1 nA; the sign-off configuration has set 1 nA since (Design notes, "Converter
+transients slow near the input rails"), so a run of these targets now uses 1 nA. The make
+targets `crossings`, `trimdac-mismatch`, `drift` and `coldtrim` repeat them, and leave the run
+folders under `build/`.
 
 ## Configurations
 

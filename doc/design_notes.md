@@ -161,8 +161,9 @@ d_cosim carries at most 32 bits a port, so the wrapper now has three output port
 The first `ramp` run at tt, with reltol=1e-4 and the time step held to 0.5 ns, had not finished
 after 25 minutes. The ramp took 1263 s of CPU with reltol=1e-4 and a 2 ns step limit, and 756 s
 with reltol=1e-3, with the same codes, cal_cycles and AVDD current (66.34 and 66.33 uA), so the
-configuration uses reltol=1e-3 and abstol=1e-10. Most of the time is device evaluation, about
-3 ms a Newton iteration for the roughly 500 PSP devices of the converter.
+configuration uses reltol=1e-3 and abstol=1e-10 (1e-9 since: see "Converter transients slow near
+the input rails"). Most of the time is device evaluation, about 3 ms a Newton iteration for the
+roughly 500 PSP devices of the converter.
 
 ### Controller path in the sine segments
 ngspice does not expand $ROOT in the decks that the `sine` bench writes, and it lowers the case of
@@ -221,3 +222,20 @@ The bench now loads each input with the 1.3 pF that the DAC's top plate presents
 converter. The DC sweeps do not see the capacitors; the transient runs at every corner
 (`signoff sim signoff/esker_comp.toml trimdac`, extracted core: 47.87 uA from AVDD at ff_cold,
 40.03 uA at tt).
+
+### Converter transients slow near the input rails
+In the clean-clone CI run of commit 6bd4d07 the `ramp` and `modelramp` runs at tt took 21
+minutes each and set the run's length (2544 s). The ramp at tt needed 329494 Newton iterations
+for 31952 timepoints, about 10 a timepoint, while a sine segment on the same netlist needed 3.2.
+Short runs of the ramp deck to 4.3 us showed that the count follows the input level: 15.7
+iterations a timepoint in the first conversion with the input at the opposite full scale, 10 at
+0.97/0.03 V, 7.6 with the input held at 0.063/0.937 V and 3.0 with the sine's input. The device
+current that kept the Newton loop from settling within the current tolerance of 0.1 nA was not
+found. The sign-off's options now set abstol to 1 nA; node voltages still converge to reltol
+1e-3 plus 1 uV. The ramp at tt then took 208 s instead of 947 s on an idle core (39420
+iterations, 12835 timepoints), with the same eight codes, the same AVDD and VREF currents
+(65.811 and 31.907 uA), the same hold error (0.001024 LSB), the same supply-step shift (0) and
+the same residual offset in each of the 20 trim samples (0.1075 to 1.3044 mV), all at tt on the
+extracted core (`signoff sim signoff/esker.toml BENCH --corner tt`, with the trim bench's
+`--samples 20`); the pstep run at tt took 111 s on an idle core, against 800 s in that CI run
+on a loaded machine. The drawn core's configuration has the same options.
