@@ -95,7 +95,8 @@ in its configuration.
      - low
      - Budget restated with distortion at -0.5 dBFS. Comparator noise target 0.25 mV.
      - ``model`` bench at every corner, row enob_model: 9.791 to 9.86 bits on the model with
-       parameters from the extracted core (clean-clone CI runs of commits df9ce37 and 03686d7). The model
+       parameters from the extracted core (clean-clone CI runs of commits df9ce37, 03686d7
+       and 48869c9). The model
        takes the nominal capacitors of the DAC netlist, so MIM mismatch is not in this
        figure.
    * - R10
@@ -186,7 +187,10 @@ in its configuration.
      - high
      - The model's figures are split into two benches. The drift and the crossings are make
        targets outside CI. The latch enable lets the ``trim`` and ``sine`` benches run at
-       reltol 1e-3. Each bench's simulation time is printed in the README.
+       reltol 1e-3, and a current tolerance of 1 nA cuts the converter runs near the input
+       rails from about ten Newton iterations a timepoint to three. Each bench's simulation
+       time is printed in the README.
      - CI wall time and the table of bench times in the README, from one whole run: the
-       clean-clone CI run of commit df9ce37 took 2557 s (42.6 minutes) on this machine, and
-       that of commit 03686d7, with the same circuit and figures, 3038 s (50.6 minutes).
+       clean-clone CI runs of commits df9ce37, 03686d7 and 6bd4d07 (abstol 0.1 nA) took
+       2557, 3038 and 2544 s on this machine, and that of commit 48869c9 (abstol 1 nA)
+       1755 s (29.3 minutes).

@@ -101,7 +101,7 @@ from the folder of one whole sign-off run.
 ## Results
 
 The figures below come from one whole `signoff run signoff/esker.toml`, made by `.ci/run` in a
-clean clone of commit 03686d7 with an empty HOME on this machine (8 cores, with nothing else
+clean clone of commit 48869c9 with an empty HOME on this machine (8 cores, with nothing else
 running). Every bench that holds esker_comp simulated the C-only extraction of the drawn core
 inside the otherwise schematic converter (Netlist column); the DAC, the top switches and the VCM
 buffer are schematic. The rows enob_model and model_agreement come from the real-number model,
@@ -119,7 +119,7 @@ sweeps, the step spread of one trim unit, which no locked row judges, is listed 
 
 <!-- results: written by doc/results.tcl, do not edit by hand -->
 
-Results of the clean-clone CI run of commit 03686d7, made by doc/results.tcl from its spec/values.csv.
+Results of the clean-clone CI run of commit 48869c9, made by doc/results.tcl from its spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -127,8 +127,8 @@ Results of the clean-clone CI run of commit 03686d7, made by doc/results.tcl fro
 | cal_cycles | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core | ramp |
 | comparator_noise | <= 400 | uV |  | 195.5 |  |  | extracted core | noise |
 | core_area | printed | um2 | 2852 |  |  |  | drawn core | esker_comp |
-| enob_model | >= 9.3 | bits | 9.835 | 9.791 | 9.86 | 9.849 | model | model |
-| enob_model_stretch | >= 9.6 (stretch) | bits | 9.835 | 9.791 | 9.86 | 9.849 | model | model |
+| enob_model | >= 9.3 | bits | 9.835 | 9.791 | 9.86 | 9.851 | model | model |
+| enob_model_stretch | >= 9.6 (stretch) | bits | 9.835 | 9.791 | 9.86 | 9.851 | model | model |
 | flow_slack_fast | >= 0 | ns | 0.1265 |  |  |  | routed controller | flow |
 | flow_slack_slow | >= 0 | ns | 0.3684 |  |  |  | routed controller | flow |
 | flow_violations | <= 0 | violations | 0 |  |  |  | routed controller | flow |
@@ -140,7 +140,7 @@ Results of the clean-clone CI run of commit 03686d7, made by doc/results.tcl fro
 | offset_after_trim_stretch | <= 0.8 (stretch) | mV | 1.304 | 1.052 | 1.055 | 1.307 | extracted core | trim |
 | offset_before_trim | printed | mV | 7.313 | 7.34 | 7.427 | 7.291 | extracted core | trim |
 | ramp_inl | <= 2 | LSB | 0 | 0 | 0 | 0 | extracted core | ramp |
-| sine_transistors | >= 9.3 | bits | 9.88 |  |  |  | extracted core | sine |
+| sine_transistors | >= 9.3 | bits | 9.865 |  |  |  | extracted core | sine |
 | smp_low_in_calibration | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core | ramp |
 | supply_step | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core | pstep |
 | trim_range | >= 25 | mV | 30.66 | 26.31 | 29.62 | 34.7 | extracted core | trimdac |
@@ -151,37 +151,40 @@ Simulation time of each bench in the same run, the total elapsed time that ngspi
 
 | Bench | ngspice runs | minutes, all runs | longest run, minutes |
 | --- | --- | --- | --- |
-| hold | 4 | 4.2 | 1.3 |
-| modelramp | 4 | 76.3 | 26.9 |
+| hold | 4 | 3.7 | 1.0 |
+| modelramp | 4 | 26.1 | 6.8 |
 | noise | 1 | 0.0 | 0.0 |
-| pstep | 4 | 37.0 | 16.5 |
-| ramp | 4 | 55.1 | 22.3 |
-| sine | 8 | 76.7 | 9.8 |
-| trim | 80 | 87.6 | 1.5 |
-| trimdac | 4 | 2.8 | 0.8 |
+| pstep | 4 | 11.1 | 2.9 |
+| ramp | 4 | 19.7 | 5.1 |
+| sine | 8 | 51.7 | 6.6 |
+| trim | 80 | 101.0 | 1.7 |
+| trimdac | 4 | 2.8 | 0.9 |
 | vcmloop | 4 | 0.0 | 0.0 |
 
 Wall time of each command bench that prints its own (wall_seconds), from start to its figures. It holds the block runs for the model's parameters and the Icarus or OpenROAD runs, and counts ngspice runs again that the table above lists.
 
 | Bench | runs | minutes, all runs | longest run, minutes |
 | --- | --- | --- | --- |
-| flow | 1 | 3.4 | 3.4 |
+| flow | 1 | 2.7 | 2.7 |
 | logic | 1 | 0.0 | 0.0 |
-| model | 4 | 7.8 | 2.4 |
-| modelramp | 4 | 76.3 | 26.9 |
+| model | 4 | 6.3 | 1.7 |
+| modelramp | 4 | 26.1 | 6.9 |
 
 <!-- end of results -->
 
-That `.ci/run` took 3038 s (50.6 minutes) of wall time, 2984 s of it in the sign-off of esker
-(2778 s for the rows, 206 s for the faults), which is over the 45 minutes that CI is held to. The
-clean-clone run of commit df9ce37, with the same circuit, the same figures and the same load,
-took 2557 s. Every bench of this run took 1 to 31 % longer (trimdac also makes two more DC
-sweeps now), so the difference lies in the machine's speed during the run, not in the project.
+That `.ci/run` took 1755 s (29.3 minutes) of wall time, within the 45 minutes that CI is held
+to; the sign-off of esker spent 1490 s on its rows and 213 s on its faults. The
+clean-clone run of commit 6bd4d07, with the same circuit but a current tolerance (abstol) of
+0.1 nA, took 2544 s: its converter runs near the input rails needed about ten Newton iterations
+a timepoint, and its modelramp run at tt, 21 minutes long and started after the 80 trim runs,
+ended the run. At 1 nA the
+ramp at tt needs three, and every figure of the two runs is the same except sine_transistors
+(9.865 against 9.88 bits), enob_model at ff_cold (9.851 against 9.849 bits), avdd_current
+(65.8108 against 65.8105 uA) and input_hold, which moved by at most 0.00006 LSB (Design notes,
+"Converter transients slow near the input rails").
 The sine bench runs its eight segments at once, so it holds eight cores for its longest segment.
-Elapsed times grow when many runs share the machine: the ramp at tt took 690 s with about four
-other runs beside it (`signoff sim signoff/esker.toml ramp --corner tt`, on an earlier build of
-the layout) and 1272 s in the run of commit df9ce37, so the times in the table are those of a
-loaded machine.
+Elapsed times grow when many runs share the machine: the ramp at tt took 208 s alone on an idle
+core and 306 s in this run, so the times in the table are those of a loaded machine.
 
 ## Offset drift and crossings
 

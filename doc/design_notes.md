@@ -238,4 +238,8 @@ iterations, 12835 timepoints), with the same eight codes, the same AVDD and VREF
 the same residual offset in each of the 20 trim samples (0.1075 to 1.3044 mV), all at tt on the
 extracted core (`signoff sim signoff/esker.toml BENCH --corner tt`, with the trim bench's
 `--samples 20`); the pstep run at tt took 111 s on an idle core, against 800 s in that CI run
-on a loaded machine. The drawn core's configuration has the same options.
+on a loaded machine. The drawn core's configuration has the same options. The whole CI run of
+commit 48869c9 then took 1755 s, and gave the same figures as that of commit 6bd4d07 except
+sine_transistors (9.865 against 9.88 bits), enob_model at ff_cold (9.851 against 9.849 bits),
+avdd_current (65.8108 against 65.8105 uA) and input_hold (at most 0.00006 LSB apart); every
+offset, trim and ramp figure is the same.
