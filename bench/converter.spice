@@ -1,6 +1,6 @@
 * whole converter: supplies, clock, reset, controller and analog top
-* The benches that include this define AVDD (node avdd) and the inputs ainp, ainn, and include the
-* controller (bench/esker_ctrl.spice) first.
+* The benches that include this define AVDD (node avdd), the inputs ainp, ainn and the background
+* enable bg_en, and include the controller (bench/esker_ctrl.spice) first.
 .include analog/esker_adc.spice
 
 * KLU is faster for this matrix; it is kept out of the .noise benches, where it breaks
@@ -16,6 +16,14 @@ vdvdd dvdd 0 pwl(0 0 100n {dvdd})
 * clock through 50 ohm, edges at tclk/2 + n tclk
 vclk clk_src 0 pulse(0 {dvdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src clk 50
+
+* no stored code
+vtrimld trim_ld 0 0
+vtrimin4 trim_in4 0 0
+vtrimin3 trim_in3 0 0
+vtrimin2 trim_in2 0 0
+vtrimin1 trim_in1 0 0
+vtrimin0 trim_in0 0 0
 
 * reset released 1 us after the supplies
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd})

@@ -1,5 +1,5 @@
 * controller as an icarus co-simulation, and its one instance in every bench that runs it
-.subckt esker_ctrl_ng CLK RST_N CMP
+.subckt esker_ctrl_ng CLK RST_N CMP BG_EN TRIM_LD TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
 + CMP_EN SMP SMPT DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 TP15 TP14
 + TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2
@@ -8,13 +8,14 @@
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID
 
 * inputs at dvdd/2
-abridge_in [CLK RST_N CMP] [d_clk d_rst_n d_cmp] ctrl_in
+abridge_in [CLK RST_N CMP BG_EN TRIM_LD TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0]
++ [d_clk d_rst_n d_cmp d_bg_en d_trim_ld d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0] ctrl_in
 .model ctrl_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
 
 * controller
-* The first input node is in[2] (CLK). The outputs fill out_dac, out_trim and
+* The first input node is in[9] (CLK). The outputs fill out_dac, out_trim and
 * out_data of the wrapper in that order, each MSB first.
-actrl [d_clk d_rst_n d_cmp]
+actrl [d_clk d_rst_n d_cmp d_bg_en d_trim_ld d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0]
 + [d_cmp_en d_smp d_smpt d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2
 + d_dp1 d_dp0 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2
 + d_dn1 d_dn0 d_tp15 d_tp14 d_tp13 d_tp12 d_tp11 d_tp10 d_tp9 d_tp8
@@ -47,7 +48,7 @@ abridge_out [d_cmp_en d_smp d_smpt d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_d
 .model ctrl_out dac_bridge out_low=0 out_high={dvdd} t_rise=100p t_fall=100p
 .ends esker_ctrl_ng
 
-xctrl clk rst_n cmp cmp_en smp smpt
+xctrl clk rst_n cmp bg_en trim_ld trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 cmp_en smp smpt
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0

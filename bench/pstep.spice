@@ -7,6 +7,9 @@ esker-trim pstep: quarter-scale input, 60 mV AVDD steps at the msb, middle and l
 
 * conversion 0 is the reference; 1, 2 and 3 see the step 10 ns before the decisions of
 * bit 9 (f5), bit 5 (f9) and bit 0 (f14), and AVDD returns after dvalid
+* background loop off
+vbg bg_en 0 0
+
 vavdd avdd 0 pwl(0 0 100n {vdd}
 + 4208.75n {vdd} 4209.75n {vdd+dstep} 4863.75n {vdd+dstep} 4864.75n {vdd}
 + 5458.75n {vdd} 5459.75n {vdd+dstep} 5863.75n {vdd+dstep} 5864.75n {vdd}

@@ -2,6 +2,9 @@ esker-trim ramp: power-up, trim, eight conversions of a full-scale ramp
 .include bench/esker_ctrl.spice
 .include bench/converter.spice
 
+* background loop off
+vbg bg_en 0 0
+
 vavdd avdd 0 pwl(0 0 100n {vdd})
 
 * Each ramp point is held until 5 ns after the sampling edge (f4), the stated input hold time,

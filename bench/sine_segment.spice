@@ -2,6 +2,9 @@
 * the controller
 .include bench/converter.spice
 
+* background loop off
+vbg bg_en 0 0
+
 vavdd avdd 0 pwl(0 0 100n {vdd})
 vinp ainp_src 0 sin(0.5 {amplitude/2} {fin} 0 0 {phase})
 vinn ainn_src 0 sin(0.5 {-amplitude/2} {fin} 0 0 {phase})

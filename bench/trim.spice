@@ -6,6 +6,16 @@
 .csparam tclk={tclk} trst={trst} dvdd={dvdd} tstepmax={tstepmax}
 
 vavdd avdd 0 pwl(0 0 100n {vdd})
+
+* background loop off, no stored code
+vbg bg_en 0 0
+vtrimld trim_ld 0 0
+vtrimin4 trim_in4 0 0
+vtrimin3 trim_in3 0 0
+vtrimin2 trim_in2 0 0
+vtrimin1 trim_in1 0 0
+vtrimin0 trim_in0 0 0
+
 vvref vref_src 0 pwl(0 0 100n {vref})
 rvref vref_src vref 2
 

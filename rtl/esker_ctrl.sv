@@ -4,6 +4,9 @@ module esker_ctrl (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        cmp,
+  input  logic        bg_en,
+  input  logic        trim_ld,
+  input  logic [4:0]  trim_in,
   output logic        cmp_en,
   output logic        smp,
   output logic        smpt,
@@ -26,7 +29,7 @@ module esker_ctrl (
   logic [1:0] votes;
   logic       majority;
   logic       sign;
-  logic [3:0] mag;
+  logic [3:0] magnitude;
   logic       half;
   logic [9:0] code;
   logic [9:0] trial;
@@ -34,6 +37,23 @@ module esker_ctrl (
 
   logic [1:0] reset_sync;
   logic       run_n;
+
+  logic        stored;
+  logic        smpt_frame;
+  logic        slot_next;
+  logic        slot;
+  logic        top_hold;
+  logic        odd;
+  logic        negative;
+  logic        test_sign;
+  logic [3:0]  test_magnitude;
+  logic        even_up;
+  logic        even_down;
+  logic        vote_up;
+  logic        vote_down;
+  logic signed [4:0] count;
+  logic        bank_sign;
+  logic [3:0]  bank_magnitude;
 
   // reset synchroniser
   // Reset asserts at once and releases on the second rising edge. The counter then starts at
@@ -54,7 +74,7 @@ module esker_ctrl (
       frame    <= 4'd15;
       cal_done <= 1'b0;
       smp      <= 1'b0;
-      smpt     <= 1'b1;
+      smpt_frame <= 1'b1;
       mid_load <= 1'b0;
       dout     <= 10'd0;
       dvalid   <= 1'b0;
@@ -68,7 +88,7 @@ module esker_ctrl (
       end
 
       smp      <= cal_done && (frame == 4'd15 || frame <= 4'd2);
-      smpt     <= !cal_done || frame == 4'd15 || frame <= 4'd2;
+      smpt_frame <= !cal_done || frame == 4'd15 || frame <= 4'd2;
       mid_load <= cal_done && frame == 4'd3;
       dvalid   <= cal_done && frame == 4'd14;
       if (cal_done && frame == 4'd14)
@@ -85,65 +105,155 @@ module esker_ctrl (
 
   always_ff @(negedge clk or negedge run_n) begin
     if (!run_n) begin
-      votes <= 2'b00;
-      sign  <= 1'b0;
-      mag   <= 4'd0;
-      half  <= 1'b0;
-      code  <= MID_CODE;
+      votes     <= 2'b00;
+      sign      <= 1'b0;
+      magnitude <= 4'd0;
+      half      <= 1'b0;
+      stored    <= 1'b0;
+      code      <= MID_CODE;
     end else if (!cal_done) begin
       votes <= {votes[0], cmp};
-      case (cycle)
-        5'd10: begin
-          sign <= majority;
-          mag  <= 4'b1000;
-          half <= 1'b1;
+      if (cycle == 5'd1) begin
+        stored <= trim_ld;
+        if (trim_ld) begin
+          sign      <= trim_in[4];
+          magnitude <= trim_in[3:0];
         end
-        5'd14: mag <= {majority == sign, 3'b100};
-        5'd18: mag <= {mag[3], majority == sign, 2'b10};
-        5'd22: mag <= {mag[3:2], majority == sign, 1'b1};
-        5'd26: mag <= {mag[3:1], majority == sign};
-        default: ;
-      endcase
+      end
+      if (!stored)
+        case (cycle)
+          5'd10: begin
+            sign      <= majority;
+            magnitude <= 4'b1000;
+            half      <= 1'b1;
+          end
+          5'd14: magnitude <= {majority == sign, 3'b100};
+          5'd18: magnitude <= {magnitude[3], majority == sign, 2'b10};
+          5'd22: magnitude <= {magnitude[3:2], majority == sign, 1'b1};
+          5'd26: magnitude <= {magnitude[3:1], majority == sign};
+          default: ;
+        endcase
     end else begin
       half <= 1'b0;
       if (frame == 4'd4)
         code <= MID_CODE;
       else
         code <= (cmp ? code & ~trial : code) | (trial >> 1);
+
+      // background step, at the capture of a pair's second test
+      if (slot && odd && count == (vote_up ? 5'sd7 : -5'sd7) && vote_up != vote_down) begin
+        if (vote_up && negative)
+          magnitude <= magnitude - 4'd1;
+        else if (vote_up && magnitude != 4'd15) begin
+          sign      <= 1'b1;
+          magnitude <= magnitude + 4'd1;
+        end else if (vote_down && !negative && magnitude != 4'd0)
+          magnitude <= magnitude - 4'd1;
+        else if (vote_down && magnitude != 4'd15) begin
+          sign      <= 1'b0;
+          magnitude <= magnitude + 4'd1;
+        end
+      end
+    end
+  end
+
+  // background trim
+  // Every frame with BG_EN high (sampled at the falling edge in f14) gets one test in f15, with
+  // the top plates back on VCM and the bottoms on the final code. A pair of tests brackets the
+  // live code L: the even test applies the next code away from zero and the odd test L itself
+  // (code -1 at zero), each with the inactive bank's half unit. CMP of 1 reads the trip point as
+  // too low, which votes up only in the test above L; CMP of 0 votes down only in the test below.
+  assign negative  = !sign && magnitude != 4'd0;
+  assign slot_next = cal_done && frame == 4'd14 && bg_en;
+
+  always_comb begin
+    if (!odd) begin
+      test_sign      = !negative;
+      test_magnitude = magnitude == 4'd15 ? 4'd15 : magnitude + 4'd1;
+    end else if (negative || magnitude == 4'd0) begin
+      test_sign      = 1'b0;
+      test_magnitude = negative ? magnitude : 4'd1;
+    end else begin
+      test_sign      = 1'b1;
+      test_magnitude = magnitude;
+    end
+  end
+
+  assign vote_up   = even_up || (odd && negative && cmp);
+  assign vote_down = even_down || (odd && !negative && !cmp);
+
+  always_ff @(negedge clk or negedge run_n) begin
+    if (!run_n) begin
+      slot      <= 1'b0;
+      top_hold  <= 1'b0;
+      odd       <= 1'b0;
+      even_up   <= 1'b0;
+      even_down <= 1'b0;
+      count     <= 5'sd0;
+    end else begin
+      slot     <= slot_next;
+      top_hold <= slot_next || (top_hold && frame == 4'd15);
+
+      if (cal_done && frame == 4'd14 && !bg_en) begin
+        odd   <= 1'b0;
+        count <= 5'sd0;
+      end
+
+      if (slot && !odd) begin
+        even_up   <= !negative && cmp;
+        even_down <= negative && !cmp;
+        odd       <= 1'b1;
+      end else if (slot) begin
+        even_up   <= 1'b0;
+        even_down <= 1'b0;
+        odd       <= 1'b0;
+        if (vote_up == vote_down)
+          count <= 5'sd0;
+        else if (vote_up)
+          count <= count < 0 || count == 5'sd7 ? 5'sd0 : count + 5'sd1;
+        else
+          count <= count > 0 || count == -5'sd7 ? 5'sd0 : count - 5'sd1;
+      end
     end
   end
 
   // latch enable
   // It is set on the falling edge for the rising edge that follows, high only where that
-  // decision is used: the votes at c8..c10 and three of every four cycles up to c26, and the
-  // trials at f5..f14.
+  // decision is used: the votes at c8..c10 and three of every four cycles up to c26, the
+  // trials at f5..f14 and the background test at f15.
   assign next_cycle = cycle + 5'd1;
 
   always_ff @(negedge clk or negedge run_n) begin
     if (!run_n)
       cmp_en <= 1'b0;
     else if (!cal_done)
-      cmp_en <= next_cycle >= 5'd8 && next_cycle <= 5'd26 && next_cycle[1:0] != 2'd3;
+      cmp_en <= !stored && next_cycle >= 5'd8 && next_cycle <= 5'd26 && next_cycle[1:0] != 2'd3;
     else
-      cmp_en <= frame >= 4'd4 && frame <= 4'd13;
+      cmp_en <= (frame >= 4'd4 && frame <= 4'd13) || slot_next;
   end
 
   // outputs
   // The mid-code is switched in by the rising-edge flag so the DAC moves with SMPT at f4.
+  // SMPT of a background test rises at the falling edge in f14 and is held over the rising
+  // edge of f0, where the frame's own SMPT takes over.
   assign dac_p = mid_load ? MID_CODE : code;
   assign dac_n = ~dac_p;
+  assign smpt  = smpt_frame || top_hold;
 
-  assign trim = {sign, mag};
+  assign trim = {sign, magnitude};
+
+  assign bank_sign      = slot ? test_sign : sign;
+  assign bank_magnitude = slot ? test_magnitude : magnitude;
 
   always_comb begin
     trim_p = 16'd0;
     trim_n = 16'd0;
     for (int k = 1; k < 16; k++) begin
-      trim_n[k] = sign && (k <= mag);
-      trim_p[k] = !sign && (k <= mag);
+      trim_n[k] = bank_sign && (k <= bank_magnitude);
+      trim_p[k] = !bank_sign && (k <= bank_magnitude);
     end
-    trim_p[0] = half && !cal_done && sign;
-    trim_n[0] = half && !cal_done && !sign;
+    trim_p[0] = (half && !cal_done && sign) || (slot && test_sign);
+    trim_n[0] = (half && !cal_done && !sign) || (slot && !test_sign);
   end
 
 endmodule

@@ -3,16 +3,19 @@
 // The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are
 // split in three ports. Concatenated in this order they form one 72-bit vector.
 module esker_ctrl_cosim (
-  input  logic [2:0]  in,
+  input  logic [9:0]  in,
   output logic [22:0] out_dac,
   output logic [31:0] out_trim,
   output logic [16:0] out_data
 );
 
   esker_ctrl ctrl (
-    .clk      (in[2]),
-    .rst_n    (in[1]),
-    .cmp      (in[0]),
+    .clk      (in[9]),
+    .rst_n    (in[8]),
+    .cmp      (in[7]),
+    .bg_en    (in[6]),
+    .trim_ld  (in[5]),
+    .trim_in  (in[4:0]),
     .cmp_en   (out_dac[22]),
     .smp      (out_dac[21]),
     .smpt     (out_dac[20]),

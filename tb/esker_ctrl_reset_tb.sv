@@ -13,7 +13,7 @@ module esker_ctrl_reset_tb;
   logic [4:0] trim;
 
   esker_ctrl ctrl (
-    .clk, .rst_n, .cmp, .cmp_en, .smp, .smpt, .dac_p, .dac_n, .trim_p, .trim_n, .trim,
+    .clk, .rst_n, .cmp, .bg_en(1'b0), .trim_ld(1'b0), .trim_in(5'd0), .cmp_en, .smp, .smpt, .dac_p, .dac_n, .trim_p, .trim_n, .trim,
     .cal_done, .dout, .dvalid
   );
 

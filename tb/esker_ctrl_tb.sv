@@ -14,7 +14,8 @@ module esker_ctrl_tb #(
   logic [4:0] trim;
 
   esker_adc_rnm #(.PARAMS(PARAMS)) dut (
-    .ainp, .ainn, .vref, .avdd, .clk, .rst_n, .dout, .dvalid, .trim, .cal_done
+    .ainp, .ainn, .vref, .avdd, .clk, .rst_n, .bg_en(1'b0), .trim_ld(1'b0), .trim_in(5'd0),
+    .dout, .dvalid, .trim, .cal_done
   );
 
   integer failures = 0;
