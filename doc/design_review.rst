@@ -65,8 +65,11 @@ in its configuration.
      - `make crossings`, recorded outside CI. The ramp at ss_cold and ff_cold with Vic
        0.475 and 0.525 V and VCM 10 mV off either way gave exact codes, and so did the ramp at
        ss_cold with Vic 0.55 V. The top plate loses up to 6.7 LSB over a conversion at ff,
-       1.08 V, 110 C (droop bench, an upper bound), more than at 1.32 V, and the converter
-       ramp gives exact codes at both.
+       1.08 V, 110 C (droop bench, an upper bound), more than at 1.32 V. The converter ramp
+       gives exact codes at both, but its inputs sit at code centres and cannot show a loss
+       under half an LSB. With inputs at the transitions near both ends, a run outside the
+       make targets moved the end transitions toward mid-scale by 0.9 to 1.0 LSB at ff,
+       1.08 V, 110 C. Open in signoff/pending (`plan:top_switch_leak`).
    * - R6
      - An active trim bank adds gate capacitance to one top plate only, so an input common
        mode away from VREF/2 becomes a differential offset that calibration never sees.

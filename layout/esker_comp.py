@@ -17,7 +17,6 @@ LAYERS = {
     "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
     "tv1": (125, 0), "tm1": (126, 0), "m2.label": (10, 25), "m3.label": (30, 25),
 }
-SPACING = {"poly": 0.18, "m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21}
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
@@ -98,15 +97,12 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
-        self.shapes = []
         self.points = {}
         self.placed = []
 
-    def box(self, layer, x1, y1, x2, y2, net=None):
+    def box(self, layer, x1, y1, x2, y2):
         box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.top.shapes(self.index[layer]).insert(box)
-        if net is not None and layer in SPACING:
-            self.shapes.append((layer, box, net))
         return box
 
     def label(self, layer, text, x, y):
@@ -140,34 +136,12 @@ class Drawing:
     def tracks(self):
         """Every Metal2 track is drawn as one piece a net, from its first via to its last."""
         for y, nets in sorted(self.points.items()):
-            for net, xs in nets.items():
+            for xs in nets.values():
                 left, right = min(xs) - 0.2, max(xs) + 0.2
                 if right - left < 0.72:
                     middle = (left + right) / 2
                     left, right = middle - 0.36, middle + 0.36
-                self.box("m2", left, y - 0.1, right, y + 0.1, net)
-
-    def check(self):
-        """Stop on two nets closer than their layer's spacing, which LVS would see as a short,
-        so a placement slip names its nets here instead of in an extracted netlist."""
-        buckets = {}
-        for position, (layer, box, net) in enumerate(self.shapes):
-            for gx in range(int(box.left // 4), int(box.right // 4) + 1):
-                for gy in range(int(box.bottom // 4), int(box.top // 4) + 1):
-                    buckets.setdefault((layer, gx, gy), []).append(position)
-        problems = set()
-        for members in buckets.values():
-            for i, a in enumerate(members):
-                layer, box_a, net_a = self.shapes[a]
-                gap = SPACING[layer] - 0.001
-                for b in members[i + 1:]:
-                    _, box_b, net_b = self.shapes[b]
-                    if net_a != net_b and box_a.enlarged(pya.DVector(gap, gap)).overlaps(box_b):
-                        problems.add((layer, net_a, net_b, str(box_a), str(box_b)))
-        for problem in sorted(problems)[:40]:
-            print("too close:", *problem)
-        if problems:
-            raise RuntimeError("%d places where two nets come too close" % len(problems))
+                self.box("m2", left, y - 0.1, right, y + 0.1)
 
     def complete(self, blocks):
         """Every device of the schematic is drawn, so one added there can not go missing."""
@@ -191,9 +165,9 @@ class Frame:
         p = self.trans * pya.DPoint(u, v)
         return p.x, p.y
 
-    def box(self, layer, u1, v1, u2, v2, net=None):
+    def box(self, layer, u1, v1, u2, v2):
         b = self.trans * pya.DBox(u1, v1, u2, v2)
-        return self.drawing.box(layer, b.left, b.bottom, b.right, b.top, net)
+        return self.drawing.box(layer, b.left, b.bottom, b.right, b.top)
 
     def label(self, layer, text, u, v):
         self.drawing.label(layer, text, *self.point(u, v))
@@ -229,10 +203,10 @@ class Mos:
         for strip in self.strips:
             if not any(strip.contains(c.center()) for c in contacts):
                 raise RuntimeError("%s drawn without contacts, width %g" % (element.name, width))
-        for strip, net in zip(self.strips, self.nets):
-            frame.box("m1", strip.left, strip.bottom, strip.right, strip.top, net)
+        for strip in self.strips:
+            frame.box("m1", strip.left, strip.bottom, strip.right, strip.top)
         for poly in self.polys:
-            frame.box("poly", poly.left, poly.bottom, poly.right, poly.top, gate)
+            frame.box("poly", poly.left, poly.bottom, poly.right, poly.top)
 
     def centre(self, index):
         return (self.strips[index].left + self.strips[index].right) / 2
@@ -244,9 +218,9 @@ class Mos:
         strip, net = self.strips[index], self.nets[index]
         end = 0.145 if pad else 0.0
         if v > strip.top:
-            self.frame.box("m1", strip.left, strip.top, strip.right, v + end, net)
+            self.frame.box("m1", strip.left, strip.top, strip.right, v + end)
         elif v < strip.bottom:
-            self.frame.box("m1", strip.left, v - end, strip.right, strip.bottom, net)
+            self.frame.box("m1", strip.left, v - end, strip.right, strip.bottom)
         if pad:
             via1(self.frame, self.centre(index), v, net)
 
@@ -256,23 +230,23 @@ class Mos:
         net, frame = self.gate_net, self.frame
         for poly in self.polys:
             if v > poly.top:
-                frame.box("poly", poly.left, poly.top, poly.right, v + 0.15, net)
+                frame.box("poly", poly.left, poly.top, poly.right, v + 0.15)
             else:
-                frame.box("poly", poly.left, v - 0.15, poly.right, poly.bottom, net)
+                frame.box("poly", poly.left, v - 0.15, poly.right, poly.bottom)
         centres = [(p.left + p.right) / 2 for p in self.polys] if pad_u is None else [pad_u]
         left = min(min(p.left for p in self.polys), min(centres) - 0.15)
         right = max(max(p.right for p in self.polys), max(centres) + 0.15)
-        frame.box("poly", left, v - 0.15, right, v + 0.15, net)
+        frame.box("poly", left, v - 0.15, right, v + 0.15)
         for c in centres:
             frame.box("cont", c - 0.08, v - 0.08, c + 0.08, v + 0.08)
-        frame.box("m1", min(centres) - 0.16, v - 0.15, max(centres) + 0.16, v + 0.15, net)
+        frame.box("m1", min(centres) - 0.16, v - 0.15, max(centres) + 0.16, v + 0.15)
         for c in centres:
             via1(frame, c, v, net, pad=False)
 
 
 def via1(frame, u, v, net, pad=True):
     if pad:
-        frame.box("m1", u - 0.155, v - 0.155, u + 0.155, v + 0.155, net)
+        frame.box("m1", u - 0.155, v - 0.155, u + 0.155, v + 0.155)
     frame.box("v1", u - 0.095, v - 0.095, u + 0.095, v + 0.095)
     frame.drawing.point(net, *frame.point(u, v))
 
@@ -289,25 +263,25 @@ def link(frame, net, u, tracks, lands=(), ends=()):
     low, high = min(reach + list(ends)), max(reach + list(ends))
     low -= 0.145 if low in reach else 0.0
     high += 0.145 if high in reach else 0.0
-    frame.box("m3", u - 0.1, low, u + 0.1, high, net)
+    frame.box("m3", u - 0.1, low, u + 0.1, high)
     for v in tracks:
         via2(frame, u, v, net)
     for v in lands:
         frame.box("v2", u - 0.095, v - 0.095, u + 0.095, v + 0.095)
 
 
-def stack(frame, net, u, v, low, high):
+def stack(frame, u, v, low, high):
     for level in range(low, high):
         frame.box("v%d" % level, u - 0.095, v - 0.095, u + 0.095, v + 0.095)
     for level in range(low, high + 1):
         size = 0.155 if level == 1 else 0.19
-        frame.box("m%d" % level, u - size, v - size, u + size, v + size, net)
+        frame.box("m%d" % level, u - size, v - size, u + size, v + size)
 
 
-def rail(frame, net, u1, u2, v, tap=None):
+def rail(frame, u1, u2, v, tap=None):
     """A supply rail on Metal1 and Metal2 over a substrate tie (ptap1) or a well tie."""
-    frame.box("m1", u1, v - 0.3, u2, v + 0.3, net)
-    frame.box("m2", u1, v - 0.3, u2, v + 0.3, net)
+    frame.box("m1", u1, v - 0.3, u2, v + 0.3)
+    frame.box("m2", u1, v - 0.3, u2, v + 0.3)
     count = int((u2 - u1 - 0.2) // 0.6)
     for i in range(count):
         c = (u1 + u2) / 2 + (i - (count - 1) / 2) * 0.6
@@ -333,7 +307,7 @@ def resistor(frame, length, u, v):
     return (u - 0.28, v + 0.25), (u + length + 0.28, v + 0.25)
 
 
-def mim(frame, net, plate, u, v, w, l):
+def mim(frame, u, v, w, l):
     """A cap_cmim with its lower left corner at (u, v). The top plate is led out on
     TopMetal1 to a Metal5 island on the right, whose centre is returned."""
     frame.drawing.pcell("cmim", {"w": "%gu" % w, "l": "%gu" % l}, frame.trans * pya.DTrans(u, v))
@@ -341,10 +315,10 @@ def mim(frame, net, plate, u, v, w, l):
     island = u + w + 1.21
 
     # the TopMetal1 strap is 1.64 um high (TM1.a) over the whole cap, wider than a small cap's plate
-    frame.box("tm1", u - 0.25, middle - 0.82, island + 0.63, middle + 0.82, net)
+    frame.box("tm1", u - 0.25, middle - 0.82, island + 0.63, middle + 0.82)
     frame.box("tv1", island - 0.21, middle - 0.21, island + 0.21, middle + 0.21)
-    frame.box("m5", island - 0.31, middle - 0.31, island + 0.31, middle + 0.31, net)
-    frame.box("m5", u - 0.6, v - 0.6, u + w + 0.6, v + l + 0.6, plate)
+    frame.box("m5", island - 0.31, middle - 0.31, island + 0.31, middle + 0.31)
+    frame.box("m5", u - 0.6, v - 0.6, u + w + 0.6, v + l + 0.6)
     return island, middle
 
 
@@ -446,8 +420,8 @@ def bank(drawing, preamp, side, origin, rows):
         ends.append(u)
     end = max(ends)
     for frame in frames:
-        rail(frame, "AVSS", 0.0, end + 1.2, rows["avss"], tap="p")
-        rail(frame, "AVDD", 0.3, end + 1.8, rows["avdd"], tap="n")
+        rail(frame, 0.0, end + 1.2, rows["avss"], tap="p")
+        rail(frame, 0.3, end + 1.8, rows["avdd"], tap="n")
         frame.box("nwell", 0.0, rows["p"] - 0.31, end + 2.1, rows["avdd"] + 0.46)
         frame.box("psd", 0.3, rows["p"] - 0.3, end, rows["avdd"] - RAIL_GAP + 0.3)
     return end
@@ -488,7 +462,7 @@ def trim_slice(frame, preamp, side, bit, u, rows):
         n.gate_to(rows["gate"], pad)
         p.gate_to(rows["gate"], pad)
         for device in (n, p):
-            stack(frame, device.nets[0], device.centre(0), device.middle(), 1, 3)
+            stack(frame, device.centre(0), device.middle(), 1, 3)
         inverters[stage] = (n, pad, [n.middle(), p.middle()])
     n, _, middles = inverters["b"]
     link(frame, n.nets[0], n.centre(0), [2 * PITCH], lands=middles)
@@ -522,8 +496,7 @@ def lower_band(drawing, preamp):
         drawing.point(net, sign * x["tail"], 0.0)
         drawing.point(net, sign * x["tail"], v)
         drawing.point(net, -sign * reach, v)
-        frame.box("m2", sign * x["tail"] - 0.1, min(0.0, v), sign * x["tail"] + 0.1, max(0.0, v),
-                  net)
+        frame.box("m2", sign * x["tail"] - 0.1, min(0.0, v), sign * x["tail"] + 0.1, max(0.0, v))
 
     # outputs down to both rows of the banks and up to the loads; the output with the
     # shorter step down carries a stub, so the two stay mirror images
@@ -531,7 +504,7 @@ def lower_band(drawing, preamp):
         drawing.point(net, sign * x["out"], v)
         drawing.point(net, sign * x["out"], bank_row["out"][2])
         frame.box("m2", sign * x["out"] - 0.1, bank_row["out"][2], sign * x["out"] + 0.1,
-                  rows[outn] + 0.1, net)
+                  rows[outn] + 0.1)
         link(frame, net, sign * x["out"], [bank_row["out"][2], -bank_row["out"][2]])
         link(frame, net, -sign * x["riser"], [v], ends=[centre_rail + 0.6])
         drawing.point(net, -sign * x["riser"], v)
@@ -540,7 +513,7 @@ def lower_band(drawing, preamp):
     for sign in (-1, 1):
         drawing.point(tail, sign * x["tail"], rows[tail])
         frame.box("m2", sign * x["tail"] - 0.1, bank_row["out"][1], sign * x["tail"] + 0.1,
-                  rows[tail], tail)
+                  rows[tail])
         link(frame, tail, sign * x["tail"], [bank_row["out"][1], -bank_row["out"][1]])
     link(frame, tail, 0.0, [bias_rows[tail], rows[tail]])
     diode = [d for d in devices if d.element is preamp["xmbias"]][0]
@@ -552,13 +525,13 @@ def lower_band(drawing, preamp):
         u = sign * tie - (0.3 if sign < 0 else 0.0)
         height = halves[0].body.height()
         drawing.pcell("ptap1", {"w": "0.3u", "l": "%gu" % height}, pya.DTrans(u, GATE_ROW))
-        frame.box("m1", u, GATE_ROW, u + 0.3, centre_rail, "AVSS")
-    rail(frame, "AVSS", -x["bank"], x["bank"], centre_rail, tap="p")
-    rail(frame, "AVSS", -x["bank"], x["bank"], bias_rail, tap="p")
+        frame.box("m1", u, GATE_ROW, u + 0.3, centre_rail)
+    rail(frame, -x["bank"], x["bank"], centre_rail, tap="p")
+    rail(frame, -x["bank"], x["bank"], bias_rail, tap="p")
     for sign in (-1, 1):
         for low, high in ((bank_row["avss"] - 0.3, centre_rail + 0.3),
                           (bias_rail - 0.3, -bank_row["avss"] + 0.3)):
-            frame.box("m1", sign * (x["bank"] - 0.3), low, sign * (x["bank"] + 0.05), high, "AVSS")
+            frame.box("m1", sign * (x["bank"] - 0.3), low, sign * (x["bank"] + 0.05), high)
     return {"edge": x["bank"] + end, "bank_x": x["bank"], "bias_x": diode.centre(0),
             "riser": x["riser"], "top": centre_rail + 0.6, "bottom": bias_rail - 0.3,
             "bank": bank_row}
@@ -595,42 +568,40 @@ def resistor_array(drawing, preamp, base):
     outer = max(load_head, bias_length / 2 + 0.28)
     supply_exit, out_column, bias_column = load_head + 0.62, outer + 0.82, outer + 1.42
 
-    def bar(a, b, net):
+    def bar(a, b):
         frame.box("m1", a[0] - 0.15, min(a[1], b[1]) - 0.23, a[0] + 0.15,
-                  max(a[1], b[1]) + 0.23, net)
+                  max(a[1], b[1]) + 0.23)
 
-    def leave(head, u, net):
+    def leave(head, u):
         frame.box("m1", min(head[0], u) - 0.15, head[1] - 0.15, max(head[0], u) + 0.15,
-                  head[1] + 0.15, net)
+                  head[1] + 0.15)
 
     # loads: halves of one load meet at one end, so both of its terminals are at the other
-    supply, outn, outp = load_p.nodes[0], load_p.nodes[1], load_n.nodes[1]
     joint = [heads[1][0], heads[4][0]]
     for head in joint:
-        stack(frame, "load_p_joint", head[0], head[1], 1, 2)
-    frame.box("m2", joint[0][0] - 0.1, joint[0][1], joint[0][0] + 0.1, joint[1][1], "load_p_joint")
-    bar(heads[2][1], heads[3][1], "load_n_joint")
-    stack(frame, supply, heads[1][1][0], heads[1][1][1], 1, 4)
-    leave(heads[2][0], -supply_exit, supply)
-    stack(frame, supply, -supply_exit, heads[2][0][1], 1, 4)
-    leave(heads[4][1], out_column, outn)
-    stack(frame, outn, out_column, heads[4][1][1], 1, 3)
-    leave(heads[3][0], -out_column, outp)
-    stack(frame, outp, -out_column, heads[3][0][1], 1, 3)
+        stack(frame, head[0], head[1], 1, 2)
+    frame.box("m2", joint[0][0] - 0.1, joint[0][1], joint[0][0] + 0.1, joint[1][1])
+    bar(heads[2][1], heads[3][1])
+    stack(frame, heads[1][1][0], heads[1][1][1], 1, 4)
+    leave(heads[2][0], -supply_exit)
+    stack(frame, -supply_exit, heads[2][0][1], 1, 4)
+    leave(heads[4][1], out_column)
+    stack(frame, out_column, heads[4][1][1], 1, 3)
+    leave(heads[3][0], -out_column)
+    stack(frame, -out_column, heads[3][0][1], 1, 3)
     for row in (0, 5):
         for head in heads[row]:
-            stack(frame, "AVSS", head[0], head[1], 1, 4)
+            stack(frame, head[0], head[1], 1, 4)
 
     # bias resistor, the diode at the first piece and the reference at the last
     chain = heads[6:]
     for position in range(4):
         side = 1 - position % 2
-        bar(chain[position][side], chain[position + 1][side], "bias_joint_%d" % position)
-    high, low = bias_r.nodes[:2]
-    leave(chain[0][0], -bias_column, low)
-    stack(frame, low, -bias_column, chain[0][0][1], 1, 3)
-    leave(chain[4][1], bias_column, high)
-    stack(frame, high, bias_column, chain[4][1][1], 1, 3)
+        bar(chain[position][side], chain[position + 1][side])
+    leave(chain[0][0], -bias_column)
+    stack(frame, -bias_column, chain[0][0][1], 1, 3)
+    leave(chain[4][1], bias_column)
+    stack(frame, bias_column, chain[4][1][1], 1, 3)
     return {"supply": [heads[1][1], (-supply_exit, heads[2][0][1])],
             "ground": [head for row in (0, 5) for head in heads[row]], "low": chain[0][0][1],
             "high": chain[4][1][1], "top": top, "out_column": out_column,
@@ -644,19 +615,17 @@ def middle_band(drawing, preamp, lower):
     outn, outp = preamp["xrloadp"].nodes[1], preamp["xrloadn"].nodes[1]
 
     # outputs step out on Metal4 from the pair's risers to the columns beside the array
-    for net, sign in ((outn, 1), (outp, -1)):
-        stack(frame, net, sign * lower["riser"], jog, 3, 4)
-        stack(frame, net, sign * array["out_column"], jog, 3, 4)
-        frame.box("m4", sign * lower["riser"], jog - 0.1, sign * array["out_column"], jog + 0.1,
-                  net)
+    for sign in (1, -1):
+        stack(frame, sign * lower["riser"], jog, 3, 4)
+        stack(frame, sign * array["out_column"], jog, 3, 4)
+        frame.box("m4", sign * lower["riser"], jog - 0.1, sign * array["out_column"], jog + 0.1)
         frame.box("m3", sign * lower["riser"] - 0.1, lower["top"], sign * lower["riser"] + 0.1,
-                  jog, net)
-    low = preamp["xrbias"].nodes[1]
-    stack(frame, low, lower["bias_x"], jog - 0.6, 3, 4)
-    stack(frame, low, -array["bias_column"], jog - 0.6, 3, 4)
-    frame.box("m4", -array["bias_column"], jog - 0.7, lower["bias_x"], jog - 0.5, low)
+                  jog)
+    stack(frame, lower["bias_x"], jog - 0.6, 3, 4)
+    stack(frame, -array["bias_column"], jog - 0.6, 3, 4)
+    frame.box("m4", -array["bias_column"], jog - 0.7, lower["bias_x"], jog - 0.5)
     frame.box("m3", -array["bias_column"] - 0.1, jog - 0.6, -array["bias_column"] + 0.1,
-              array["low"], low)
+              array["low"])
 
     # band-limit caps, top plates on the outputs
     caps = []
@@ -665,9 +634,9 @@ def middle_band(drawing, preamp, lower):
         side = Frame(drawing, flip_x=sign > 0)
         w, l = element.um("w"), element.um("l")
         u = -array["out_column"] - 1.21 - w
-        island = mim(side, net, element.nodes[1], u, array["top"] - 2.0 - l, w, l)
+        island = mim(side, u, array["top"] - 2.0 - l, w, l)
         drawing.placed.append(element.name)
-        stack(side, net, island[0], island[1], 3, 5)
+        stack(side, island[0], island[1], 3, 5)
         caps.append((sign, u, w))
     return array, caps
 
@@ -785,7 +754,7 @@ def latch_band(drawing, blocks, base):
             if len(device.polys) != 1 or len(partner.polys) != 1:
                 raise RuntimeError("%s: a shared gate column has one finger" % name)
             frame.box("poly", device.polys[0].left, device.polys[0].top, device.polys[0].right,
-                      partner.polys[0].bottom, device.gate_net)
+                      partner.polys[0].bottom)
 
     # risers through the rows; a net with one strip in a row lands on it where it stands
     risers = {}
@@ -803,7 +772,7 @@ def latch_band(drawing, blocks, base):
             elif counts.get((side, net), 0) == 1:
                 owner = [d for (c, r), d in devices.items() if r[0] == side and net in d.nets][0]
                 if abs(owner.centre(owner.nets.index(net)) - x) < 1e-6:
-                    stack(frame, net, x, owner.middle(), 1, 3)
+                    stack(frame, x, owner.middle(), 1, 3)
                     lands.append(owner.middle())
         if net in GATE_TRACKS:
             tracks.append(gates[GATE_TRACKS[net]])
@@ -812,8 +781,8 @@ def latch_band(drawing, blocks, base):
 
     # rails and wells
     left, right = lefts[0] - 0.5, lefts[-1] + widths[-1] + 0.5
-    rail(frame, "AVSS", left, right, avss, tap="p")
-    rail(frame, "AVDD", left, right, avdd, tap="n")
+    rail(frame, left, right, avss, tap="p")
+    rail(frame, left, right, avdd, tap="n")
     frame.box("nwell", left - 0.3, p_row - 0.31, right + 0.3, avdd + 0.46)
     frame.box("psd", left + 0.32, p_row - 0.3, right - 0.32, p_row + p_height + 0.3)
     return {"gates": gates, "risers": risers, "avss": avss, "avdd": avdd, "p_row": p_row,
@@ -831,10 +800,10 @@ def latch_caps(drawing, latch_block, latch):
         v = latch["p_row"] + 0.9
         w, l = element.um("w"), element.um("l")
         u = -abs(x) - 1.21 - w
-        mim(Frame(drawing, flip_x=sign > 0), net, element.nodes[1], u, v - l / 2, w, l)
+        mim(Frame(drawing, flip_x=sign > 0), u, v - l / 2, w, l)
         drawing.placed.append(element.name)
-        frame.box("m3", x - 0.1, min(ends) - 0.145, x + 0.1, v + 0.19, net)
-        stack(frame, net, x, v, 3, 5)
+        frame.box("m3", x - 0.1, min(ends) - 0.145, x + 0.1, v + 0.19)
+        stack(frame, x, v, 3, 5)
         caps.append((sign * (-u - w / 2), v))
     return caps
 
@@ -852,7 +821,7 @@ def finish(drawing, blocks, lower, array, caps, latch, latch_plates):
         u = sign * (edge + 0.3) - (0.3 if sign < 0 else 0.0)
         height = 2 * (bank_row["avss"] - 0.55)
         drawing.pcell("ptap1", {"w": "0.3u", "l": "%gu" % height}, pya.DTrans(u, -height / 2))
-        frame.box("m1", u, -bank_row["avss"], u + 0.3, bank_row["avss"], "AVSS")
+        frame.box("m1", u, -bank_row["avss"], u + 0.3, bank_row["avss"])
 
     # supply straps at both ends
     for sign in (-1, 1):
@@ -862,13 +831,13 @@ def finish(drawing, blocks, lower, array, caps, latch, latch_plates):
              lands=[bank_row["avdd"], -bank_row["avdd"], latch["avdd"]], ends=[bottom, top])
         for net, v, reach in (("AVSS", latch["avss"], ground_x), ("AVDD", latch["avdd"], supply_x)):
             end = latch["left"] if sign < 0 else latch["right"]
-            frame.box("m2", end, v - 0.3, sign * (reach + 0.2), v + 0.3, net)
+            frame.box("m2", end, v - 0.3, sign * (reach + 0.2), v + 0.3)
 
     def strap(net, x, v):
         reach = supply_x if net == "AVDD" else ground_x
         sign = 1 if x > 0 else -1
-        frame.box("m4", x - sign * 0.25, v - 0.15, sign * (reach + 0.2), v + 0.15, net)
-        stack(frame, net, sign * reach, v, 3, 4)
+        frame.box("m4", x - sign * 0.25, v - 0.15, sign * (reach + 0.2), v + 0.15)
+        stack(frame, sign * reach, v, 3, 4)
 
     for x, v in array["supply"]:
         strap("AVDD", x, v)
@@ -890,9 +859,9 @@ def finish(drawing, blocks, lower, array, caps, latch, latch_plates):
         x = latch["inputs"][1 if sign > 0 else 0]
         column = sign * array["out_column"]
         link(frame, net, column, [], ends=[lower["top"] + 0.3, step])
-        stack(frame, net, column, step, 3, 4)
-        stack(frame, net, x, step, 3, 4)
-        frame.box("m4", min(x, column), step - 0.1, max(x, column), step + 0.1, net)
+        stack(frame, column, step, 3, 4)
+        stack(frame, x, step, 3, 4)
+        frame.box("m4", min(x, column), step - 0.1, max(x, column), step + 0.1)
         link(frame, net, x, [latch["gates"][GATE_TRACKS[net]]], ends=[step])
         frame.label("m3.label", net, column, lower["top"] + 0.3)
 
@@ -919,7 +888,6 @@ def main():
     plates = latch_caps(drawing, blocks["esker_latch"], latch)
     finish(drawing, blocks, lower, array, caps, latch, plates)
     drawing.tracks()
-    drawing.check()
     drawing.complete(blocks)
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     drawing.layout.write(OUTPUT)

@@ -111,10 +111,17 @@ At ff with AVDD at 1.08 V and 110 C the top plate above VCM loses 6.4 to 6.7 LSB
 conversion, and 41 to 49 nA leave it through the top switch. It sits at about 1.06 V, only 20 mV
 under the gate of the off PMOS of the top switch, which is at AVDD. At AVDD 1.32 V (ff_hot_high)
 the same gate is 0.26 V above the top plate, and the loss is 0.15 LSB. The fast and hot corner
-at low supply, not the one at high supply, is the worst case for the top switches. The
-converter does not lose a code to it at the ramp's inputs (next section): the tops stay this
-far from VCM only for the first trials, and every code of the ramp sits half an LSB from its
-transitions, so the loss in a real conversion stays under half an LSB there.
+at low supply, not the one at high supply, is the worst case for the top switches.
+
+The converter ramp at that corner gives exact codes (next section), but its inputs sit at code
+centres, half an LSB from the nearest transitions, so it cannot show a loss under half an LSB.
+No bench of the project puts inputs at code transitions. A converter run outside these make
+targets, on the extracted core with inputs at the transitions near both ends (codes 8 and 1014)
+and at mid-scale, found the same offset of 0.5 LSB in every group at tt and at ff, 1.32 V, 110 C,
+while at ff, 1.08 V, 110 C both end transitions moved toward mid-scale by 0.9 to 1.0 LSB against
+the mid-scale one. That is the leak of the top switch's PMOS. Its figures are quoted here and were
+not rerun. The case is listed in signoff/pending as `plan:top_switch_leak` until the top switch
+is redesigned.
 
 ## Converter ramp at the edges of the common-mode ranges
 
@@ -366,7 +373,8 @@ and the clock, gives 1.53 mV for its sample 14 (previous section).
   met there (block benches).
 - At ff, 1.08 V, 110 C the held top plate loses up to 6.7 LSB over a conversion (droop bench,
   an upper bound). The converter ramp at that corner, with either set of passives, and at ff,
-  1.32 V, 110 C gives exact codes.
+  1.32 V, 110 C gives exact codes at its code-centre inputs. The end transitions at ff, 1.08 V,
+  110 C move toward mid-scale by 0.9 to 1.0 LSB (a run outside the make targets, quoted above).
 - The converter ramp gives exact codes at ss_cold and ff_cold with Vic 0.475 and 0.525 V and
   VCM 10 mV off either way, and at ss_cold with Vic 0.55 V.
 - The trim found at VCM holds at the common mode of conversion within one step of the fine
