@@ -14,206 +14,207 @@ xcbandp OUTN AVSS cap_cmim w=7.5u l=7.5u  ; 85 fF, band limit near 100 MHz for n
 xcbandn OUTP AVSS cap_cmim w=7.5u l=7.5u  ; 85 fF, band limit near 100 MHz for noise
 
 * trim bank p
-* units at 0.72 um for step matching, widths from simulated steps because the kit's reverse
-* short-channel effect makes a longer unit stronger per square
-xmtp15 OUTN INP sp15 AVSS sg13_lv_nmos w=0.32u l=0.72u  ; unit 15, graded for equal steps
-xmsp15 sp15 gp15 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp14 OUTN INP sp14 AVSS sg13_lv_nmos w=0.32u l=0.72u  ; unit 14, graded for equal steps
-xmsp14 sp14 gp14 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp13 OUTN INP sp13 AVSS sg13_lv_nmos w=0.31u l=0.72u  ; unit 13, graded for equal steps
-xmsp13 sp13 gp13 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp12 OUTN INP sp12 AVSS sg13_lv_nmos w=0.30u l=0.72u  ; unit 12, graded for equal steps
-xmsp12 sp12 gp12 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp11 OUTN INP sp11 AVSS sg13_lv_nmos w=0.30u l=0.72u  ; unit 11, graded for equal steps
-xmsp11 sp11 gp11 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp10 OUTN INP sp10 AVSS sg13_lv_nmos w=0.29u l=0.72u  ; unit 10, graded for equal steps
-xmsp10 sp10 gp10 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp9 OUTN INP sp9 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 9, graded for equal steps
-xmsp9 sp9 gp9 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp8 OUTN INP sp8 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 8, graded for equal steps
-xmsp8 sp8 gp8 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp7 OUTN INP sp7 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 7, graded for equal steps
-xmsp7 sp7 gp7 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp6 OUTN INP sp6 AVSS sg13_lv_nmos w=0.27u l=0.72u  ; unit 6, graded for equal steps
-xmsp6 sp6 gp6 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp5 OUTN INP sp5 AVSS sg13_lv_nmos w=0.27u l=0.72u  ; unit 5, graded for equal steps
-xmsp5 sp5 gp5 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp4 OUTN INP sp4 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 4, graded for equal steps
-xmsp4 sp4 gp4 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp3 OUTN INP sp3 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 3, graded for equal steps
-xmsp3 sp3 gp3 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp2 OUTN INP sp2 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 2, graded for equal steps
-xmsp2 sp2 gp2 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtp1 OUTN INP sp1 AVSS sg13_lv_nmos w=0.25u l=0.72u  ; unit 1, graded for equal steps
-xmsp1 sp1 gp1 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
+* Units are 0.72 um long for step matching and graded in width for equal steps. The widths come
+* from simulated steps because the kit's reverse short-channel effect makes a longer unit
+* stronger per square. Each tail switch drops under 5 mV.
+xmtp15 OUTN INP sp15 AVSS sg13_lv_nmos w=0.32u l=0.72u
+xmsp15 sp15 gp15 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp14 OUTN INP sp14 AVSS sg13_lv_nmos w=0.32u l=0.72u
+xmsp14 sp14 gp14 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp13 OUTN INP sp13 AVSS sg13_lv_nmos w=0.31u l=0.72u
+xmsp13 sp13 gp13 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp12 OUTN INP sp12 AVSS sg13_lv_nmos w=0.30u l=0.72u
+xmsp12 sp12 gp12 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp11 OUTN INP sp11 AVSS sg13_lv_nmos w=0.30u l=0.72u
+xmsp11 sp11 gp11 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp10 OUTN INP sp10 AVSS sg13_lv_nmos w=0.29u l=0.72u
+xmsp10 sp10 gp10 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp9 OUTN INP sp9 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmsp9 sp9 gp9 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp8 OUTN INP sp8 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmsp8 sp8 gp8 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp7 OUTN INP sp7 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmsp7 sp7 gp7 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp6 OUTN INP sp6 AVSS sg13_lv_nmos w=0.27u l=0.72u
+xmsp6 sp6 gp6 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp5 OUTN INP sp5 AVSS sg13_lv_nmos w=0.27u l=0.72u
+xmsp5 sp5 gp5 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp4 OUTN INP sp4 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmsp4 sp4 gp4 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp3 OUTN INP sp3 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmsp3 sp3 gp3 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp2 OUTN INP sp2 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmsp2 sp2 gp2 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtp1 OUTN INP sp1 AVSS sg13_lv_nmos w=0.25u l=0.72u
+xmsp1 sp1 gp1 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
 xmtp0a OUTN INP midp0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit, unit geometry so it tracks the units
 xmtp0b midp0 INP sp0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit in series, half a step at tt
-xmsp0 sp0 gp0 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
+xmsp0 sp0 gp0 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
 
 * trim bank n
-xmtn15 OUTP INN sn15 AVSS sg13_lv_nmos w=0.32u l=0.72u  ; unit 15, graded for equal steps
-xmsn15 sn15 gn15 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn14 OUTP INN sn14 AVSS sg13_lv_nmos w=0.32u l=0.72u  ; unit 14, graded for equal steps
-xmsn14 sn14 gn14 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn13 OUTP INN sn13 AVSS sg13_lv_nmos w=0.31u l=0.72u  ; unit 13, graded for equal steps
-xmsn13 sn13 gn13 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn12 OUTP INN sn12 AVSS sg13_lv_nmos w=0.30u l=0.72u  ; unit 12, graded for equal steps
-xmsn12 sn12 gn12 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn11 OUTP INN sn11 AVSS sg13_lv_nmos w=0.30u l=0.72u  ; unit 11, graded for equal steps
-xmsn11 sn11 gn11 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn10 OUTP INN sn10 AVSS sg13_lv_nmos w=0.29u l=0.72u  ; unit 10, graded for equal steps
-xmsn10 sn10 gn10 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn9 OUTP INN sn9 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 9, graded for equal steps
-xmsn9 sn9 gn9 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn8 OUTP INN sn8 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 8, graded for equal steps
-xmsn8 sn8 gn8 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn7 OUTP INN sn7 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; unit 7, graded for equal steps
-xmsn7 sn7 gn7 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn6 OUTP INN sn6 AVSS sg13_lv_nmos w=0.27u l=0.72u  ; unit 6, graded for equal steps
-xmsn6 sn6 gn6 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn5 OUTP INN sn5 AVSS sg13_lv_nmos w=0.27u l=0.72u  ; unit 5, graded for equal steps
-xmsn5 sn5 gn5 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn4 OUTP INN sn4 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 4, graded for equal steps
-xmsn4 sn4 gn4 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn3 OUTP INN sn3 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 3, graded for equal steps
-xmsn3 sn3 gn3 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn2 OUTP INN sn2 AVSS sg13_lv_nmos w=0.26u l=0.72u  ; unit 2, graded for equal steps
-xmsn2 sn2 gn2 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
-xmtn1 OUTP INN sn1 AVSS sg13_lv_nmos w=0.25u l=0.72u  ; unit 1, graded for equal steps
-xmsn1 sn1 gn1 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
+xmtn15 OUTP INN sn15 AVSS sg13_lv_nmos w=0.32u l=0.72u
+xmsn15 sn15 gn15 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn14 OUTP INN sn14 AVSS sg13_lv_nmos w=0.32u l=0.72u
+xmsn14 sn14 gn14 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn13 OUTP INN sn13 AVSS sg13_lv_nmos w=0.31u l=0.72u
+xmsn13 sn13 gn13 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn12 OUTP INN sn12 AVSS sg13_lv_nmos w=0.30u l=0.72u
+xmsn12 sn12 gn12 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn11 OUTP INN sn11 AVSS sg13_lv_nmos w=0.30u l=0.72u
+xmsn11 sn11 gn11 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn10 OUTP INN sn10 AVSS sg13_lv_nmos w=0.29u l=0.72u
+xmsn10 sn10 gn10 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn9 OUTP INN sn9 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmsn9 sn9 gn9 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn8 OUTP INN sn8 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmsn8 sn8 gn8 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn7 OUTP INN sn7 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmsn7 sn7 gn7 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn6 OUTP INN sn6 AVSS sg13_lv_nmos w=0.27u l=0.72u
+xmsn6 sn6 gn6 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn5 OUTP INN sn5 AVSS sg13_lv_nmos w=0.27u l=0.72u
+xmsn5 sn5 gn5 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn4 OUTP INN sn4 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmsn4 sn4 gn4 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn3 OUTP INN sn3 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmsn3 sn3 gn3 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn2 OUTP INN sn2 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmsn2 sn2 gn2 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
+xmtn1 OUTP INN sn1 AVSS sg13_lv_nmos w=0.25u l=0.72u
+xmsn1 sn1 gn1 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
 xmtn0a OUTP INN midn0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit, unit geometry so it tracks the units
 xmtn0b midn0 INN sn0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit in series, half a step at tt
-xmsn0 sn0 gn0 tail AVSS sg13_lv_nmos w=0.5u l=0.13u  ; tail switch, drop under 5 mV
+xmsn0 sn0 gn0 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
 
-* tp buffers
-xbnp15a np15 TP15 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp15a np15 TP15 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp15b gp15 np15 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp15b gp15 np15 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp14a np14 TP14 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp14a np14 TP14 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp14b gp14 np14 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp14b gp14 np14 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp13a np13 TP13 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp13a np13 TP13 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp13b gp13 np13 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp13b gp13 np13 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp12a np12 TP12 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp12a np12 TP12 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp12b gp12 np12 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp12b gp12 np12 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp11a np11 TP11 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp11a np11 TP11 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp11b gp11 np11 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp11b gp11 np11 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp10a np10 TP10 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp10a np10 TP10 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp10b gp10 np10 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp10b gp10 np10 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp9a np9 TP9 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp9a np9 TP9 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp9b gp9 np9 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp9b gp9 np9 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp8a np8 TP8 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp8a np8 TP8 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp8b gp8 np8 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp8b gp8 np8 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp7a np7 TP7 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp7a np7 TP7 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp7b gp7 np7 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp7b gp7 np7 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp6a np6 TP6 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp6a np6 TP6 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp6b gp6 np6 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp6b gp6 np6 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp5a np5 TP5 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp5a np5 TP5 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp5b gp5 np5 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp5b gp5 np5 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp4a np4 TP4 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp4a np4 TP4 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp4b gp4 np4 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp4b gp4 np4 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp3a np3 TP3 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp3a np3 TP3 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp3b gp3 np3 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp3b gp3 np3 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp2a np2 TP2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp2a np2 TP2 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp2b gp2 np2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp2b gp2 np2 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp1a np1 TP1 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp1a np1 TP1 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp1b gp1 np1 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp1b gp1 np1 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp0a np0 TP0 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp0a np0 TP0 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnp0b gp0 np0 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpp0b gp0 np0 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
+* tp buffers, two logic inverters a bit
+xbnp15a np15 TP15 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp15a np15 TP15 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp15b gp15 np15 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp15b gp15 np15 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp14a np14 TP14 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp14a np14 TP14 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp14b gp14 np14 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp14b gp14 np14 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp13a np13 TP13 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp13a np13 TP13 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp13b gp13 np13 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp13b gp13 np13 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp12a np12 TP12 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp12a np12 TP12 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp12b gp12 np12 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp12b gp12 np12 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp11a np11 TP11 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp11a np11 TP11 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp11b gp11 np11 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp11b gp11 np11 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp10a np10 TP10 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp10a np10 TP10 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp10b gp10 np10 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp10b gp10 np10 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp9a np9 TP9 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp9a np9 TP9 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp9b gp9 np9 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp9b gp9 np9 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp8a np8 TP8 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp8a np8 TP8 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp8b gp8 np8 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp8b gp8 np8 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp7a np7 TP7 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp7a np7 TP7 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp7b gp7 np7 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp7b gp7 np7 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp6a np6 TP6 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp6a np6 TP6 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp6b gp6 np6 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp6b gp6 np6 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp5a np5 TP5 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp5a np5 TP5 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp5b gp5 np5 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp5b gp5 np5 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp4a np4 TP4 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp4a np4 TP4 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp4b gp4 np4 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp4b gp4 np4 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp3a np3 TP3 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp3a np3 TP3 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp3b gp3 np3 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp3b gp3 np3 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp2a np2 TP2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp2a np2 TP2 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp2b gp2 np2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp2b gp2 np2 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp1a np1 TP1 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp1a np1 TP1 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp1b gp1 np1 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp1b gp1 np1 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp0a np0 TP0 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp0a np0 TP0 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnp0b gp0 np0 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpp0b gp0 np0 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
 
-* tn buffers
-xbnn15a nn15 TN15 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn15a nn15 TN15 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn15b gn15 nn15 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn15b gn15 nn15 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn14a nn14 TN14 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn14a nn14 TN14 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn14b gn14 nn14 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn14b gn14 nn14 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn13a nn13 TN13 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn13a nn13 TN13 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn13b gn13 nn13 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn13b gn13 nn13 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn12a nn12 TN12 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn12a nn12 TN12 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn12b gn12 nn12 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn12b gn12 nn12 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn11a nn11 TN11 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn11a nn11 TN11 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn11b gn11 nn11 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn11b gn11 nn11 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn10a nn10 TN10 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn10a nn10 TN10 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn10b gn10 nn10 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn10b gn10 nn10 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn9a nn9 TN9 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn9a nn9 TN9 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn9b gn9 nn9 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn9b gn9 nn9 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn8a nn8 TN8 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn8a nn8 TN8 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn8b gn8 nn8 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn8b gn8 nn8 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn7a nn7 TN7 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn7a nn7 TN7 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn7b gn7 nn7 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn7b gn7 nn7 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn6a nn6 TN6 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn6a nn6 TN6 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn6b gn6 nn6 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn6b gn6 nn6 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn5a nn5 TN5 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn5a nn5 TN5 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn5b gn5 nn5 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn5b gn5 nn5 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn4a nn4 TN4 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn4a nn4 TN4 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn4b gn4 nn4 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn4b gn4 nn4 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn3a nn3 TN3 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn3a nn3 TN3 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn3b gn3 nn3 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn3b gn3 nn3 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn2a nn2 TN2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn2a nn2 TN2 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn2b gn2 nn2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn2b gn2 nn2 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn1a nn1 TN1 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn1a nn1 TN1 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn1b gn1 nn1 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn1b gn1 nn1 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn0a nn0 TN0 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn0a nn0 TN0 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
-xbnn0b gn0 nn0 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u  ; logic inverter
-xbpn0b gn0 nn0 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u  ; logic inverter
+* tn buffers, two logic inverters a bit
+xbnn15a nn15 TN15 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn15a nn15 TN15 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn15b gn15 nn15 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn15b gn15 nn15 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn14a nn14 TN14 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn14a nn14 TN14 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn14b gn14 nn14 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn14b gn14 nn14 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn13a nn13 TN13 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn13a nn13 TN13 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn13b gn13 nn13 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn13b gn13 nn13 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn12a nn12 TN12 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn12a nn12 TN12 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn12b gn12 nn12 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn12b gn12 nn12 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn11a nn11 TN11 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn11a nn11 TN11 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn11b gn11 nn11 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn11b gn11 nn11 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn10a nn10 TN10 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn10a nn10 TN10 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn10b gn10 nn10 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn10b gn10 nn10 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn9a nn9 TN9 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn9a nn9 TN9 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn9b gn9 nn9 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn9b gn9 nn9 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn8a nn8 TN8 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn8a nn8 TN8 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn8b gn8 nn8 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn8b gn8 nn8 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn7a nn7 TN7 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn7a nn7 TN7 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn7b gn7 nn7 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn7b gn7 nn7 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn6a nn6 TN6 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn6a nn6 TN6 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn6b gn6 nn6 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn6b gn6 nn6 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn5a nn5 TN5 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn5a nn5 TN5 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn5b gn5 nn5 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn5b gn5 nn5 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn4a nn4 TN4 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn4a nn4 TN4 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn4b gn4 nn4 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn4b gn4 nn4 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn3a nn3 TN3 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn3a nn3 TN3 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn3b gn3 nn3 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn3b gn3 nn3 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn2a nn2 TN2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn2a nn2 TN2 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn2b gn2 nn2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn2b gn2 nn2 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn1a nn1 TN1 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn1a nn1 TN1 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn1b gn1 nn1 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn1b gn1 nn1 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn0a nn0 TN0 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn0a nn0 TN0 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
+xbnn0b gn0 nn0 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xbpn0b gn0 nn0 AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u
 .ends

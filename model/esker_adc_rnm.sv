@@ -59,8 +59,7 @@ module esker_adc_rnm #(
     .dvalid   (dvalid)
   );
 
-  // parameter file
-  // Each of the 96 names must be given exactly once; vref is the bench's and is read from the pin.
+  // parameter file, each of the 96 names exactly once; vref comes from the pin
   logic [95:0] seen = '0;
 
   function automatic void fail(input string message);
@@ -137,8 +136,7 @@ module esker_adc_rnm #(
   endfunction
 
   // sampler
-  // The input path is one pole of tau_track, integrated exactly between input events. SMPT
-  // falling opens the top plates, t_sample later in effect, and the tracked value is held.
+  // one pole of tau_track, exact between input events; held t_sample after smpt falls
   real track_p = 0.0, track_n = 0.0;
   real input_p = 0.0, input_n = 0.0;
   realtime last_event = 0.0;
@@ -175,8 +173,7 @@ module esker_adc_rnm #(
   end
 
   // top plates
-  // Charge held at the sampling instant, Vtop = VCM + sum Ci (Vbottom,i - Vheld) / (Ct + Cpar).
-  // The p dummy rests on ground and the n dummy on VREF once the bottoms leave the input.
+  // vtop = vcm + sum ci (vbottom,i - vheld) / (ct + cpar); p dummy on ground, n dummy on vref
   function automatic real top(input logic side_n, input logic [9:0] code, input real held,
                               input real ktc, input real reference);
     real charge, total, unit;
@@ -206,8 +203,8 @@ module esker_adc_rnm #(
   end
 
   // comparator trip point for the trim state
-  // One bank at thermometer code k, with the other bank's half unit on or off, is a table entry.
-  // Any other state adds the banks' shifts from the untrimmed trip point.
+  // one bank at code k with the other bank's half unit on or off is a table entry, any other
+  // state adds the banks' shifts
   function automatic real trip(input logic [15:0] on_p, input logic [15:0] on_n);
     integer count_p, count_n;
     count_p = 0;
@@ -230,9 +227,8 @@ module esker_adc_rnm #(
   endfunction
 
   // latch
-  // It decides on the rising edge while enabled and holds CMP otherwise. The decision time grows
-  // as tau_regen ln(1 mV / |overdrive|) and saturates at the 10 mV value; a decision later than
-  // the falling edge reaches the controller one edge late, as in the circuit.
+  // decides on the rising edge while enabled; delay tau_regen ln(1 mV / |overdrive|), no
+  // shorter than at 10 mV, so a late decision reaches the controller one edge late
   real overdrive, delay;
   logic decision;
 

@@ -56,9 +56,7 @@ module esker_ctrl (
   logic [3:0]  bank_magnitude;
 
   // reset synchroniser
-  // Reset asserts at once and releases on the second rising edge. The counter then starts at
-  // cycle 1, not 0, so the two edges are taken from the settle cycles and CAL_DONE still rises
-  // on the 28th edge after release.
+  // release takes two edges, so the count starts at cycle 1 and cal_done stays on edge 28
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       reset_sync <= 2'b00;
@@ -140,7 +138,7 @@ module esker_ctrl (
       else
         code <= (cmp ? code & ~trial : code) | (trial >> 1);
 
-      // background step, at the capture of a pair's second test
+      // background step at the second test of a pair
       if (slot && odd && count == (vote_up ? 5'sd7 : -5'sd7) && vote_up != vote_down) begin
         if (vote_up && negative)
           magnitude <= magnitude - 4'd1;
@@ -157,12 +155,9 @@ module esker_ctrl (
     end
   end
 
-  // background trim
-  // Every frame with BG_EN high (sampled at the falling edge in f14) gets one test in f15, with
-  // the top plates back on VCM and the bottoms on the final code. A pair of tests brackets the
-  // live code L: the even test applies the next code away from zero and the odd test L itself
-  // (code -1 at zero), each with the inactive bank's half unit. CMP of 1 reads the trip point as
-  // too low, which votes up only in the test above L; CMP of 0 votes down only in the test below.
+  // background test codes
+  // even frame: next code away from zero, odd frame: the code itself (-1 at zero), each with
+  // the inactive bank's half unit; cmp high votes up only above the code, low down only below
   assign negative  = !sign && magnitude != 4'd0;
   assign slot_next = cal_done && frame == 4'd14 && bg_en;
 
@@ -218,9 +213,7 @@ module esker_ctrl (
   end
 
   // latch enable
-  // It is set on the falling edge for the rising edge that follows, high only where that
-  // decision is used: the votes at c8..c10 and three of every four cycles up to c26, the
-  // trials at f5..f14 and the background test at f15.
+  // set on the falling edge, high only for decisions that are used
   assign next_cycle = cycle + 5'd1;
 
   always_ff @(negedge clk or negedge run_n) begin
@@ -233,9 +226,8 @@ module esker_ctrl (
   end
 
   // outputs
-  // The mid-code is switched in by the rising-edge flag so the DAC moves with SMPT at f4.
-  // SMPT of a background test rises at the falling edge in f14 and is held over the rising
-  // edge of f0, where the frame's own SMPT takes over.
+  // the mid-code follows the rising-edge flag, so the dac moves with smpt at f4; a test's smpt
+  // is held past the rising edge of f0, where the frame's own smpt takes over
   assign dac_p = mid_load ? MID_CODE : code;
   assign dac_n = ~dac_p;
   assign smpt  = smpt_frame || top_hold;

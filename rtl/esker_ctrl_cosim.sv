@@ -1,7 +1,6 @@
 `timescale 1ns/1ps
 
-// The Icarus shim of d_cosim moves at most 32 bits a port, so the outputs are
-// split in three ports. Concatenated in this order they form one 72-bit vector.
+// the icarus shim of d_cosim moves at most 32 bits a port, so the 72 outputs take three
 module esker_ctrl_cosim (
   input  logic [9:0]  in,
   output logic [22:0] out_dac,
