@@ -20,6 +20,11 @@ set_input_delay -clock clk -min 0.5 [get_ports cmp]
 set_output_delay -clock clk -max 20.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
+# bg_en, trim_ld and trim_in are quasi-static levels from DVDD registers of the host, launched
+# on the rising edge. Only falling-edge flops take them, so half a cycle is left to the capture.
+set_input_delay -clock clk -max 10.0 [get_ports {bg_en trim_ld trim_in*}]
+set_input_delay -clock clk -min 0.5 [get_ports {bg_en trim_ld trim_in*}]
+
 # rst_n is asynchronous and has no input delay. Its release is retimed by the two-flop
 # synchroniser, so only a bound of half a cycle is kept to the synchroniser, with no hold check.
 set_max_delay 31.25 -ignore_clock_latency -from [get_ports rst_n]
