@@ -37,9 +37,12 @@ if {[catch {
     }
     set transistors [esker::codes::load [file join $ramp codes.txt] 8]
 
-    # the same breakpoints on the model
+    # the same breakpoints on the model, from the ramp's shared part
+    set channel [open [file join $root bench ramp_common.spice]]
+    set common [read $channel]
+    close $channel
     set inputs [open [file join $folder inputs.txt] w]
-    foreach row [esker::codes::ramp_inputs $text] {
+    foreach row [esker::codes::ramp_inputs $common] {
         puts $inputs [join $row " "]
     }
     close $inputs

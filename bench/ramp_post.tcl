@@ -4,13 +4,7 @@ source [file join bench lib inl.tcl]
 
 if {[catch {
     set codes [esker::codes::load [file join $env(SIGNOFF_DIR) codes.txt] 8]
-    set pairs {}
-    set conversion 0
-    foreach code $codes {
-        lappend pairs [list [expr {-0.875 + 0.25 * $conversion + 1.0 / 1024}] $code]
-        incr conversion
-    }
-    set inl [esker::inl::endpoint $pairs]
+    set inl [esker::inl::endpoint [esker::codes::ramp_pairs $codes]]
 } message]} {
     puts stderr "ramp: $message"
     exit 1

@@ -5,6 +5,23 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench lib codes.tcl]
+source [file join $root bench lib inl.tcl]
+
+customMatch near {apply {{expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach one $expected other $actual {
+        if {[string is double -strict $one]} {
+            if {![string is double -strict $other] || abs($one - $other) > 1e-9 * max(1.0, abs($one))} {
+                return 0
+            }
+        } elseif {$one ne $other} {
+            return 0
+        }
+    }
+    return 1
+}}}
 
 # reading the converter's codes
 
@@ -106,5 +123,21 @@ test codes-inputs-4 {a time in another unit fails} -body {
 test codes-inputs-5 {an odd list of values fails} -body {
     esker::codes::ramp_inputs "vinp a 0 pwl(0 0.25 100n)\nvinn b 0 pwl(0 0.75 100n)\n"
 } -returnCodes error -match glob -result {*unreadable breakpoint*}
+
+# ramp points of the ramp bench
+
+test ramp-1 {code centres from -7/8 to +7/8 of VREF} -match near -body {
+    set pairs [esker::codes::ramp_pairs {64 192 320 448 576 704 832 960}]
+    concat [lindex $pairs 0] [lindex $pairs 3] [lindex $pairs end]
+} -result {-0.8740234375 64 -0.1240234375 448 0.8759765625 960}
+
+test ramp-2 {codes on the line, then one 2 LSB high} -match near -body {
+    list [esker::inl::endpoint [esker::codes::ramp_pairs {64 192 320 448 576 704 832 960}]] \
+        [esker::inl::endpoint [esker::codes::ramp_pairs {64 192 320 450 576 704 832 960}]]
+} -result {0.0 2.0}
+
+test ramp-3 {seven codes fail} -body {
+    esker::codes::ramp_pairs {64 192 320 448 576 704 832}
+} -returnCodes error -match glob -result {*8 conversions, got 7 codes}
 
 cleanupTests

@@ -51,7 +51,7 @@ xadc ainp ainn clk cmp_en smp smpt
 + tn15 tn14 tn13 tn12 tn11 tn10 tn9 tn8 tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0
 + cmp vref avdd 0 esker_adc_cm
 
-* inputs of bench/ramp.spice, about 0.5 V, moved to vic by a common source under both
+* inputs of bench/ramp_common.spice, about 0.5 V, moved to vic by a common source under both
 vcommon common 0 {vic - 0.5}
 vinp ainp_src common pwl(0 0.062988 3161.25n 0.062988 3161.35n 1.000000 3906.25n 1.000000 3906.35n 0.187988
 + 4161.25n 0.187988 4161.35n 1.000000 4906.25n 1.000000 4906.35n 0.312988 5161.25n 0.312988 5161.35n 1.000000

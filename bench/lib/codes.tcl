@@ -2,7 +2,7 @@ package require Tcl 8.6-
 package provide esker::codes 1.0
 
 namespace eval esker::codes {
-    namespace export load largest_shift largest_difference ramp_inputs
+    namespace export load largest_shift largest_difference ramp_inputs ramp_pairs
 }
 
 # codes of a converter run, one "conversion code" line each, in conversion order
@@ -100,4 +100,19 @@ proc esker::codes::ramp_inputs {text} {
         lappend rows [list [lindex $plus 0] [lindex $plus 1] [lindex $minus 1]]
     }
     return $rows
+}
+
+# the eight ramp codes with their differential inputs in units of VREF, on the code centres
+# from -7/8 to +7/8
+proc esker::codes::ramp_pairs {codes} {
+    if {[llength $codes] != 8} {
+        error "the ramp has 8 conversions, got [llength $codes] codes"
+    }
+    set pairs {}
+    set conversion 0
+    foreach code $codes {
+        lappend pairs [list [expr {-0.875 + 0.25 * $conversion + 1.0 / 1024}] $code]
+        incr conversion
+    }
+    return $pairs
 }
