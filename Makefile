@@ -4,7 +4,7 @@ CORNER ?= tt
 
 rtl_sources := rtl/esker_ctrl.sv rtl/esker_ctrl_cosim.sv
 
-.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift coldtrim docs
+.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift coldtrim warmtrim docs
 
 all: rtl layout
 
@@ -82,6 +82,23 @@ coldtrim: rtl layout
 		for run in build/sweeps/coldtrim_$$netlist/spec/trim/*; do \
 			echo "$$netlist $${run##*/}: $$(grep -hE '^(trim_code|offset_before_mv|offset_after_mv) = ' $$run/*.log | tr '\n' ' ')"; \
 		done; \
+	done; \
+	exit $$status
+
+# the background loop at 110 C from a code trimmed by the power-up search at 0 C, 20 mismatch
+# samples at tt on the extracted core
+warmtrim: rtl layout
+	mkdir -p build/sweeps
+	status=0; \
+	/usr/bin/time -f "cpu_seconds = %U user, %S system" signoff sim -j 3 bench/warmtrim.toml warmtrim --corner tt \
+		--at temp=110 --samples 20 --out build/sweeps/warmtrim > build/sweeps/warmtrim.txt 2>&1 || status=1; \
+	cat build/sweeps/warmtrim.txt; \
+	for run in build/sweeps/warmtrim/spec/warmtrim/*; do \
+		line="$${run##*/}:"; \
+		for name in powerup_code loaded_residual_mv residual_mv settle_frames late_changes; do \
+			line="$$line $$(grep -hE "^$$name = " $$run/command.log || echo "$$name = missing")"; \
+		done; \
+		echo "$$line"; \
 	done; \
 	exit $$status
 

@@ -197,3 +197,66 @@ in its configuration.
        clean-clone CI runs of commits df9ce37, 03686d7 and 6bd4d07 (abstol 0.1 nA) took
        2557, 3038 and 2544 s on this machine, and that of commit 48869c9 (abstol 1 nA)
        1755 s (29.3 minutes).
+   * - R18
+     - A background loop that takes its dead zone from a half unit on either side of the code,
+       and undoes a step only once the previous code has become wrong-signed, lets the residual
+       reach a full step. A die that warms moves code 0 to +1 at a trip point of -1.3 mV; when
+       it cools back to -0.1 mV, code +1 sits at +1.95 mV and the undo waits for the trip point
+       to pass zero (2.2 mV, 3.2 mV with a mismatched step). A half unit added to the active
+       bank also shifts the trip point by less as the code grows (0.49 to 0.68 mV at code 15),
+       so such a dead zone is narrower than a step from code 3 up.
+     - high
+     - The loop repeats the power-up search's own comparison on both sides of the live code L:
+       code L+1 (the next code away from zero) and code L itself, each with the inactive bank's
+       half unit, which shifts the trip point by the full half unit at any code. The hold
+       region of a code is exactly the search's rounding interval, one step wide, so a step
+       lands inside the new code's region and two codes cannot toggle. A counter of eight
+       votes in a row moves the code.
+     - ``logic`` bench (row logic_bench): drift up across three steps and back down, a
+       mismatched step of 3.06 mV with half units of half the mean step, 0.2 mV rms of
+       comparator noise, saturation, BG_EN changed inside a frame, the stored-code load. The
+       planted fault ``bg_active_half`` (the odd test on the active bank's half unit) fails it.
+       ``modeldrift`` (rows drift_residual and drift_changes, every corner), ``bgtrim`` (rows
+       bg_settle, bg_residual and bg_hold, every corner), ``make warmtrim``, recorded.
+   * - R19
+     - A VCM buffer cut to 10 uA, divider and bias included, slews 10 pF and both top plates
+       from 0 V in about 0.95 us and settles in 1.19 us, past the 1 us reset release that the
+       datasheet states. With a 6 uA tail VCM is still 17 mV short at the sign votes.
+     - medium
+     - A FAST input, CAL_DONE inverted, adds a tail leg until the search ends. Start-up within
+       1 us becomes a row of the buffer's own configuration.
+     - Not built yet: the buffer keeps its first design (22.3 uA from AVDD at tt), and its
+       redesign is listed in signoff/pending. Until then the ``ramp`` and ``trim`` benches,
+       which start from VCM at 0 V and release reset 1 us after the supplies, cover the
+       present buffer (rows cal_cycles and offset_after_trim).
+   * - R20
+     - The top switch's PMOS leaks in weak inversion, and leak and on-conductance scale
+       together with width: a switch 6.7 times narrower lands at 7 to 13 kOhm against the
+       2 kOhm budget, and at 13 kOhm the background test's slot keeps a bias of 0.33 mV of the
+       same sign in every test.
+     - medium
+     - The leak budget comes from the converter: end transitions within 0.25 LSB of mid-scale
+       at ff, 1.08 V, 110 C and droop at most 1.5 LSB. The length (or a stack) comes from a
+       sweep of the leak against ron, with ron at most 2 kOhm and the pedestal shown again.
+     - Not built yet: the present switch leaks 41 to 49 nA there and its end transitions move
+       by 0.9 to 1.0 LSB (crossing record). Listed in signoff/pending as
+       ``plan:top_switch_leak``. ``bgtrim`` runs its slot on the present switch at every corner.
+   * - R21
+     - A 50 us ``bgtrim`` run holds 47 frames. A code loaded two steps off moves at frames 16
+       and 32, so the last 32 frames hold both steps, and a working loop prints the same code
+       changes as a limit cycle. The CI time was projected with a CPU ratio of 8 where 9.3 was
+       measured.
+     - medium
+     - The code is loaded one step off and the run is about 55 us, so the last 32 frames of a
+       working loop hold no change. CI time is projected from the measured ratio.
+     - ``bgtrim`` (row bg_hold at every corner) and the CI wall time.
+   * - R22
+     - Once a block is drawn and has its layout key, a planted fault that patches its
+       schematic reaches no simulation. Drawing the DAC would take the model-moving fault (bit
+       8 built from 128 units) out of the model's ENOB.
+     - medium
+     - A fault in a drawn block patches what builds its GDS (``build = "make layout"``), and the
+       DAC's layout script is to read its unit counts from the schematic.
+     - The faults check of ``signoff run``: the trim unit fault rebuilds the core's GDS. The
+       DAC, the top switch and the VCM buffer are not drawn yet, so their faults still patch
+       the schematic that the converter simulates.

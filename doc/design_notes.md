@@ -243,3 +243,21 @@ commit 48869c9 then took 1755 s, and gave the same figures as that of commit 6bd
 sine_transistors (9.865 against 9.88 bits), enob_model at ff_cold (9.851 against 9.849 bits),
 avdd_current (65.8108 against 65.8105 uA) and input_hold (at most 0.00006 LSB apart); every
 offset, trim and ramp figure is the same.
+
+## Background trim
+
+### Fault patches that no longer applied
+The controller gained the background loop and the layout script lost its own spacing check, so
+the context lines of the planted faults moved. `patch --dry-run` showed the layout fault
+(`trim_row_open.patch`) failing outright and the majority fault applying only at an offset of
+20 lines. The trim-unit fault would have failed in turn once the repeated device comments of
+the preamplifier gave way to one group label. Each patch is now made again from the present
+source with the same change and the same explanation, and each applies cleanly. The layout script
+writes the same GDS as before (KLayout's layout comparison of the two files).
+
+### Hold region of code zero
+The model drift bench first took the ideal code of a trip point from t(L) - h alone, mirrored
+below zero. At code zero that left the interval between t(-1) + h and t(0) - h without a code,
+where the controller holds zero. The bench now takes the edge between codes 0 and -1 from the
+controller's own lower test (code -1 with the half unit of bank n), so the 31 hold regions tile
+the whole range, and a trip point exactly on an edge reads as too high, as the comparator does.
