@@ -1,6 +1,8 @@
 package require Tcl 8.6-
 package provide esker::background 1.0
 
+source [file join [file dirname [file normalize [info script]]] bgtrim.tcl]
+
 namespace eval esker::background {
     namespace export params level trip boundaries ideal frames summary trim_changes
 }
@@ -45,14 +47,10 @@ proc esker::background::params {path} {
 
 # signed level of a trim code written as five binary digits, sign first
 proc esker::background::level {code} {
-    if {![regexp {^([01])([01]{4})$} $code -> sign bits]} {
+    if {![regexp {^[01]{5}$} $code]} {
         error "\"$code\" is not a five-bit trim code"
     }
-    set magnitude 0
-    foreach bit [split $bits ""] {
-        set magnitude [expr {2 * $magnitude + $bit}]
-    }
-    return [expr {$sign ? $magnitude : -$magnitude}]
+    return [esker::bgtrim::level [scan $code %b]]
 }
 
 # trip point of a level with both half units off
