@@ -4,7 +4,7 @@ CORNER ?= tt
 
 rtl_sources := rtl/esker_ctrl.sv rtl/esker_ctrl_cosim.sv
 
-.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift coldtrim warmtrim docs
+.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift coldtrim warmtrim bgtrim-cold docs
 
 all: rtl layout
 
@@ -100,6 +100,15 @@ warmtrim: rtl layout
 		done; \
 		echo "$$line"; \
 	done; \
+	exit $$status
+
+# the bgtrim bench at the two corners that load the code below the power-up result, outside CI
+bgtrim-cold: rtl layout
+	mkdir -p build/sweeps
+	status=0; \
+	/usr/bin/time -f "cpu_seconds = %U user, %S system" signoff sim -j 2 $(CONFIG) bgtrim --corner ss_cold,ff_cold \
+		--out build/sweeps/bgtrim_cold > build/sweeps/bgtrim_cold.txt 2>&1 || status=1; \
+	cat build/sweeps/bgtrim_cold.txt; \
 	exit $$status
 
 # comparator core drawn from the kit's PCells
