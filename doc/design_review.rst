@@ -217,7 +217,9 @@ in its configuration.
        comparator noise, saturation, BG_EN changed inside a frame, the stored-code load. The
        planted fault ``bg_active_half`` (the odd test on the active bank's half unit) fails it.
        ``modeldrift`` (rows drift_residual and drift_changes, every corner), ``bgtrim`` (rows
-       bg_settle, bg_residual and bg_hold, every corner), ``make warmtrim``, recorded.
+       bg_settle, bg_residual and bg_hold at tt and ss_hot, and at ss_cold and ff_cold by
+       ``make bgtrim-cold``), ``make warmtrim``, recorded: 20 samples trimmed at 0 C end
+       within 1.08 mV at 110 C after the loop, 2.38 mV before it.
    * - R19
      - A VCM buffer cut to 10 uA, divider and bias included, slews 10 pF and both top plates
        from 0 V in about 0.95 us and settles in 1.19 us, past the 1 us reset release that the
@@ -249,7 +251,10 @@ in its configuration.
      - medium
      - The code is loaded one step off and the run is about 55 us, so the last 32 frames of a
        working loop hold no change. CI time is projected from the measured ratio.
-     - ``bgtrim`` (row bg_hold at every corner) and the CI wall time.
+     - ``bgtrim`` (row bg_hold at tt and ss_hot in CI, at ss_cold and ff_cold by
+       ``make bgtrim-cold``, recorded) and the CI wall time: 2178 s for the clean-clone run of
+       commit 07bf547 with ``bgtrim`` at four corners, over 35 minutes, so its two cold
+       corners left CI (Design notes, "CI over 35 minutes with the background benches").
    * - R22
      - Once a block is drawn and has its layout key, a planted fault that patches its
        schematic reaches no simulation. Drawing the DAC would take the model-moving fault (bit

@@ -86,7 +86,7 @@ proc netlist_of {run bench fallback} {
 proc source_of {run row table} {
     set bench [bench_of $row]
     switch -- $bench {
-        model - modelramp {return model}
+        model - modelramp - modeldrift {return model}
         logic {return "controller RTL"}
         flow {return "routed controller"}
     }

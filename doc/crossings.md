@@ -8,19 +8,21 @@ steps and the drift of the trimmed offset when the die warms up after power-up.
 
 Every figure in this document is from the schematic (every block on transistors with the kit's
 models and estimated wire loads, simulated in ngspice with `--schematic`, so the drawn comparator
-core is not in these runs), except the second run of the clocked trim at 0 C, which simulates the
-extracted core as CI does. None is from the model. The circuit is the
-one of commit 071a07d (latch clock enable), which the later commits did not change. The runs were
-made on this machine with at most three simulations at a time, and every command below is the
-one that made the figures under it. All of them ran with the simulator options of that time,
-abstol 0.1 nA; the sign-off configuration has set 1 nA since (Design notes, "Converter
-transients slow near the input rails"), so a run of these targets now uses 1 nA. The make
-targets `crossings`, `trimdac-mismatch`, `drift` and `coldtrim` repeat them, and leave the run
-folders under `build/`.
+core is not in these runs), except the second run of the clocked trim at 0 C and the two background-
+trim runs, which simulate the extracted core as CI does. None is from the model. The analog circuit
+is the one of commit 071a07d (latch clock enable), which the later commits did not change. The warm
+trim was run with the controller and benches of commit aec8db6, the sample-enable delay on the same
+circuit, and the background trim at the cold corners on commit 4991722. The runs were made on this
+machine with at most three simulations at a time, and every command below is the one that made the
+figures under it. The runs before those used the simulator options of their time, abstol 0.1 nA; the
+sign-off configuration has set 1 nA since (Design notes, "Converter transients slow near the input
+rails"), so a run of these targets now uses 1 nA, as the newer runs did. The make targets
+`crossings`, `trimdac-mismatch`, `drift`, `coldtrim`, `warmtrim` and `bgtrim-cold` repeat them, and
+leave the run folders under `build/`.
 
 ## Configurations
 
-`bench/crossings/crossings.toml` and `bench/drift.toml` include the sign-off configuration,
+`bench/crossings/crossings.toml`, `bench/drift.toml` and `bench/warmtrim.toml` include the sign-off configuration,
 so they simulate the same cells, SPICE options and benches, and add their own corners, benches
 and rows. They lie outside `signoff/`, so CI does not run them. Their rows are judged by
 `signoff sim` like the locked ones, and gate nothing.
@@ -367,6 +369,87 @@ after a power-up at 0 C. The bench reads the offset with a fine ramp of about 0.
 every value is known to that step. The DC search of the `drift` bench, which leaves out the latch
 and the clock, gives 1.53 mV for its sample 14 (previous section).
 
+## Background trim at 110 C from a power-up at 0 C
+
+Each of 20 mismatch samples at tt, on the extracted core, is trimmed by the power-up search at
+0 C (the `trim` deck), and its code is then loaded by TRIM_LD at 110 C with BG_EN high
+(`bgtrim` deck, 66 frames). The trip point is read on the stopped comparator with the loaded
+code before the loop starts, and with the final code at the end. Both runs of a sample use the
+same seed and the same instances in the same order, so they draw the same mismatch: two
+separate runs of the trim deck for sample 3 gave the same code and the same offsets before and
+after trim to 0.1 uV, and the loop deck at 0 C with that code read +0.84 mV against the trim
+deck's +0.83 mV.
+
+    make warmtrim
+
+The command runs `signoff sim -j 3 bench/warmtrim.toml warmtrim --corner tt --at temp=110
+--samples 20`, which took 12883 CPU seconds. Trip points are in mV, signed, and the drift is the
+trip at 110 C less the trip at 0 C with the same code. Codes are TRIM<4:0> with the signed level
+in parentheses.
+
+| Sample | Power-up code | Offset before trim, 0 C | Trip after power-up, 0 C | Trip with the loaded code, 110 C | Drift | Final code | Trip after the loop, 110 C | Frames to settle |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | 0 (0) | 0.68 | +0.83 | +0.12 | -0.71 | 0 (0) | +0.14 | 0 |
+| 2 | 16 (0) | 1.32 | -0.58 | -0.82 | -0.24 | 0 (0) | -0.80 | 0 |
+| 3 | 20 (+4) | 7.32 | +0.83 | -1.13 | -1.96 | 21 (+5) | +1.08 | 16 |
+| 4 | 0 (0) | 0.68 | +0.60 | +0.43 | -0.17 | 0 (0) | +0.37 | 0 |
+| 5 | 2 (-2) | 2.68 | -0.58 | +0.74 | +1.32 | 2 (-2) | +0.84 | 0 |
+| 6 | 17 (+1) | 1.32 | -0.11 | -0.51 | -0.40 | 17 (+1) | -0.33 | 0 |
+| 7 | 0 (0) | 0.68 | +1.30 | +1.06 | -0.25 | 0 (0) | +1.08 | 0 |
+| 8 | 19 (+3) | 5.32 | +0.60 | -1.44 | -2.04 | 20 (+4) | +0.84 | 16 |
+| 9 | 17 (+1) | 3.32 | -0.58 | -0.82 | -0.24 | 17 (+1) | -0.80 | 0 |
+| 10 | 18 (+2) | 5.32 | -0.81 | -2.38 | -1.57 | 19 (+3) | -0.80 | 16 |
+| 11 | 17 (+1) | 1.32 | +0.36 | -0.82 | -1.18 | 18 (+2) | +0.84 | 16 |
+| 12 | 17 (+1) | 3.32 | -0.34 | -1.44 | -1.10 | 18 (+2) | +0.61 | 16 |
+| 13 | 19 (+3) | 5.32 | +0.83 | -0.51 | -1.34 | 19 (+3) | -0.57 | 0 |
+| 14 | 17 (+1) | 1.32 | +0.83 | +0.43 | -0.40 | 17 (+1) | +0.37 | 0 |
+| 15 | 1 (-1) | 0.68 | -0.34 | -0.51 | -0.16 | 1 (-1) | -0.33 | 0 |
+| 16 | 17 (+1) | 3.32 | -0.81 | -1.13 | -0.32 | 18 (+2) | +0.61 | 16 |
+| 17 | 2 (-2) | 2.68 | -0.34 | -0.19 | +0.15 | 2 (-2) | -0.10 | 0 |
+| 18 | 18 (+2) | 3.32 | +0.83 | -0.19 | -1.03 | 18 (+2) | -0.10 | 0 |
+| 19 | 19 (+3) | 7.32 | -0.58 | -2.07 | -1.49 | 20 (+4) | -0.10 | 16 |
+| 20 | 2 (-2) | 4.68 | +0.36 | +1.68 | +1.32 | 3 (-3) | -0.57 | 16 |
+
+The worst residual with the loaded code is 2.38 mV (sample 10) and after the loop 1.08 mV
+(samples 3 and 7), so every sample ends within 1.5 mV. Six samples (8, 10, 12, 16, 19 and 20)
+come within half an LSB (0.98 mV) only because the loop moves their code. Eight samples need one step, each made 16
+frames after CAL_DONE, and no sample changes its code in its last 32 frames. Samples 3 and 11
+sat just past the lower edge of their hold region (-1.13 and -0.82 mV) and end just inside the
+upper edge of the next code's (+1.08 and +0.84 mV), as the rounding of the power-up search
+would. The drift of this set is at most 2.04 mV (sample 8), less than the 3.19 mV of the drift
+sweep above, whose samples, schematic core and DC search differ. One power-up search (sample
+20) stopped on numerics during the supply ramp and went through on its rerun at reltol 1e-4.
+
+## Background trim at the cold corners
+
+The `bgtrim` bench loads the code one level below the power-up result at ss_cold and ff_cold,
+so the loop steps up there, where it steps down at tt and ss_hot. These two corners run outside
+CI to hold its time, on the extracted core and the nominal sample, with the rows of the sign-off
+configuration judged by `signoff sim`:
+
+    make bgtrim-cold
+
+| Corner | Power-up code | Loaded code | Trip with the loaded code (mV) | Frames until back | Final code | Residual after the loop (mV) | Changes in the last 32 frames |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | 16 (0) | 1 (-1) | -2.40 | 16 | 0 (0) | 0.584 | 0 |
+| ff_cold | 16 (0) | 1 (-1) | -3.32 | 16 | 0 (0) | 0.803 | 0 |
+
+Both meet bg_settle, bg_residual and bg_hold. The target took 840 CPU seconds, about 7 minutes a
+corner. At ff_cold the step from level 0 to -1 is 2.51 mV at the nominal sample (-0.81 against
+-3.32 mV), above the 2.2 mV that trim_step allows at tt, where that row is judged.
+
+## Sample-enable delay
+
+The DAC delays the opening of its input switches after SMP falls. The delay from SMP at half
+DVDD to the gate of the input switches at half AVDD, on one schematic DAC side loaded by Ct:
+
+    signoff sim --schematic bench/crossings/crossings.toml sample_delay \
+        --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high
+
+| Corner | tt | ss_hot | ss_cold | ff_cold | ss_cold_fast_rc | ff_hot_low_slow_rc | ff_hot_low_fast_rc | ff_hot_high |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Delay (ns) | 2.08 | 2.83 | 2.96 | 1.57 | 2.30 | 2.41 | 1.81 | 1.62 |
+
 ## Findings
 
 - Every block works at the four crossing corners, and every row that holds at every corner is
@@ -384,6 +467,8 @@ and the clock, gives 1.53 mV for its sample 14 (previous section).
   step above 2.6 mV, the plan's limit for the steps without mismatch, which are at most
   2.07 mV at tt).
 - The offset drifts by up to 3.19 mV (1.6 LSB) from a power-up at 0 C to 110 C.
+- With the background loop, every one of 20 samples trimmed at 0 C ends within 1.08 mV at 110 C
+  (2.38 mV before the loop), within 16 frames, with no change in its last 32 frames.
 - The DC search leaves one sample at 1.53 mV after trim with a power-up at 0 C, at tt, and the
   clocked search on the schematic core one at 1.52 mV. On the extracted core the worst of 20 is
   1.30 mV.
@@ -410,3 +495,5 @@ CPU time of each command, from `/usr/bin/time` in the make targets (user seconds
 | trim-step mismatch (`build/sweeps/trimdac_mismatch`) | 428 |
 | clocked trim at 0 C, schematic core (`build/sweeps/coldtrim_schematic`) | 1259 |
 | clocked trim at 0 C, extracted core (`build/sweeps/coldtrim_extracted`) | 1220 |
+| warm trim, extracted core (`build/sweeps/warmtrim`) | 12883 |
+| background trim at ss_cold and ff_cold, extracted core (`build/sweeps/bgtrim_cold`) | 840 |

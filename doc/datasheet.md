@@ -5,8 +5,9 @@ devices. It is intended for a processor die, where it digitizes on-die voltage a
 sense nodes. The converter samples on the bottom plates of two binary cap_cmim arrays, and a
 StrongArm comparator behind a resistively loaded preamplifier makes one decision a clock cycle.
 At every power-up the controller trims the comparator offset with two banks of trim transistors
-in the preamplifier, so the residual offset stays within one LSB beside switching logic. The
-trim code is available on the TRIM pins.
+in the preamplifier, so the residual offset stays within one LSB beside switching logic. With
+BG_EN high a background loop then holds the trim while the die warms or cools, and a stored code
+can be loaded at reset in place of the search. The live trim code is available on the TRIM pins.
 
 Full scale is +/-VREF differential, and a conversion takes 16 cycles of CLK. The macro contains
 the analog top (DAC arrays, top-plate switches, VCM buffer and comparator core) and the
@@ -24,9 +25,12 @@ controller, a SystemVerilog design for sg13g2_stdcell that runs from DVDD.
 | DVDD | supply | | supply of the controller |
 | CLK | input | DVDD | conversion and calibration clock |
 | RST_N | input | DVDD | active-low reset, whose release starts the offset trim |
+| BG_EN | input | DVDD | high runs the background trim after CAL_DONE, low holds the code; sampled once a frame, at the falling edge of CLK in f14 |
+| TRIM_LD | input | DVDD | high at reset release skips the search and applies TRIM_IN |
+| TRIM_IN<4:0> | input | DVDD | stored code in the format of TRIM (for example from fuses), stable from reset release until CAL_DONE |
 | DOUT<9:0> | output | DVDD | conversion result, straight binary |
 | DVALID | output | DVDD | high for one cycle when DOUT is loaded |
-| TRIM<4:0> | output | DVDD | trim code found at power-up, with the sign in TRIM<4> and the magnitude in TRIM<3:0> |
+| TRIM<4:0> | output | DVDD | live trim code, with the sign in TRIM<4> and the magnitude in TRIM<3:0>; found at power-up or loaded, then moved by at most one step at a frame boundary by the background loop |
 | CAL_DONE | output | DVDD | high once the trim search has ended |
 
 Every analog block takes its bias current from VREF through an rppd resistor, so a step on AVDD
@@ -41,7 +45,7 @@ does not move the bias. No block is self-biased, and there is no start-up state.
 | Temperature | 0 | 27 | 110 | C | |
 | VREF | | 1.0 | | V | |
 | VREF source impedance | | | 2 | ohm | |
-| VREF current | | 31.9 | | uA | converting at 1 MS/s, tt (ramp bench, extracted core, the clean-clone CI run of commit 48869c9) |
+| VREF current | | 31.9 | | uA | converting at 1 MS/s, tt (ramp bench, extracted core) |
 | CLK frequency | | 16 | | MHz | 50 % duty cycle |
 | Differential input AINP - AINN | -VREF | | +VREF | V | |
 | Input common mode | VREF/2 - 25 mV | VREF/2 | VREF/2 + 25 mV | V | |
@@ -64,7 +68,9 @@ calibrates starts with VCM at 0 V and uses this delay.
 Conversions start after CAL_DONE rises and follow each other without a gap, one every 16 cycles
 of CLK. While SMP and SMPT are high, every bottom plate sits on its input and both top plates on
 VCM. Both fall at the rising edge that starts f4, which is the sampling instant. The DAC delays
-its own sample enable by 1.6 to 3.0 ns, so the top plates always open first, and the input must
+its own sample enable by 1.6 to 3.0 ns (SMP falling to the gate of the input switches, schematic
+DAC at the four corners and the crossings, `bench/crossings/sample_delay.spice`), so the top
+plates always open first, and the input must
 stay where it was for the hold time after that edge. Ten binary trials follow, and DOUT is loaded
 at the start of f15.
 
@@ -73,7 +79,8 @@ at the start of f15.
 | f0 to f3 | tracking, with the bottom plates on AINP and AINN, the top plates on VCM and the latch held in reset |
 | f4 | sampling edge at its start, bottom plates driven to mid-code a few ns later |
 | f5 to f14 | one trial a cycle, MSB first, with the decision at the rising edge and the DAC move at the falling edge |
-| f15 | DOUT loaded and DVALID high for the cycle, latch held in reset |
+| f14, falling edge | with BG_EN high, SMPT rises, so both top plates return to VCM while the bottom plates hold the final code, and the background test code goes onto the trim banks |
+| f15 | DOUT loaded and DVALID high for the cycle; with BG_EN high the latch takes the background test decision at the rising edge, captured at the falling edge, where the trim banks return to the live code; with BG_EN low the latch is held in reset |
 
 The rising edge that starts f0 of the first conversion is the one after CAL_DONE rises, so the
 first sampling edge is the 33rd rising edge after reset release and the first DVALID starts at
@@ -123,6 +130,66 @@ low and is final once CAL_DONE is high.
 Each step is about 2 mV input-referred at tt, and the range is at least 25 mV each way at every
 corner (rows trim_step and trim_range below).
 
+## Background trim
+
+The power-up search leaves the residual offset within half a step at the power-up temperature, but
+the offset of a sample moves as the die warms (section Offset drift after power-up). With BG_EN high
+after CAL_DONE, the controller repeats the search's own rounding comparison once a frame, in f15,
+and moves the code by one step when the trip point has left the code's hold region. Conversions go
+on without a gap, and the sampling edge, DOUT and DVALID keep their timing. The loop uses the
+comparator, the trim banks and their half units, and nothing is added to the analog blocks.
+
+Let L be the live code as a signed number, positive for TRIM<4> = 1 (bank n, which raises the trip
+point), s the step from L to the next code away from zero and h the shift of one half unit, about
+half a step. The tests come in pairs of frames, each test with the half unit of the bank that is not
+active on, which shifts the trip point by the whole h at any code:
+
+| Live code | Even frame | Odd frame |
+| --- | --- | --- |
+| L > 0 | L+1, the upper test | L, the lower test |
+| L = 0 | +1, the upper test | -1, the lower test |
+| L < 0 | L-1, the lower test | L, the upper test |
+
+The upper test votes up when CMP is 1 (trip point too low), and the lower test votes down when CMP
+is 0 (trip point too high). A pair gives one vote: up, down, or a hold when neither or both tests
+vote. A counter adds the votes and is cleared by a hold or by a vote against its sign. At eight
+votes in a row, 16 frames, the code moves one step at the falling edge in f15, and the counter
+clears. The code saturates at +15 and -15 and never wraps. BG_EN is sampled at the falling edge in
+f14; a frame that sees it low runs no test, clears the counter and holds the code, and SMPT and the
+latch enable then follow the plain frame.
+
+The hold region of code L is the power-up search's rounding interval, exactly one step wide, so a
+step always lands inside the hold region of the new code and two codes cannot toggle, whatever the
+step's mismatch. The residual stays within max(h, s - h) of the step at hand, the bound of the
+power-up search. A trip point that has left the hold region moves the code after 16 to 18 frames (16
+to 18 us at 1 MS/s), so a code k steps off returns in about 16 k frames. The counter is the loop's
+only hysteresis against comparator noise.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Source |
+| --- | --- | --- | --- | --- | --- |
+| code loaded at reset (signed level) | +1 | +1 | -1 | -1 | `bgtrim`, nominal sample, power-up result level 0 |
+| frames until the code is back (row bg_settle, at most 40) | 16 | 16 | 16 | 16 | `bgtrim`, extracted core |
+| residual offset with the code held (row bg_residual, at most 1.5 mV) | 0.806 mV | 0.809 mV | 0.584 mV | 0.803 mV | `bgtrim`, extracted core |
+| code changes in the last 32 frames (row bg_hold, at most 0) | 0 | 0 | 0 | 0 | `bgtrim`, extracted core |
+| worst residual, offset drifting 4 mV up and back (row drift_residual, at most 1.5 mV) | 1.115 mV | 0.992 mV | 1.135 mV | 1.280 mV | `modeldrift`, model |
+| code changes per step that the drift requires (row drift_changes, at most 2) | 1 | 1 | 1 | 1 | `modeldrift`, model |
+
+The `bgtrim` figures at ss_cold and ff_cold come from `make bgtrim-cold`, which runs the same bench
+outside CI (Crossings and recorded sweeps, section Background trim at the cold corners), and the
+others from the run named in section Results by corner. The transistor benches have no device noise,
+so they show the loop's logic on the real comparator. Under noise the model shows no extra code
+change at any corner (modeldrift, 20000 conversions with the comparator noise of the block runs,
+0.13 to 0.20 mV rms), and the controller's testbench holds the code for 2000 frames with 0.2 mV rms
+inside the hold region. With the loop on, the 8-point ramp at tt keeps every code (row bg_ramp_inl,
+0 LSB); its eight conversions are too few for a step.
+
+### Stored-code load
+
+With TRIM_LD high at reset release, the controller skips the search and applies TRIM_IN from the
+first cycle after release. CAL_DONE still rises on the 28th rising edge after reset release, and the
+latch is not clocked during calibration. With BG_EN high, the loop then moves a stored code that no
+longer fits the temperature back into its hold region at 16 frames a step.
+
 ## Results by corner
 
 The corners tie process, supply, temperature and the passives together as follows. VREF is 1.0 V
@@ -135,8 +202,10 @@ at every corner.
 | ss_cold | ss | 1.08 | 0 | wcs |
 | ff_cold | ff | 1.32 | 0 | bcs |
 
-Every bench that holds the comparator core simulates the C-only extraction of the drawn core
-inside the otherwise schematic converter. The DAC arrays, the top-plate switches and the VCM
+Every figure of this datasheet that names no other source comes from one run, the clean-clone CI
+run of commit 4991722 (`.ci/run` with an empty HOME, `signoff run` on both configurations). Every
+bench that holds the comparator core simulates the C-only extraction of the drawn core inside the
+otherwise schematic converter. The DAC arrays, the top-plate switches and the VCM
 buffer are schematic with estimated wire loads. The comparator noise is an estimate from `.noise`,
 because ngspice has no periodic noise analysis and its devices are silent in transient. Rows
 marked as stretch are printed and gate nothing. The descriptions are those of the esker-trim
@@ -145,7 +214,7 @@ run simulated.
 
 <!-- results by corner: written by doc/datasheet.tcl, do not edit by hand -->
 
-Generated by doc/datasheet.tcl from spec/values.csv of the clean-clone CI run of commit 48869c9.
+Generated by doc/datasheet.tcl from spec/values.csv of the run named at the start of this section.
 
 Each cell gives the worst figure at its corner, over the 20 mismatch samples of the offset rows and over the two loads or input levels where a bench prints two. A blank cell is a corner at which the row is not judged, and "not run" marks a judged corner for which the run gave no figure.
 
@@ -169,32 +238,39 @@ Each cell gives the worst figure at its corner, over the 20 mismatch samples of 
 | core_area | area of the drawn comparator core | printed | um2 | 2852 |  |  |  | drawn core |
 | logic_bench | failures of the controller's self-checking bench around the model | <= 0 | failures | 0 |  |  |  | controller RTL |
 | logic_reset | controller outputs still unknown after reset, in Icarus | <= 0 | outputs | 0 |  |  |  | controller RTL |
-| flow_slack_slow | worst setup or hold slack of the routed controller at the slow corner, 5% derate | >= 0 | ns | 0.3684 |  |  |  | routed controller |
-| flow_slack_fast | worst setup or hold slack of the routed controller at the fast corner, 5% derate | >= 0 | ns | 0.1265 |  |  |  | routed controller |
+| flow_slack_slow | worst setup or hold slack of the routed controller at the slow corner, 5% derate | >= 0 | ns | 0.4037 |  |  |  | routed controller |
+| flow_slack_fast | worst setup or hold slack of the routed controller at the fast corner, 5% derate | >= 0 | ns | 0.1396 |  |  |  | routed controller |
 | flow_violations | routing and design-rule violations of the routed controller | <= 0 | violations | 0 |  |  |  | routed controller |
 | smp_low_in_calibration | time SMP is high between reset release and CAL_DONE, so the bottom plates stay driven through the trim search | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core |
 | input_hold | change of the held sample when the input jumps to the opposite full scale at the stated hold time after the sampling edge | <= 0.5 | LSB | 0.001024 | 0.003072 | 0.001536 | 0.000768 | extracted core |
+| bg_settle | frames until the background loop brings a code loaded one step off back to the power-up result | <= 40 | frames | 16 | 16 |  |  | extracted core |
+| bg_residual | residual comparator offset with the code that the background loop holds | <= 1.5 | mV | 0.8059 | 0.809 |  |  | extracted core |
+| bg_hold | code changes of the background loop in the last 32 frames, once settled | <= 0 | changes | 0 | 0 |  |  | extracted core |
+| bg_ramp_inl | 8-point full-scale ramp with the background loop running after the power-up search | <= 2 | LSB | 0 |  |  |  | extracted core |
+| bg_ramp_changes | code changes of the background loop during the 8-point ramp | <= 0 | changes | 0 |  |  |  | extracted core |
+| drift_residual | largest residual offset on the model after the first settle, offset drifting by 4 mV and back with the background loop on | <= 1.5 | mV | 1.115 | 0.992 | 1.135 | 1.28 | model |
+| drift_changes | code changes of the background loop on the model per step that the drift requires | <= 2 | changes per step | 1 | 1 | 1 | 1 | model |
 
 <!-- end of results by corner -->
 
 The rows marked "model" in the Source column come from the real-number model of the macro,
 model/esker_adc_rnm.sv, with the real controller inside it. Its parameters were simulated in the
-same run at each corner from the block netlists, with the extracted comparator core. In
-the clean-clone CI run of commit 48869c9, the model gives an ENOB of 9.791 to 9.86 bits for a near-Nyquist sine over the four
+same run at each corner from the block netlists, with the extracted comparator core. The model
+gives an ENOB of 9.791 to 9.86 bits for a near-Nyquist sine over the four
 corners (9.835 bits at tt), and its codes of the 8-point ramp equal those of the transistor-level
 ramp at every corner (0 LSB apart). The controller's self-checking bench around the model reports
 0 failures, and the reset test in Icarus leaves 0 outputs unknown. The routed controller has a
-worst slack of 0.3684 ns at the slow corner and 0.1265 ns at the fast corner (a hold path) with a
+worst slack of 0.4037 ns at the slow corner and 0.1396 ns at the fast corner (a hold path) with a
 5 % derate, and 0 routing and design-rule violations.
 
 ## Power
 
 The AVDD current converting at 1 MS/s is 65.81 uA at tt, averaged over six conversions of the
-ramp bench (extracted core, the clean-clone CI run of commit 48869c9), which is 79.0 uW at 1.2 V.
+ramp bench (extracted core), which is 79.0 uW at 1.2 V.
 The VREF current in the same conversions is 31.91 uA, 31.9 uW at 1.0 V. The controller runs as a
 logic co-simulation in every converter testbench, so its DVDD current is not simulated. OpenSTA's
 power report in the final report of the `flow` bench (same run, routed controller, slow Liberty
-corner, the flow's default switching activity with CLK at 16 MHz) estimates 45.5 uW; this is an
+corner, the flow's default switching activity with CLK at 16 MHz) estimates 61.1 uW; this is an
 estimate of the tool, not a simulation.
 
 The comparator core and the VCM buffer were simulated alone in the same run: the core deciding
@@ -213,7 +289,7 @@ the latch is clocked only for the decisions that are used, and the core alone.
 ## Figure of merit
 
 The figure of merit (Walden) is FOM = (P_AVDD + P_VREF) / (2^ENOB fs), with fs = 1 MS/s and the ENOB of
-the transistor-level sine at tt (row sine_transistors, 9.865 bits, extracted core, the clean-clone CI run of commit 48869c9). With P_AVDD = 79.0 uW and P_VREF = 31.9 uW from the ramp bench of the same run, it
+the transistor-level sine at tt (row sine_transistors, 9.865 bits, extracted core). With P_AVDD = 79.0 uW and P_VREF = 31.9 uW from the ramp bench of the same run, it
 is 118.9 fJ per conversion step. AVDD alone contributes 84.7 fJ per conversion step. The
 controller's DVDD power is not included, because it is not simulated.
 
@@ -221,10 +297,10 @@ controller's DVDD power is not included, because it is not simulated.
 
 | Part | Area | Source |
 | --- | --- | --- |
-| comparator core (esker_comp) | 2852 um2 (71.04 x 40.14 um) | drawn core, bounding box, the clean-clone CI run of commit 48869c9 |
+| comparator core (esker_comp) | 2852 um2 (71.04 x 40.14 um) | drawn core, bounding box |
 | two DAC arrays with wiring | about 0.012 mm2 | estimate of the architecture |
 | VCM buffer with its decoupling | about 0.01 mm2 | estimate of the architecture, made for 10 pF of decoupling against the 6 pF that the schematic carries |
-| controller | 0.0196 mm2 | routed block of the `flow` bench, the clean-clone CI run of commit 48869c9: 5211 um2 of standard cells without fill, placed at 40 % utilization |
+| controller | 0.0267 mm2 | routed block of the `flow` bench: 7479 um2 of standard cells without fill, placed at 40 % utilization |
 | macro | at most 0.05 mm2 | estimate of the architecture |
 
 ![Layout of the comparator core](esker_comp_layout.png)
@@ -236,7 +312,7 @@ latch sits above on the same axis.
 
 ## Offset drift after power-up
 
-The trim is found once, at power-up, and the code is then held while the die warms. The drift of
+With BG_EN low the code found at power-up is held while the die warms. The drift of
 the trimmed offset was recorded by `make drift` on the schematic core, with 20 mismatch samples
 at tt, on the circuit of commit 071a07d (Crossings and recorded sweeps, section Offset drift
 after power-up). The search is made by DC trip sweeps of the preamplifier at the power-up
@@ -257,8 +333,59 @@ extracted core and once on the schematic core (Crossings and recorded sweeps, se
 trim with power-up at 0 C). On the extracted core the worst residual is 1.30 mV. On the schematic
 core, whose 20 mismatch samples are a different set, one sample keeps 1.52 mV, above the 1.5 mV
 of offset_after_trim, because one of its trim steps is too large for the half unit to round. The
-DC search of `make drift` leaves one sample at 1.53 mV for the same reason. A system that can pause conversion can assert RST_N once the die has reached its
-operating temperature, to repeat the search there. This use of the reset is not simulated.
+DC search of `make drift` leaves one sample at 1.53 mV for the same reason.
+
+The background loop takes the drift out while the macro converts. `make warmtrim` trims 20
+mismatch samples at tt on the extracted core by the power-up search at 0 C and loads each code
+by TRIM_LD at 110 C with BG_EN high (Crossings and recorded sweeps, section Background trim at
+110 C from a power-up at 0 C). With the loaded code the worst residual is 2.38 mV. After the loop
+every sample is within 1.08 mV, eight samples having moved by one step 16 frames after CAL_DONE,
+and no sample changes its code in its last 32 frames.
+
+## Model, testbench and flow
+
+`model/esker_adc_rnm.sv` is a timed real-number model of the macro for chip simulations in
+Icarus. It has the macro's pins, instantiates the controller `rtl/esker_ctrl.sv` itself, and
+models what sets the codes: the input path as one pole and the sampling instant after SMPT
+falls, kT/C noise on each top plate (seeded), each DAC side's bit capacitances and its top-plate
+parasitic, the comparator's trip point for every trim state (both banks, with and without the
+other bank's half unit), its input-referred noise and its decision time, and VCM. Its parameters
+are written in a file that the two model benches make at each corner from block runs on the
+corner's models: DC trip sweeps of the core for the trim table, `.noise` of the core, the unit
+counts of the DAC read from the netlist with one unit's capacitance and the top-plate parasitic
+from short runs, a transient of the core for the decision time and one of the top switch for
+the sampling instant. Nothing is kept between benches. The `model` bench converts a coherent
+sine of 1024 conversions with 511 cycles at -0.5 dBFS and prints enob_bits, and `modelramp`
+runs the ramp bench's own deck on transistors and the same input breakpoints on the model and
+prints the largest code difference, ramp_match_lsb.
+
+`tb/esker_ctrl_tb.sv` checks the controller around the model with ideal 2 mV trim steps and no
+comparator noise: offsets at (k+0.4) and (k+0.6) steps of both signs for every k, offsets beyond
+the range, one vote of every majority flipped, the clock held for 3 us during the search, codes
+at, beyond and inside full scale, CAL_DONE after the 28th edge, and the latch enable high exactly
+for the decisions that the controller uses. For the background loop and the stored-code load
+the same bench runs the trim table above and a second one with a step of 3.06 mV between codes 2
+and 3 of each bank and half units of half the mean step (`tests/cases/logic_step.params`), and
+checks in every half cycle the test code, its half unit, SMPT, the latch enable, DVALID and DOUT
+against a reference of the loop written in the bench: an offset drifting up across three steps
+and back down, each settle within max(h, s - h), the 3.06 mV step with no code change over 2000
+frames, 0.2 mV rms of comparator noise inside the hold region with no change over 2000 frames
+and a point 0.5 mV outside it that moves, saturation at +15 and -15, BG_EN dropped and raised at
+each half cycle of a frame, and TRIM_LD with codes +15, -15 and both forms of zero.
+`tb/esker_ctrl_reset_tb.sv` counts the controller's
+outputs that are unknown or floating after reset from an all-unknown state. Both run in the
+`logic` bench.
+
+`flow/flow.tcl` takes the controller through the stock OpenROAD-flow-scripts flow on
+sg13g2_stdcell (two cores, run folder of the bench) and times the routed netlist with its SPEF
+in OpenSTA, once at the slow Liberty corner (1.08 V, 125 C) and once at the fast one (1.32 V,
+-40 C), with a 5 % derate. Placement and routing repair timing at both corners with a hold
+margin of 0.1 ns, and clock-tree clusters keep to eight sinks because of the Liberty fanout
+limit. `flow/esker_ctrl.sdc` gives clk a period of 62.5 ns, 10 ns for the comparator's decision
+after the rising edge, and 20 ns at every output for the DAC and the trim banks to settle before
+the next rising edge. RST_N is bounded but not checked for hold, because its release passes the
+synchroniser. The violation count is the detailed router's DRC count plus the nets with antenna
+violations, and a net left unrouted stops the flow.
 
 ## Curves
 
@@ -266,27 +393,25 @@ The curves are drawn by doc/plots.tcl from the run folders of the benches.
 
 ![Ramp codes at the four corners](ramp_codes.png)
 
-Codes of the 8-point ramp after trim at the four corners (ramp bench, extracted core, clean-clone
-CI run of commit 48869c9). Conversion k has the input -0.875 + 0.25 k + 1/1024 V, at the centre of
+Codes of the 8-point ramp after trim at the four corners (ramp bench, extracted core). Conversion k has the input -0.875 + 0.25 k + 1/1024 V, at the centre of
 a code.
 
 ![Spectrum of the transistor-level sine](sine_spectrum.png)
 
 Spectrum of the 64-conversion coherent sine at tt, 31 cycles in 64 conversions at -0.5 dBFS, each
-bin's power against the signal bin (sine bench, extracted core, clean-clone CI run of commit
-48869c9). The eight segments of the record each start from their own calibration.
+bin's power against the signal bin (sine bench, extracted core). The eight segments of the record each start from their own calibration.
 
 ![Spectrum of the model's sine](model_spectrum.png)
 
 Spectrum of the model's 1024-conversion coherent sine at tt, 511 cycles in 1024 conversions at
--0.5 dBFS (model bench, real-number model with parameters from the extracted core, the clean-clone CI run of commit 48869c9).
+-0.5 dBFS (model bench, real-number model with parameters from the extracted core).
 
 ![Offset before and after trim](trim_offsets.png)
 
 Signed offset before and after the power-up trim of the 20 mismatch samples at each corner
-(trim bench with the controller, extracted core, the clean-clone CI run of commit 48869c9).
+(trim bench with the controller, extracted core).
 
 ![Trip point against trim code](trim_trip_points.png)
 
 Trip point of the comparator core without mismatch against the trim code of each bank at the
-four corners (trimdac bench, extracted core, the clean-clone CI run of commit 48869c9).
+four corners (trimdac bench, extracted core).

@@ -261,3 +261,12 @@ below zero. At code zero that left the interval between t(-1) + h and t(0) - h w
 where the controller holds zero. The bench now takes the edge between codes 0 and -1 from the
 controller's own lower test (code -1 with the half unit of bank n), so the 31 hold regions tile
 the whole range, and a trip point exactly on an edge reads as too high, as the comparator does.
+
+### CI over 35 minutes with the background benches
+The clean-clone CI run of commit 07bf547, with `bgtrim` at all four corners, passed in 2178 s
+(36.3 minutes), over the 35 minutes at which the cold corners of that bench were to leave CI. The
+sign-off starts the project's rows after the locked ones, so the four `bgtrim` runs (7.0 to 8.7
+minutes of ngspice time each, 8.9 to 11.2 minutes of wall time with the controller and the
+power-up run) started 20 to 24 minutes into the run and ended it. The runs at ss_cold and
+ff_cold are now the recorded target `make bgtrim-cold`, and the rows bg_settle, bg_residual and
+bg_hold are judged at tt and ss_hot in CI.
