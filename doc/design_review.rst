@@ -129,7 +129,7 @@ in its configuration.
        switches. The datasheet states the input hold time after the sampling edge.
      - ``hold`` bench, the project's row input_hold at every corner: one DAC side with its top
        switch, VCM buffer and comparator, input jumping to the opposite full scale 5 ns after
-       the sampling edge. With the plan's timing (SMP 31.25 ns after SMPT) the held sample
+       the sampling edge. With the first timing (SMP 31.25 ns after SMPT) the held sample
        moved by 21 to 48 LSB at tt and up to 100 LSB at ss_hot. With the fix it moves by
        under 0.01 LSB at every corner. The ``ramp`` bench makes the same jump after each
        sample (row ramp_inl).

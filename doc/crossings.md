@@ -71,7 +71,7 @@ Each block's shortest bench was run once at each crossing:
 Every block works at every crossing, and every row that holds at all corners is met. `signoff
 sim` reports trim_step as missed at ff_hot_low_slow_rc (2.240 mV) because `--corner` replaces
 each row's corners, but that row is judged at tt only. It is the one reason that the command
-ends with a non-zero status. The largest step stays under the 2.6 mV of the plan at every
+ends with a non-zero status. The largest step stays under the 2.6 mV budget at every
 crossing. The noise figure is an estimate from `.noise`, as the bench states.
 
 The half unit's shift was added to the `trimdac` deck later and taken in a second run of
@@ -257,16 +257,16 @@ or garbled table, or a missing log fails the script.
 | banks that are not monotonic | 0 of 60 | |
 
 Every bank of every sample is monotonic, with the smallest step 6.6 sigma above zero, so the
-trim units meet that part of the plan. The spread of one step is 0.26 mV on average, but one
-unit (bank n unit 5) reaches 0.41 mV against the plan's 0.4 mV. The largest step of a sample
-exceeds the plan's 2.6 mV in 12 of the 30 samples and reaches 3.06 mV. The half unit rounds only
+trim units meet that part of the budget. The spread of one step is 0.26 mV on average, but one
+unit (bank n unit 5) reaches 0.41 mV against the 0.4 mV budget. The largest step of a sample
+exceeds the 2.6 mV budget in 12 of the 30 samples and reaches 3.06 mV. The half unit rounds only
 to half of the step at hand, so a sample whose search ends next to a large step keeps a residual
 of more than 1.3 mV (half of 2.6 mV), close to the 1.5 mV of the offset_after_trim row. The
 `drift` bench shows such a case below (sample 14, 1.53 mV at 0 C).
 
 A fourth design, with a shorter half unit that leaves its gate area to units 0.77 um long, gave a
 largest spread of 0.386 mV in the same sweep, but its half unit tracked the units far worse over
-the corners, so it was not kept (Design notes, section Step spread a unit over the plan's 0.4 mV).
+the corners, so it was not kept (Design notes, section Step spread a unit over the 0.4 mV budget).
 
 ## Offset drift after power-up
 
@@ -463,8 +463,8 @@ DVDD to the gate of the input switches at half AVDD, on one schematic DAC side l
 - The trim found at VCM holds at the common mode of conversion within one step of the fine
   ramp (0.235 mV).
 - Under mismatch every trim bank is monotonic, but one unit's step spread is 0.41 mV against
-  the plan's 0.4 mV, and the largest step of a sample reaches 3.06 mV (12 of 30 samples have a
-  step above 2.6 mV, the plan's limit for the steps without mismatch, which are at most
+  the 0.4 mV budget, and the largest step of a sample reaches 3.06 mV (12 of 30 samples have a
+  step above 2.6 mV, the budget for the steps without mismatch, which are at most
   2.07 mV at tt).
 - The offset drifts by up to 3.19 mV (1.6 LSB) from a power-up at 0 C to 110 C.
 - With the background loop, every one of 20 samples trimmed at 0 C ends within 1.08 mV at 110 C

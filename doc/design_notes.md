@@ -40,7 +40,7 @@ length on the 10 nm grid, and a bank with its half unit takes 3.46 um2 of the 3.
 The spread of a single step in a 30-seed run of the preamplifier at tt fell from 0.30 to
 0.24 mV, and the worst residual of the 20 samples at tt fell to 1.11 mV.
 
-### Step spread a unit over the plan's 0.4 mV
+### Step spread a unit over the 0.4 mV budget
 The plan asks for a mismatch sigma of at most 0.4 mV for each trim step. Three designs of the
 units were run: widths graded from the logarithmic law alone (steps 2.1 to 2.7 mV without
 mismatch), per-unit width correction from the simulated steps (largest step 2.07 mV at tt without
@@ -51,7 +51,7 @@ step (bank n, unit 5) has a sigma of 0.41 mV, while the others lie between 0.19 
 is monotonic, and the largest step of a sample reaches 3.06 mV.
 
 In weak inversion a step's spread is the step times the unit's threshold spread over n kT/q, so
-only a larger unit lowers it. A bank with its half unit takes 3.46 of the 3.6 um2 that the plan
+only a larger unit lowers it. A bank with its half unit takes 3.46 of the 3.6 um2 that the budget
 allows for its gate capacitance, and the half unit holds 0.40 um2 of it. A fourth design freed
 that area: the half unit was made of two pieces of 0.28 um by 0.45 um, and the units were
 lengthened to 0.77 um with widths corrected from the simulated steps, for 3.598 um2 a bank. It
@@ -136,7 +136,7 @@ and trims it out with the rest. With it the model's ENOB at tt moved from 9.865 
 
 ### Top-plate parasitic twice the estimate
 The parameter runs give 193 to 204 fF on each top plate besides its array, so the DAC's swing
-reaches the comparator at k = 0.92, against the plan's 0.96. The top switch, its dummies and the
+reaches the comparator at k = 0.92, against the 0.96 of the budget. The top switch, its dummies and the
 40 fF route account for about 89 fF, and the comparator's input with its Miller part for about
 110 fF. Codes do not depend on k, because the input and the DAC share the attenuation, and the
 comparator's noise referred to the input grows by 4 %. The model takes k from the run, so the
