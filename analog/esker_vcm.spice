@@ -1,4 +1,4 @@
-.subckt esker_vcm VREF VCM AVDD AVSS
+.subckt esker_vcm VREF VCM FAST AVDD AVSS
 
 * divider
 * five equal units, so the 0.6 ratio holds at every resistor corner

@@ -24,7 +24,12 @@ rclkc clk_gate clk 50
 * controller is stopped and cmp_en is low
 rcmpen cmp_en cmp_en_r 50
 
-xvcm vref vcm avdd 0 esker_vcm
+xvcm vref vcm fast avdd 0 esker_vcm
+
+* buffer's start-up leg on until the trim search ends, as in the analog top
+xfastn fast cal_done 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xfastp fast cal_done avdd avdd sg13_lv_pmos w=1u l=0.13u
+
 xswp swp_a topp smpt avdd 0 esker_tgsw
 xswn swn_a topn smpt avdd 0 esker_tgsw
 

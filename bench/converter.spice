@@ -5,12 +5,12 @@
 
 * KLU is faster for this matrix; it is kept out of the .noise benches, where it breaks
 .option klu
-.param tclk=62.5n trst=1.1u
+.param tclk=62.5n trst=1.1u rref=2
 .csparam tclk={tclk} trst={trst} dvdd={dvdd} vdd={vdd}
 
 * reference and logic supply, up at 100 ns like AVDD
 vvref vref_src 0 pwl(0 0 100n {vref})
-rvref vref_src vref 2
+rvref vref_src vref {rref}
 vdvdd dvdd 0 pwl(0 0 100n {dvdd})
 
 * clock through 50 ohm, edges at tclk/2 + n tclk
@@ -29,7 +29,7 @@ vtrimin0 trim_in0 0 0
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd})
 rrst rst_src rst_n 50
 
-xadc ainp ainn clk cmp_en smp smpt
+xadc ainp ainn clk cmp_en smp smpt cal_done
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0

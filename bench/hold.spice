@@ -16,7 +16,7 @@ vsmp smp 0 pwl(0 {dvdd} {tedge+smpdelay} {dvdd} {tedge+smpdelay+100p} 0)
 vain ain_src 0 pwl(0 {start} {tedge+thold} {start} {tedge+thold+100p} {finish})
 rain ain_src ain 25
 
-xvcm vref vcm avdd 0 esker_vcm
+xvcm vref vcm 0 avdd 0 esker_vcm
 xsw vcm top smpt avdd 0 esker_tgsw
 xdac ain top high 0 0 0 0 0 0 0 0 0 0 smp vref avdd 0 esker_cdac
 

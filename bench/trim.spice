@@ -38,7 +38,12 @@ rrst rst_src rst_n 50
 vdiffp swp_a vcm pwl(0 0 2900n 0 2900.1n -2m 5025n 2m 5050n 2m 5050.1n -15m 5100n -15m 6975n 15m)
 vdiffn swn_a vcm pwl(0 0 2900n 0 2900.1n 2m 5025n -2m 5050n -2m 5050.1n 15m 5100n 15m 6975n -15m)
 
-xvcm vref vcm avdd 0 esker_vcm
+xvcm vref vcm fast avdd 0 esker_vcm
+
+* buffer's start-up leg on until the trim search ends, as in the analog top
+xfastn fast cal_done 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xfastp fast cal_done avdd avdd sg13_lv_pmos w=1u l=0.13u
+
 xswp swp_a topp smpt avdd 0 esker_tgsw
 xswn swn_a topn smpt avdd 0 esker_tgsw
 

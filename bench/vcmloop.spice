@@ -8,10 +8,10 @@ vref refsrc 0 dc {vref} ac 1
 rref refsrc vref 50
 
 * no load
-xbare vref vbare avdd 0 esker_vcm
+xbare vref vbare 0 avdd 0 esker_vcm
 
 * both top plates on, each a closed switch into its full array
-xload vref vload avdd 0 esker_vcm
+xload vref vload 0 avdd 0 esker_vcm
 xswp vload topp en avdd 0 esker_tgsw
 xswn vload topn en avdd 0 esker_tgsw
 xctp topp 0 cap_cmim w=38.7u l=38.7u

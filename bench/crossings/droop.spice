@@ -15,7 +15,7 @@ rain ain_src ain 25
 
 * zero-volt sources split the top plate, so the current from the switch and into the
 * comparator can be told apart from the array's own
-xvcm vref vcm avdd 0 esker_vcm
+xvcm vref vcm 0 avdd 0 esker_vcm
 xsw vcm switch_side smpt avdd 0 esker_tgsw
 vswitch switch_side top 0
 xdac ain top high 0 0 0 0 0 0 0 0 0 0 smp vref avdd 0 esker_cdac

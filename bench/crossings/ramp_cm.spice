@@ -3,7 +3,7 @@ esker-trim ramp_cm: the 8-point ramp at input common mode vic, with VCM moved by
 
 * analog top of analog/esker_adc.spice with a bench source between the VCM buffer and the top
 * switches
-.subckt esker_adc_cm AINP AINN CLK CMP_EN SMP SMPT
+.subckt esker_adc_cm AINP AINN CLK CMP_EN SMP SMPT CAL_DONE
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
@@ -13,7 +13,9 @@ xdacp AINP TOPP DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 AVSS SMP VREF AVDD AVSS 
 xdacn AINN TOPN DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 AVDD SMP VREF AVDD AVSS esker_cdac
 xswp VCM TOPP SMPT AVDD AVSS esker_tgsw
 xswn VCM TOPN SMPT AVDD AVSS esker_tgsw
-xvcm VREF VCMBUF AVDD AVSS esker_vcm
+xvcm VREF VCMBUF FAST AVDD AVSS esker_vcm
+xfastn FAST CAL_DONE AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u
+xfastp FAST CAL_DONE AVDD AVDD sg13_lv_pmos w=1u l=0.13u
 vshift VCM VCMBUF {vcm_shift}
 xcomp TOPP TOPN CLK CMP_EN
 + TP15 TP14 TP13 TP12 TP11 TP10 TP9 TP8 TP7 TP6 TP5 TP4 TP3 TP2 TP1 TP0
@@ -44,7 +46,7 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd})
 rrst rst_src rst_n 50
 
-xadc ainp ainn clk cmp_en smp smpt
+xadc ainp ainn clk cmp_en smp smpt cal_done
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0

@@ -2,7 +2,7 @@
 
 vavdd avdd 0 {vdd}
 vvref vref 0 {vref}
-xvcm vref vcm avdd 0 esker_vcm
+xvcm vref vcm 0 avdd 0 esker_vcm
 
 .control
 op
