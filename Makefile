@@ -111,14 +111,21 @@ bgtrim-cold: rtl layout
 	cat build/sweeps/bgtrim_cold.txt; \
 	exit $$status
 
-# comparator core drawn from the kit's PCells
+# drawn blocks from the kit's PCells
+drawn := esker_comp esker_tgsw esker_vcm
+klayout := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/esker_comp.gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/esker_comp.py
+	for cell in $(drawn); do \
+		rm -f build/layout/$$cell.gds; \
+		$(klayout) -r layout/$$cell.py || exit 1; \
+	done
 
 layout-png: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/esker_comp_png.py
+	for cell in $(drawn); do \
+		$(klayout) -rd cell=$$cell -r layout/png.py || exit 1; \
+	done
 
 # tables of the README and the datasheet, and the datasheet's curves, from one whole run
 RUN ?= build/signoff/esker

@@ -2,21 +2,27 @@
 
 * gate phases
 * the mains open before the dummies close, so each dummy takes its charge from the floating side
-xia1 enbm EN AVSS AVSS sg13_lv_nmos w=1u l=0.13u            ; drives the 26u main pmos gate
-xia2 enbm EN AVDD AVDD sg13_lv_pmos w=2u l=0.13u            ; twice the nmos for a balanced edge
-xib1 enm enbm AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u         ; drives the 4u main nmos gate
-xib2 enm enbm AVDD AVDD sg13_lv_pmos w=1u l=0.13u           ; twice the nmos
-xic1 enbd enm AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u         ; small load, the 2u nmos dummy
-xic2 enbd enm AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u         ; twice the nmos
-xid1 end enbd AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u         ; drives the 13u pmos dummy
-xid2 end enbd AVDD AVDD sg13_lv_pmos w=1u l=0.13u           ; twice the nmos
+* every pmos at twice its nmos, every nmos sized to its gate load as in the first design
+xia1 enbm EN AVSS AVSS sg13_lv_nmos w=1.8u l=0.13u
+xia2 enbm EN AVDD AVDD sg13_lv_pmos w=3.6u l=0.13u
+xib1 enm enbm AVSS AVSS sg13_lv_nmos w=2.6u l=0.13u
+xib2 enm enbm AVDD AVDD sg13_lv_pmos w=5.2u l=0.13u
+xic1 enbd enm AVSS AVSS sg13_lv_nmos w=1.1u l=0.13u
+xic2 enbd enm AVDD AVDD sg13_lv_pmos w=2.2u l=0.13u
+xid1 end enbd AVSS AVSS sg13_lv_nmos w=0.85u l=0.13u
+xid2 end enbd AVDD AVDD sg13_lv_pmos w=1.7u l=0.13u
 
 * switch
-* at 0.6 V the nmos has only 0.48 V of gate drive at 1.08 V, so the pmos carries the switch
-xmn A enm B AVSS sg13_lv_nmos w=4u l=0.13u ng=1             ; helps ron at tt and ff only
-xmp A enbm B AVDD sg13_lv_pmos w=26u l=0.13u ng=4           ; 48 kohm um at vsg 0.6 ss cold, 1.8 kohm
+* long channels leave the short-channel roll-off, so at equal ron each device leaks about a
+* fifth of what it leaks at 0.13u, and no other length does better. the nmos carries two
+* thirds of the conductance at ss_cold, which makes the leak into a high and into a low top
+* plate equal at ff, 1.08 V, 110 C.
+xmn A enm B AVSS sg13_lv_nmos w=8.3u l=0.35u ng=2
+xmp A enbm B AVDD sg13_lv_pmos w=10.7u l=0.5u ng=2
 
 * half-size dummies on the top plate side
-xdn B enbd B AVSS sg13_lv_nmos w=2u l=0.13u ng=1            ; half of the main nmos
-xdp B end B AVDD sg13_lv_pmos w=13u l=0.13u ng=2            ; half of the main pmos
+* the nmos dummy stays on through the hold, and at AVDD 1.32 V its gate current into a low
+* top plate is larger than the main nmos's leak
+xdn B enbd B AVSS sg13_lv_nmos w=4.15u l=0.35u ng=1
+xdp B end B AVDD sg13_lv_pmos w=5.35u l=0.5u ng=1
 .ends

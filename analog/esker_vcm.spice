@@ -1,25 +1,36 @@
 .subckt esker_vcm VREF VCM FAST AVDD AVSS
 
 * divider
-* five equal units, so the 0.6 ratio holds at every resistor corner
-xr1 VREF d1 AVSS rppd w=0.5u l=60u        ; 31 kohm unit, 6.4 uA from VREF for the string
-xr2 d1 inp AVSS rppd w=0.5u l=60u         ; unit
-xr3 inp d3 AVSS rppd w=0.5u l=60u         ; unit
-xr4 d3 d4 AVSS rppd w=0.5u l=60u          ; unit
-xr5 d4 AVSS AVSS rppd w=0.5u l=60u        ; unit
+* five equal units, so the 0.6 ratio holds at every resistor corner; each unit is drawn as
+* eight series pieces of 48 um
+xr1 VREF d1 AVSS rppd w=0.5u l=384u       ; 200 kohm unit, 1 uA from VREF for the string
+xr2 d1 inp AVSS rppd w=0.5u l=384u        ; unit
+xr3 inp d3 AVSS rppd w=0.5u l=384u        ; unit
+xr4 d3 d4 AVSS rppd w=0.5u l=384u         ; unit
+xr5 d4 AVSS AVSS rppd w=0.5u l=384u       ; unit
 
 * bias
 * fed from VREF so that an AVDD step does not move the tail current
-xrb VREF nb AVSS rppd w=0.5u l=180u       ; 94 kohm, about 6.5 uA into the diode
-xmb nb nb AVSS AVSS sg13_lv_nmos w=4u l=1u ng=1       ; unit finger of the tail mirror
-xmt tail nb AVSS AVSS sg13_lv_nmos w=12u l=1u ng=3    ; three units, 20 uA tail at tt
+xrb VREF nb AVSS rppd w=0.5u l=1728u      ; 900 kohm in 36 pieces of 48 um, 0.8 uA into the diode
+xmb nb nb AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1        ; unit of the tail mirror
+xmt tail nb AVSS AVSS sg13_lv_nmos w=10u l=2u ng=5     ; five units, 4 uA tail while converting
 
 * follower
 * output on the mirror side, so the inverting input is VCM itself
-xm1 nm inp tail AVSS sg13_lv_nmos w=80u l=2u ng=8     ; about 11 uA a side in weak inversion, gm near 280 uS
-xm2 VCM VCM tail AVSS sg13_lv_nmos w=80u l=2u ng=8    ; matches xm1
-xm3 nm nm AVDD AVDD sg13_lv_pmos w=12u l=2u ng=2      ; nm sits near VCM mid supply, xm1 stays saturated at ss hot
-xm4 VCM nm AVDD AVDD sg13_lv_pmos w=12u l=2u ng=2     ; matches xm3
+xm1 nm inp tail AVSS sg13_lv_nmos w=12u l=2u ng=2     ; small gate, so the tail step at the end of the slew moves the divider tap little
+xm2 VCM VCM tail AVSS sg13_lv_nmos w=12u l=2u ng=2    ; matches xm1
+xm3 nm nm AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1       ; narrow, so nm sits near VCM and the drain mismatch of the pair stays small
+xm4 VCM nm AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1      ; matches xm3
+
+* start-up leg
+* While FAST is high the tail and the mirror both grow six times, so the mirror keeps its
+* current density and VCM moves by under 1.5 mV when FAST falls.
+xmf fleg nb AVSS AVSS sg13_lv_nmos w=50u l=2u ng=25    ; 25 units, 24 uA tail in all
+xms tail FAST fleg AVSS sg13_lv_nmos w=2u l=0.5u ng=1  ; long, so that it leaks little when off
+xm3f nmf nm AVDD AVDD sg13_lv_pmos w=10u l=2u ng=5     ; five times xm3
+xm4f vcmf nm AVDD AVDD sg13_lv_pmos w=10u l=2u ng=5    ; matches xm3f
+xs3 nmf FAST nm AVSS sg13_lv_nmos w=4u l=0.5u ng=1     ; in the drains, so the mirror's gate sees no switch
+xs4 vcmf FAST VCM AVSS sg13_lv_nmos w=4u l=0.5u ng=1   ; matches xs3
 
 * decoupling
 * kept near 6 pF because more would slow the recovery from the sampling kick at ss hot

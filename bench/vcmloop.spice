@@ -7,6 +7,7 @@ ven en 0 {dvdd}
 vref refsrc 0 dc {vref} ac 1
 rref refsrc vref 50
 
+* converting: start-up leg off
 * no load
 xbare vref vbare 0 avdd 0 esker_vcm
 
@@ -17,40 +18,38 @@ xswn vload topn en avdd 0 esker_tgsw
 xctp topp 0 cap_cmim w=38.7u l=38.7u
 xctn topn 0 cap_cmim w=38.7u l=38.7u
 
+* calibrating: start-up leg on, from supplies of its own so that the currents above stay apart
+vddf avddf 0 {vdd}
+vreff refsrcf 0 dc {vref} ac 1
+rreff refsrcf vreff 50
+xbaref vreff vbaref avddf avddf 0 esker_vcm
+xloadf vreff vloadf avddf avddf 0 esker_vcm
+xswpf vloadf toppf en avddf 0 esker_tgsw
+xswnf vloadf topnf en avddf 0 esker_tgsw
+xctpf toppf 0 cap_cmim w=38.7u l=38.7u
+xctnf topnf 0 cap_cmim w=38.7u l=38.7u
+
 .control
 ac dec 50 1k 1g
 
 * unity feedback, so the loop gain is the output over the error at the pair
-let tbare = v(vbare) / (v(xbare.inp) - v(vbare))
-let tload = v(vload) / (v(xload.inp) - v(vload))
-let mbare = mag(tbare)
-let mload = mag(tload)
-let pbare = 180 / pi * cph(tbare)
-let pload = 180 / pi * cph(tload)
-
 * a missing crossing leaves the sentinel, which stops the run
-let fbare = -1
-let fload = -1
-meas ac fbare when mbare=1 fall=1
-meas ac fload when mload=1 fall=1
-if fbare < 0
-  echo "Error: no unity crossing of the unloaded loop gain"
-  quit 1
+foreach case bare load baref loadf
+  let gain = v(v$case) / (v(x{$case}.inp) - v(v$case))
+  let magnitude = mag(gain)
+  let phase = 180 / pi * cph(gain)
+  let unity = -1
+  meas ac unity when magnitude=1 fall=1
+  if unity < 0
+    echo "Error: no unity crossing of the loop gain of x$case"
+    quit 1
+  end
+  meas ac crossing find phase at=$&unity
+  let margin = 180 + crossing
+  let megahertz = unity / 1e6
+  echo "unity_mhz_$case = $&megahertz"
+  echo "pm_deg = $&margin"
 end
-if fload < 0
-  echo "Error: no unity crossing of the loaded loop gain"
-  quit 1
-end
-meas ac phbare find pbare at=fbare
-meas ac phload find pload at=fload
-let pmbare = 180 + phbare
-let pmload = 180 + phload
-let ubare = fbare / 1e6
-let uload = fload / 1e6
-echo "unity_mhz_bare = $&ubare"
-echo "unity_mhz_load = $&uload"
-echo "pm_deg = $&pmbare"
-echo "pm_deg = $&pmload"
 
 * one buffer's supply and reference currents, for the table of power by block
 op

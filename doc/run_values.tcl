@@ -64,7 +64,7 @@ proc bench_of {row} {
     return [lindex [split [dict get $row figure] .] 0]
 }
 
-# which netlist of the core a bench simulated, read from the cells that the run gave ngspice
+# which netlists of the drawn blocks a bench simulated, read from the cells that the run gave ngspice
 proc netlist_of {run bench fallback} {
     if {$fallback eq "layout"} {
         return "drawn core"
@@ -76,10 +76,17 @@ proc netlist_of {run bench fallback} {
     set channel [open [lindex $files 0]]
     set text [read $channel]
     close $channel
-    if {[string match "*esker_comp, extracted by Magic*" $text]} {
-        return "extracted core"
+    set drawn {}
+    foreach {cell part} {esker_comp core esker_tgsw switches esker_vcm buffer} {
+        if {[string match "*\n\\* $cell, extracted by Magic*" $text]} {
+            lappend drawn $part
+        }
     }
-    return schematic
+    switch -- [llength $drawn] {
+        0 {return schematic}
+        1 {return "extracted $drawn"}
+    }
+    return "extracted [join [lrange $drawn 0 end-1] {, }] and [lindex $drawn end]"
 }
 
 # where a row's figure comes from, also for a row that the run did not give

@@ -270,3 +270,51 @@ minutes of ngspice time each, 8.9 to 11.2 minutes of wall time with the controll
 power-up run) started 20 to 24 minutes into the run and ended it. The runs at ss_cold and
 ff_cold are now the recorded target `make bgtrim-cold`, and the rows bg_settle, bg_residual and
 bg_hold are judged at tt and ss_hot in CI.
+
+## Top switch and VCM buffer
+
+### Top-switch leak at the fast and hot corner
+The first switch carried its conductance in a 26/0.13 um PMOS. At ff, 1.08 V, 110 C a top plate
+held at 1.07 V sits only 10 mV under that PMOS's gate, and the device leaked 41 to 49 nA in weak
+inversion, 6.4 to 6.7 LSB over a conversion. A narrower device does not help, because its leak
+and its conductance fall together. The `tgsw_leak` sweep showed that at equal ron the PMOS leak
+falls by a factor of 5.2 from 0.13 to 0.5 um and not further, and that the NMOS leaks least at
+0.35 um. The switch is now a 10.7/0.5 um PMOS and an 8.3/0.35 um NMOS, with the NMOS carrying
+about two thirds of the conductance so that the leaks into a high and a low top plate are equal.
+
+### NMOS ron not linear in width
+The first NMOS width, scaled from one point of the sweep, gave 2.14 kOhm at ss, 1.08 V, 0 C. Both
+devices were widened and the switch settled at 1.885 kOhm.
+
+### Gate current of the larger NMOS dummy
+With AVDD at 1.32 V a low top plate lost more than with the first switch (0.31 LSB at ff_cold,
+1.49 LSB at ff, 1.32 V, 110 C). The NMOS dummy is on through the hold, and its gate current grows
+with its area (2.3 and 4.7 nA against 0.2 and 0.4 nA for the first dummy). Every width was cut by
+5 %, which took the second figure to 1.42 LSB. That corner is outside the droop budget.
+
+### Top plate at the ends of its range
+At the first-trial levels of a conversion at input common mode 0.5 V (1.07 and 0.13 V) the new
+switch loses at most 0.94 LSB at ff, 1.08 V, 110 C. At the ends of the range that the
+architecture gives for the top plate (1.12 and 0.08 V, input common mode and VCM at their limits)
+it loses 2.6 to 2.9 LSB. No length, stack or split of conductance in the sweep reaches 1.5 LSB
+there with ron at most 2 kOhm (about 2.3 LSB at best), so the case stays open in signoff/pending.
+
+### Systematic offset of the low-current follower
+The first cut of the 6 uA buffer (24/1 um pair, 8/2 um mirror) put VCM up to 11 mV off 0.6 VREF
+at ff_cold. The pair's current moves with its drain voltage even at 2 um, and the mirror node
+moved from 0.47 to 0.90 V with AVDD and with the start-up leg. The start-up leg now switches in
+mirror width with its tail current, so the mirror's current density stays the same, and a
+narrow mirror centres the node. VCM is within -5.2 to +6.2 mV of 0.6 VREF at every corner.
+
+### Start-up of the divider tap
+A 48/8 um pair took 1216 ns to settle from power-up, because the divider tap (240 kOhm seen from
+the pair) charged the large gate slowly and then overshot. When the slew ends, the tail rises by
+about 70 mV as the pair rebalances and couples into the tap through the pair's gate capacitance
+(+24 to +27 mV at ss). Caps across the divider, a 2 uA divider and more start-up current with the
+large pair each made it worse (841 to 1006 ns). A 12/2 um pair with a 24 uA start-up tail settles
+within 692 ns on the extracted buffer.
+
+### Extraction added coupling to the divider tap
+On the extracted buffer an earlier layout settled in 995 ns at ss_hot, against 632 ns on the
+schematic: wiring put 5 fF between VCM and the divider tap. The dummies' AVSS gate track now runs
+between the two gate tracks.
