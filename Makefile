@@ -4,7 +4,7 @@ CORNER ?= tt
 
 rtl_sources := rtl/esker_ctrl.sv rtl/esker_ctrl_cosim.sv
 
-.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift coldtrim warmtrim bgtrim-cold docs
+.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift coldtrim warmtrim bgtrim-cold transitions vref-impedance docs
 
 all: rtl layout
 
@@ -109,6 +109,32 @@ bgtrim-cold: rtl layout
 	/usr/bin/time -f "cpu_seconds = %U user, %S system" signoff sim -j 2 $(CONFIG) bgtrim --corner ss_cold,ff_cold \
 		--out build/sweeps/bgtrim_cold > build/sweeps/bgtrim_cold.txt 2>&1 || status=1; \
 	cat build/sweeps/bgtrim_cold.txt; \
+	exit $$status
+
+# conversions stepped across the transitions near both ends and at mid-scale, on the extracted
+# core, at tt and at the fast and hot crossings at 1.08 V
+transitions: rtl layout
+	mkdir -p build/crossings
+	status=0; \
+	/usr/bin/time -f "cpu_seconds = %U user, %S system" signoff sim -j 3 $(crossings_config) transitions \
+		--corner tt,ff_hot_low_slow_rc,ff_hot_low_fast_rc --out build/crossings/transitions \
+		> build/crossings/transitions.txt 2>&1 || status=1; \
+	cat build/crossings/transitions.txt; \
+	for run in build/crossings/transitions/spec/transitions/*; do \
+		echo "$${run##*/}: $$(grep -hE '^[a-z_]+(_lsb|_change) = ' $$run/post.log | tr '\n' ' ')"; \
+	done; \
+	exit $$status
+
+# the ramp and the transitions at tt with VREF fed through 2, 50, 200 and 1000 ohm, on the
+# extracted core
+vref-impedance: rtl layout
+	mkdir -p build/sweeps
+	status=0; \
+	/usr/bin/time -f "cpu_seconds = %U user, %S system" signoff sim -j 3 $(crossings_config) ramp transitions \
+		--corner tt --at rref=2,50,200,1000 --out build/sweeps/vref_impedance \
+		> build/sweeps/vref_impedance.txt 2>&1 || status=1; \
+	cat build/sweeps/vref_impedance.txt; \
+	tclsh bench/vref_impedance.tcl build/sweeps/vref_impedance || status=1; \
 	exit $$status
 
 # drawn blocks from the kit's PCells

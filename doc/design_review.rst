@@ -227,10 +227,11 @@ in its configuration.
      - medium
      - A FAST input, CAL_DONE inverted, adds a tail leg until the search ends. Start-up within
        1 us becomes a row of the buffer's own configuration.
-     - Not built yet: the buffer keeps its first design (22.3 uA from AVDD at tt), and its
-       redesign is listed in signoff/pending. Until then the ``ramp`` and ``trim`` benches,
-       which start from VCM at 0 V and release reset 1 us after the supplies, cover the
-       present buffer (rows cal_cycles and offset_after_trim).
+     - Row vcm_startup of ``signoff/esker_vcm.toml`` (the ``vcmstart`` bench on the
+       extracted buffer at the four corners, both top plates on), and vcm_stability there with
+       the start-up leg on and off. In the converter, the ``ramp`` and ``trim`` benches start
+       from VCM at 0 V and release reset 1 us after the supplies (rows cal_cycles and
+       offset_after_trim); ``trim_cm`` in the crossing record.
    * - R20
      - The top switch's PMOS leaks in weak inversion, and leak and on-conductance scale
        together with width: a switch 6.7 times narrower lands at 7 to 13 kOhm against the
@@ -240,9 +241,11 @@ in its configuration.
      - The leak budget comes from the converter: end transitions within 0.25 LSB of mid-scale
        at ff, 1.08 V, 110 C and droop at most 1.5 LSB. The length (or a stack) comes from a
        sweep of the leak against ron, with ron at most 2 kOhm and the pedestal shown again.
-     - Not built yet: the present switch leaks 41 to 49 nA there and its end transitions move
-       by 0.9 to 1.0 LSB (crossing record). Listed in signoff/pending as
-       ``plan:top_switch_leak``. ``bgtrim`` runs its slot on the present switch at every corner.
+     - Row droop of ``signoff/esker_tgsw.toml`` on the extracted switch at the four corners
+       and at ff, 1.08 V, 110 C; the ``tgsw_leak`` sweep, the pedestal and the end transitions
+       at both fast and hot crossings at 1.08 V (``make transitions``) in the crossing record.
+       At the ends of the top plate's range (1.12 and 0.08 V) the droop is still over budget
+       and open in signoff/pending. ``bgtrim`` runs its slot through the drawn switch.
    * - R21
      - A 50 us ``bgtrim`` run holds 47 frames. A code loaded two steps off moves at frames 16
        and 32, so the last 32 frames hold both steps, and a working loop prints the same code
@@ -262,6 +265,7 @@ in its configuration.
      - medium
      - A fault in a drawn block patches what builds its GDS (``build = "make layout"``), and the
        DAC's layout script is to read its unit counts from the schematic.
-     - The faults check of ``signoff run``: the trim unit fault rebuilds the core's GDS. The
-       DAC, the top switch and the VCM buffer are not drawn yet, so their faults still patch
-       the schematic that the converter simulates.
+     - The faults check of ``signoff run``: the trim unit fault rebuilds the core's GDS, and
+       the faults of ``signoff/esker_tgsw.toml`` and ``signoff/esker_vcm.toml`` patch the layout
+       scripts and rebuild with ``make layout``. The DAC is not drawn, so its fault still
+       patches the schematic that the model's parameters come from.

@@ -43,6 +43,10 @@ VREF is 1.0 V and the controller's supply equals AVDD at every corner, as in the
 | `trim_cm` | `bench/crossings/trim_cm.spice` | the trim bench, with the comparator common mode moved after the search to its value during conversion |
 | `trimdac_mismatch` | `bench/trimdac.spice` | the `trimdac` deck under a row of 30 mismatch samples |
 | `drift` | `bench/drift.spice` | the core alone, trimmed by DC trip sweeps at the power-up temperature, then held at 0 and 110 C |
+| `tgsw_leak` | `bench/crossings/tgsw_leak.spice` | one operating point of every candidate size of the top switch's devices: ron with the gate on, leak with it off |
+| `droop_switch` | `bench/droop.spice` | the `droop` row's bench of the top switch's own configuration, at the crossings |
+| `pedestal` | `bench/crossings/pedestal.spice` | both DAC sides and both top switches, still inputs on code levels, the differential step of the top plates when the switches open |
+| `transitions` | `bench/crossings/transitions.spice` | the converter from power-up, with inputs in steps of 1/8 LSB across the transitions near both ends and at mid-scale |
 
 The ramp's inputs are moved by one bench source under both input sources, so the differential
 ramp is unchanged. The VCM offset is a bench source between the VCM buffer and the top switches,
@@ -81,7 +85,7 @@ between 0.50 and 0.53 of the mean step.
     signoff sim --schematic -j 4 bench/crossings/crossings.toml trimdac \
         --corner ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high --out build/blk
 
-## Top-plate droop
+## Top-plate droop of the first switch
 
 The `hold` bench compares two runs whose top plates sit at the same level, so a leak that is the
 same in both cancels. The `droop` bench measures the leak itself. It samples a still input on one
@@ -117,13 +121,159 @@ at low supply, not the one at high supply, is the worst case for the top switche
 
 The converter ramp at that corner gives exact codes (next section), but its inputs sit at code
 centres, half an LSB from the nearest transitions, so it cannot show a loss under half an LSB.
-No bench of the project puts inputs at code transitions. A converter run outside these make
-targets, on the extracted core with inputs at the transitions near both ends (codes 8 and 1014)
-and at mid-scale, found the same offset of 0.5 LSB in every group at tt and at ff, 1.32 V, 110 C,
-while at ff, 1.08 V, 110 C both end transitions moved toward mid-scale by 0.9 to 1.0 LSB against
-the mid-scale one. That is the leak of the top switch's PMOS. Its figures are quoted here and were
-not rerun. The case is listed in signoff/pending as `plan:top_switch_leak` until the top switch
-is redesigned.
+A converter run outside these make targets, on the extracted core with inputs at the transitions
+near both ends (codes 8 and 1014) and at mid-scale, found the same offset of 0.5 LSB in every
+group at tt and at ff, 1.32 V, 110 C, while at ff, 1.08 V, 110 C both end transitions moved toward
+mid-scale by 0.9 to 1.0 LSB against the mid-scale one. Its figures are quoted here and were not
+rerun. The switch was then redesigned (section Top switch against its leak).
+
+
+## Top switch against its leak
+
+The off top switch leaks in weak inversion, and its leak and its on-conductance scale together
+with width, so only the channel length or a stack can trade one against the other. The
+`tgsw_leak` deck holds every size in one operating point. Its ron is read in the run at ss_cold
+(gate on, both sides at 0.6 V) and its leak in the runs at ff, 1.08 V, 110 C (gate and body at
+the off level, side A at 0.6 V, side B at a first-trial level and at the end of the top plate's
+range). Each width is chosen for the first design's PMOS ron of 1.73 kOhm. The leak at 1.73 kOhm
+is the leak scaled by ron / 1.73 kOhm, which removes what is left of the width error. The two
+fast and hot crossings give the same figures, because the deck has no resistor or capacitor.
+
+    signoff sim --schematic -j 2 bench/crossings/crossings.toml tgsw_leak \
+        --corner ss_cold,ff_hot_low_slow_rc,ff_hot_low_fast_rc --out build/crossings/tgsw_leak
+
+| Device | L (um) | W (um) | ron at ss_cold (kOhm) | Leak, B at 1.07 or 0.13 V (nA) | Leak, B at 1.12 or 0.08 V (nA) | Leak at 1.73 kOhm (nA) | Leak at 1.73 kOhm, range end (nA) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| PMOS | 0.13 | 26 | 1.735 | 81.1 | 289.7 | 81.2 | 290.1 |
+| PMOS | 0.18 | 22.2 | 1.738 | 30.7 | 117.5 | 30.8 | 117.8 |
+| PMOS | 0.25 | 23.3 | 1.739 | 20.3 | 82.1 | 20.4 | 82.3 |
+| PMOS | 0.35 | 26.8 | 1.751 | 16.7 | 69.9 | 16.8 | 70.6 |
+| PMOS | 0.5 | 33.1 | 1.741 | 15.5 | 67.1 | 15.6 | 67.4 |
+| PMOS | 0.7 | 42.2 | 1.736 | 15.2 | 66.8 | 15.2 | 66.9 |
+| PMOS | 1.0 | 56.3 | 1.741 | 15.1 | 67.0 | 15.1 | 67.3 |
+| PMOS, two in series | 0.5 | 2 x 66.2 | 1.741 | 15.4 | 67.0 | 15.4 | 67.3 |
+| NMOS | 0.13 | 166 | 1.785 | 22.3 | 83.2 | 23.0 | 85.7 |
+| NMOS | 0.18 | 41.9 | 1.926 | 11.0 | 43.9 | 12.3 | 48.8 |
+| NMOS | 0.25 | 19.6 | 1.711 | 8.40 | 34.6 | 8.30 | 34.2 |
+| NMOS | 0.35 | 11.5 | 1.825 | 6.99 | 29.4 | 7.36 | 31.0 |
+| NMOS | 0.5 | 11.0 | 1.764 | 7.30 | 31.1 | 7.43 | 31.7 |
+| NMOS | 0.7 | 11.5 | 1.766 | 7.64 | 32.9 | 7.79 | 33.5 |
+| NMOS | 1.0 | 12.9 | 1.780 | 8.18 | 35.3 | 8.40 | 36.0 |
+| NMOS, two in series | 0.35 | 2 x 23 | 1.825 | 5.11 | 20.9 | 5.38 | 22.0 |
+
+Away from the short-channel roll-off the PMOS leak at equal ron falls by a factor of 5.2 and
+stops falling at 0.5 um. The NMOS is at its least at 0.35 um, where its gate area for a given ron
+is also least. A PMOS stack gains nothing, since the node between the two devices settles only
+about 30 mV below the top plate. An NMOS stack gains 27 %, at four times the gate area, and a
+dummy of four times the area adds more gate current than that to a low top plate (below).
+
+The switch is therefore a PMOS of 10.7/0.5 um and an NMOS of 8.3/0.35 um, each of two fingers,
+with dummies of 5.35/0.5 um and 4.15/0.35 um. The NMOS carries about two thirds of the
+conductance at ss_cold. That split makes the leaks at the two ends of the range equal, because
+the PMOS leaks only into a high top plate and the NMOS only into a low one. The gate drivers
+keep their ratio of width to gate load (NMOS 1.8, 2.6, 1.1 and 0.85 um, each PMOS twice its
+NMOS).
+
+| Switch | ron at ss_cold (kOhm) | Leak, B at 1.07 V (nA) | 1.12 V (nA) | 0.13 V (nA) | 0.08 V (nA) |
+| --- | --- | --- | --- | --- | --- |
+| First design (26/0.13 um PMOS, 4/0.13 um NMOS) | 1.706 | 81.8 | 290.7 | 2.61 | 4.04 |
+| Present design | 1.885 | 5.76 | 22.6 | 6.47 | 21.1 |
+
+### Droop of one top plate
+
+The `droop` bench holds one Ct (cap_cmim 38.7 x 38.7 um, about 2.25 pF) with the switch alone.
+Side A is fed from 0.6 VREF through 25 Ohm. The switch opens at the f4 edge, then Ct's bottom
+plate steps so that the top plate lands on a first-trial level (1.07 or 0.13 V) or on an end of
+its range (1.12 or 0.08 V). The droop is the change of the top plate from the f5 decision to the
+f14 decision, in LSB of 1.953 mV. The switch current is taken at f14 and is positive into the
+top plate. The first design was run from its own schematic in a copy of the configuration.
+
+    signoff sim --schematic -j 2 bench/crossings/crossings.toml droop_switch \
+        --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high \
+        --out build/crossings/droop_switch
+
+| Corner | 1.07 V: droop (LSB) | switch (nA) | 0.13 V: droop (LSB) | switch (nA) | 1.12 V: droop (LSB) | 0.08 V: droop (LSB) | First design, 1.07 V (LSB) | 0.13 V (LSB) | 1.12 V (LSB) | 0.08 V (LSB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.020 | -0.16 | 0.051 | 0.40 | 0.02 | 0.08 | 0.020 | 0.007 | 0.03 | 0.01 |
+| ss_hot | 0.067 | -0.57 | 0.127 | 1.09 | 0.27 | 0.27 | 0.236 | 0.196 | 0.92 | 0.21 |
+| ss_cold | 0.005 | -0.05 | 0.005 | 0.04 | 0.01 | 0.01 | 0.005 | 0.001 | 0.01 | 0.00 |
+| ff_cold | 0.055 | -0.39 | 0.310 | 2.18 | 0.07 | 0.41 | 0.058 | 0.040 | 0.07 | 0.05 |
+| ss_cold_fast_rc | 0.006 | -0.04 | 0.006 | 0.04 | 0.01 | 0.01 | 0.006 | 0.001 | 0.01 | 0.00 |
+| ff_hot_low_slow_rc | 0.712 | -6.02 | 0.818 | 6.92 | 2.62 | 2.59 | 8.46 | 0.315 | 19.6 | 0.51 |
+| ff_hot_low_fast_rc | 0.802 | -5.53 | 0.943 | 6.51 | 2.89 | 2.91 | 9.42 | 0.378 | 21.1 | 0.61 |
+| ff_hot_high | 0.067 | -0.47 | 1.415 | 9.76 | 0.09 | 3.48 | 0.060 | 0.499 | 0.18 | 0.75 |
+
+At the first-trial levels the present switch loses at most 0.94 LSB at ff, 1.08 V, 110 C, against
+9.4 LSB before. At the ends of the range the same corner loses 2.6 to 2.9 LSB, against a budget
+of 1.5 LSB. No length and no stack in the sweep meets both that and ron <= 2 kOhm. At 2 kOhm
+with the best split of conductance between the two devices, the end-of-range leak is about
+19 nA, about 2.3 LSB. The case stays open.
+
+A low top plate loses more than before wherever AVDD is 1.32 V (ff_cold 0.31 LSB, ff_hot_high
+1.42 LSB at 0.13 V). Most of it is gate current of the NMOS dummy, which is on through the hold
+with 1.2 V across its oxide. It is 2.3 nA at ff_cold and 4.7 nA at ff_hot_high for 4.15/0.35 um,
+against 0.2 and 0.4 nA for the first 2/0.13 um dummy. ff_hot_high is not among the corners of
+the droop budget.
+
+On the extracted switch in its own configuration (`signoff/esker_tgsw.toml`, DRC, LVS and the
+droop row at tt, ss_hot, ss_cold, ff_cold and ff_hot_low_fast_rc) the worst droop is 0.904 LSB
+at ff_hot_low_fast_rc.
+
+    signoff run signoff/esker_tgsw.toml
+
+### Droop inside the converter
+
+The converter's own droop bench (`bench/crossings/droop.spice`, above) was run again with the
+present switch and with the present VCM buffer. Its figure is the top plate against VCM, and VCM
+itself now moves by up to 0.6 LSB over the conversion as the buffer recovers from the sampling
+kick. The columns "top plate" give the change of the top plate alone, from a copy of the bench
+that also measures VCM.
+
+    signoff sim --schematic -j 2 bench/crossings/crossings.toml droop \
+        --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high \
+        --out build/crossings/droop_currents
+
+| Corner | Above VCM: droop (LSB) | top plate (LSB) | switch (nA) | Below VCM: droop (LSB) | top plate (LSB) | switch (nA) | First design, above: top plate (LSB) | switch (nA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.439 | -0.043 | -0.15 | -0.088 | 0.049 | 0.38 | -0.043 | -0.15 |
+| ss_hot | 0.455 | -0.052 | -0.47 | 0.048 | 0.123 | 1.05 | -0.189 | -1.66 |
+| ss_cold | 0.450 | -0.022 | -0.04 | -0.048 | 0.003 | 0.04 | -0.022 | -0.04 |
+| ff_cold | 0.366 | -0.072 | -0.39 | 0.079 | 0.296 | 2.05 | -0.075 | -0.40 |
+| ss_cold_fast_rc | 0.510 | -0.001 | -0.04 | -0.038 | 0.007 | 0.04 | -0.001 | -0.04 |
+| ff_hot_low_slow_rc | -0.200 | -0.709 | -5.06 | 0.360 | 0.699 | 5.89 | -7.30 | -53.3 |
+| ff_hot_low_fast_rc | -0.176 | -0.758 | -4.31 | 0.465 | 0.785 | 5.52 | -7.56 | -45.7 |
+| ff_hot_high | 0.359 | -0.141 | -0.45 | 0.845 | 1.131 | 7.89 | -0.140 | -0.40 |
+
+### On-resistance and pedestal
+
+The switch's ron at VCM at ss, 1.08 V, 0 C is 1.885 kOhm (the `ron_kohm_switch` line of the
+sweep above), under the 2 kOhm budget. The first design had 1.706 kOhm.
+
+The `pedestal` bench holds both DAC arrays and both switches as in the analog top, with VCM from
+0.6 VREF through 25 Ohm. Each still input sits exactly on a code level (codes 1023, 512, 768 and
+1, differential +FS, zero, +FS/2 and -FS) and the drivers take that code, with its complement on
+the N side. The bottom plates end where they sampled, so with ideal switches the top plates
+return to VCM. The pedestal is the change of the differential top-plate voltage from just before
+SMPT falls to the f5 decision.
+
+    signoff sim --schematic -j 2 bench/crossings/crossings.toml pedestal \
+        --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high \
+        --out build/crossings/pedestal
+
+| Corner | +FS (mV) | zero (mV) | +FS/2 (mV) | -FS (mV) | Common-mode step (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.0064 | 0.0003 | 0.0182 | 0.0064 | 0.14 to 0.17 |
+| ss_hot | 0.0071 | 0.0005 | 0.0079 | 0.0071 | 0.10 to 0.13 |
+| ss_cold | 0.0045 | 0.0004 | 0.0061 | 0.0045 | 0.08 to 0.12 |
+| ff_cold | 0.0045 | 0.0001 | 0.0153 | 0.0044 | 0.20 to 0.21 |
+| ff_hot_low_slow_rc | 0.0117 | 0.0002 | 0.0284 | 0.0117 | 0.16 |
+| ff_hot_low_fast_rc | 0.0113 | 0.0003 | 0.0284 | 0.0113 | 0.16 to 0.17 |
+| ff_hot_high | 0.0117 | 0.0005 | 0.0192 | 0.0117 | 0.19 to 0.21 |
+
+The differential pedestal is at most 0.028 mV, under the 0.1 mV budget. The first design gave
+0.0086 mV at tt and 0.0279 mV at ff_hot_low_fast_rc, with a common-mode step of -0.31 and
+-0.25 mV.
+
 
 ## Converter ramp at the edges of the common-mode ranges
 
