@@ -52,7 +52,7 @@ proc esker::vref::ramp {folder} {
     return [dict create codes $codes differences $differences inl_lsb $inl]
 }
 
-# figures of a transitions run, which must have run at the resistance of its folder
+# codes of a transitions run, which must have run at the resistance of its folder
 proc esker::vref::transitions {folder rref} {
     set log [file join $folder run.log]
     if {![file exists $log]} {
@@ -67,7 +67,7 @@ proc esker::vref::transitions {folder rref} {
     if {abs($printed - $rref) > 1e-6 * max(1.0, $rref)} {
         error "$log: the deck ran at rref $printed, its folder says $rref"
     }
-    return [esker::transitions::measure [esker::transitions::read [file join $folder codes.txt]]]
+    return [esker::transitions::read [file join $folder codes.txt]]
 }
 
 proc esker::vref::rows {directories} {
@@ -79,10 +79,19 @@ proc esker::vref::rows {directories} {
     set rows {}
     dict for {rref folder} $ramps {
         set ramp [ramp $folder]
-        set figures [transitions [dict get $transitions $rref] $rref]
-        lappend rows [dict create rref $rref codes [dict get $ramp codes] \
-            differences [dict get $ramp differences] inl_lsb [dict get $ramp inl_lsb] \
-            gain_error_lsb [dict get $figures gain_error_lsb] end_shift_lsb [dict get $figures end_shift_lsb]]
+        set row [dict create rref $rref codes [dict get $ramp codes] \
+            differences [dict get $ramp differences] inl_lsb [dict get $ramp inl_lsb]]
+
+        # a transition outside its window leaves the row without those figures, and the table
+        # names the reason
+        set codes [transitions [dict get $transitions $rref] $rref]
+        if {[catch {esker::transitions::measure $codes} figures]} {
+            dict set row failure $figures
+        } else {
+            dict set row gain_error_lsb [dict get $figures gain_error_lsb]
+            dict set row end_shift_lsb [dict get $figures end_shift_lsb]
+        }
+        lappend rows $row
     }
     return $rows
 }
@@ -95,9 +104,14 @@ proc esker::vref::table {rows} {
         foreach difference [dict get $row differences] {
             lappend differences [format %+d $difference]
         }
-        lappend lines [format "| %g | %s | %s | %.3f | %+.3f | %.3f |" [dict get $row rref] \
-            [dict get $row codes] $differences [dict get $row inl_lsb] \
-            [dict get $row gain_error_lsb] [dict get $row end_shift_lsb]]
+        if {[dict exists $row failure]} {
+            set transitions [list "not measured: [dict get $row failure]" "not measured"]
+        } else {
+            set transitions [list [format %+.3f [dict get $row gain_error_lsb]] \
+                [format %.3f [dict get $row end_shift_lsb]]]
+        }
+        lappend lines [format "| %g | %s | %s | %.3f | %s | %s |" [dict get $row rref] \
+            [dict get $row codes] $differences [dict get $row inl_lsb] {*}$transitions]
     }
     return [join $lines \n]
 }
@@ -107,8 +121,16 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "usage: vref_impedance.tcl RUN_FOLDER ?RUN_FOLDER ...?"
         exit 1
     }
-    if {[catch {puts [esker::vref::table [esker::vref::rows $::argv]]} message]} {
-        puts stderr "vref_impedance: $message"
+    if {[catch {esker::vref::rows $::argv} rows]} {
+        puts stderr "vref_impedance: $rows"
         exit 1
     }
+    puts [esker::vref::table $rows]
+    foreach row $rows {
+        if {[dict exists $row failure]} {
+            puts stderr "vref_impedance: rref [dict get $row rref]: [dict get $row failure]"
+            set failed 1
+        }
+    }
+    exit [info exists failed]
 }

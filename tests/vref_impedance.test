@@ -120,6 +120,31 @@ test rows-9 {runs spread over two folders come together, a resistance run twice 
     lappend values [catch {esker::vref::rows [list $first $first]} message] $message
 } -match glob -result {2.0 50.0 1 {ramp ran twice at rref 2.0:*}}
 
+test rows-10 {a transition outside its window leaves the row without its transition figures} -body {
+    set directory [run rows_window [dict create 200.0 [list $exact {low 2.0 mid 0.375 high -1.125} 200]]]
+    set row [lindex [esker::vref::rows $directory] 0]
+    list [dict get $row inl_lsb] [dict exists $row gain_error_lsb] [dict get $row failure]
+} -result {0.0 0 {transition 8 lies above its window (the highest code is 7)}}
+
+test table-2 {a row without transition figures says why} -body {
+    set directory [run table_window [dict create 200.0 [list $exact {low 2.0 mid 0.375 high -1.125} 200]]]
+    lindex [split [esker::vref::table [esker::vref::rows $directory]] \n] end
+} -result {| 200 | 64 192 320 448 576 704 832 960 | +0 +0 +0 +0 +0 +0 +0 +0 | 0.000 | not measured: transition 8 lies above its window (the highest code is 7) | not measured |}
+
+test main-1 {the script prints the table and fails when a row is not measured} -body {
+    set good [run main_good [dict create 2.0 [list $exact $flat 2]]]
+    set bad [run main_bad [dict create 200.0 [list $exact {low 2.0 mid 0.375 high -1.125} 200]]]
+    set script [file join $root bench vref_impedance.tcl]
+    list [catch {exec [info nameofexecutable] $script $good} output] [llength [split $output \n]] \
+        [catch {exec [info nameofexecutable] $script $good $bad 2>@1} output] \
+        [string match "*| 200 |*rref 200.0: transition 8 lies above*" $output]
+} -result {0 3 1 1}
+
+test main-2 {a missing run folder fails without a table} -body {
+    list [catch {exec [info nameofexecutable] [file join $root bench vref_impedance.tcl] \
+        [file join [temporaryDirectory] no_such_run] 2>@1} output] $output
+} -match glob -result {1 {vref_impedance: no runs of ramp*}}
+
 test table-1 {one line a resistance} -body {
     set directory [run table [dict create \
         2.0 [list $exact $flat 2] 1000.0 [list {64 192 320 448 576 704 831 960} {low 0.5 mid 0.0 high -0.25} 1000]]]

@@ -12,11 +12,12 @@ is +/-VREF differential. The datasheet is `doc/datasheet.md`.
 ## Block diagram
 
 ```
- AINP -[esker_cdac P: input TG per bit, VREF/ground driver per bit, 1024 unit caps]- TOPP -[esker_tgsw]-+
-                                                                                                       +- VCM
- AINN -[esker_cdac N: input TG per bit, VREF/ground driver per bit, 1024 unit caps]- TOPN -[esker_tgsw]-+
-                                                                                                       |
- VREF -[esker_vcm: rppd divider at 0.6 VREF, five-transistor OTA follower, cap_cmim decoupling]- VCM --+
+ AINP -[esker_cdac P: input TG per bit, VREF/ground driver per bit, 1024 unit caps]- TOPP -[esker_tgsw, drawn]-+
+                                                                                                              +- VCM
+ AINN -[esker_cdac N: input TG per bit, VREF/ground driver per bit, 1024 unit caps]- TOPN -[esker_tgsw, drawn]-+
+                                                                                                              |
+ VREF -[esker_vcm, drawn: rppd divider at 0.6 VREF, five-transistor OTA follower, cap_cmim decoupling]- VCM --+
+ CAL_DONE -[inverter]- FAST -> esker_vcm start-up leg, on until the trim search ends
 
  TOPP, TOPN -[esker_comp, drawn: esker_preamp (NMOS pair, rppd loads, two trim banks)
               -> esker_latch (clock gate, StrongArm, NOR SR latch), clocked by CLK, enabled by EN]- CMP
@@ -29,15 +30,26 @@ is +/-VREF differential. The datasheet is `doc/datasheet.md`.
 ## Results
 
 The table below comes from one whole `signoff run signoff/esker.toml`, made by `.ci/run` in a clean
-clone of commit 4991722 with an empty HOME on this machine (8 cores, nothing else running), which
-took 1642 s (27.4 minutes). Both configurations ended in SIGNOFF PASS, and every planted fault was
-caught. The Netlist column gives what each bench simulated: the C-only extraction of the drawn
-comparator core inside the otherwise schematic converter, the real-number model (with parameters
-simulated in the same run from the block netlists), the controller's RTL in Icarus, or the routed
-controller. The comparator noise is an estimate from `.noise`, because ngspice has no periodic noise
-analysis. The stretch row of 0.8 mV residual offset is missed at every corner. The rows of the
-background loop at ss_cold and ff_cold run outside CI (`make bgtrim-cold`), and the open budgets of
-the redesign that follows are listed in `signoff/pending`.
+clone of commit 451662d with an empty HOME on this machine, which took 3021 s (50.4 minutes) while
+up to seven other ngspice runs of the recorded sweeps shared the 8 cores. That run ended in SIGNOFF
+FAIL for esker: offset_after_trim is missed at ff_cold by one of its 20 mismatch samples (1.542 mV
+against 1.5 mV), a row that is now listed in `signoff/pending` with its cause. Its other 29 rows
+were met, every planted fault was caught, and esker_comp, esker_tgsw (the top switch) and esker_vcm
+(the VCM buffer) ended in SIGNOFF PASS. The Netlist column gives what each bench simulated: the
+C-only extractions of the drawn comparator core, top switches and VCM buffer inside the otherwise
+schematic converter, the real-number model (with parameters simulated in the same run from the
+block netlists), the controller's RTL in Icarus, or the routed controller. The comparator noise is
+an estimate from `.noise`, because ngspice has no periodic noise analysis. The stretch row of
+0.8 mV residual offset is missed at every corner. The rows of the background loop at ss_cold and
+ff_cold run outside CI (`make bgtrim-cold`).
+
+The drawn blocks' own configurations in the same run:
+
+| Configuration | Checks | Row | Worst figure | Area |
+| --- | --- | --- | --- | --- |
+| esker_comp | DRC 0 errors, LVS match, layout fault caught | core_trim_range (at least 25 mV) | 26.31 mV | 2852 um2 |
+| esker_tgsw | DRC 0 errors, LVS match, layout fault caught | droop (at most 1.5 LSB, four corners and ff, 1.08 V, 110 C) | 0.904 LSB at ff, 1.08 V, 110 C | 221 um2 |
+| esker_vcm | DRC 0 errors, LVS match, layout fault caught | vcm_stability (at least 60 deg), vcm_startup (at most 1000 ns) | 83.9 deg at ff_cold, 692 ns at ss_cold | 13248 um2 |
 
 <!-- results: written by doc/results.tcl, do not edit by hand -->
 
@@ -45,63 +57,63 @@ Results of the run named above, made by doc/results.tcl from its spec/values.csv
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| avdd_current | <= 300 | uA | 65.81 |  |  |  | extracted core | ramp |
-| bg_hold | <= 0 | changes | 0 | 0 |  |  | extracted core | bgtrim |
-| bg_ramp_changes | <= 0 | changes | 0 |  |  |  | extracted core | bgramp |
-| bg_ramp_inl | <= 2 | LSB | 0 |  |  |  | extracted core | bgramp |
-| bg_residual | <= 1.5 | mV | 0.8059 | 0.809 |  |  | extracted core | bgtrim |
-| bg_settle | <= 40 | frames | 16 | 16 |  |  | extracted core | bgtrim |
-| cal_cycles | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core | ramp |
+| avdd_current | <= 300 | uA | 47.85 |  |  |  | extracted core, switches and buffer | ramp |
+| bg_hold | <= 0 | changes | 0 | 0 |  |  | extracted core, switches and buffer | bgtrim |
+| bg_ramp_changes | <= 0 | changes | 0 |  |  |  | extracted core, switches and buffer | bgramp |
+| bg_ramp_inl | <= 2 | LSB | 0 |  |  |  | extracted core, switches and buffer | bgramp |
+| bg_residual | <= 1.5 | mV | 0.8059 | 0.8141 |  |  | extracted core, switches and buffer | bgtrim |
+| bg_settle | <= 40 | frames | 16 | 16 |  |  | extracted core, switches and buffer | bgtrim |
+| cal_cycles | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core, switches and buffer | ramp |
 | comparator_noise | <= 400 | uV |  | 195.5 |  |  | extracted core | noise |
 | core_area | printed | um2 | 2852 |  |  |  | drawn core | esker_comp |
 | drift_changes | <= 2 | changes per step | 1 | 1 | 1 | 1 | model | modeldrift |
-| drift_residual | <= 1.5 | mV | 1.115 | 0.992 | 1.135 | 1.28 | model | modeldrift |
-| enob_model | >= 9.3 | bits | 9.835 | 9.791 | 9.86 | 9.851 | model | model |
-| enob_model_stretch | >= 9.6 (stretch) | bits | 9.835 | 9.791 | 9.86 | 9.851 | model | model |
+| drift_residual | <= 1.5 | mV | 1.115 | 0.992 | 1.134 | 1.28 | model | modeldrift |
+| enob_model | >= 9.3 | bits | 9.829 | 9.821 | 9.858 | 9.832 | model | model |
+| enob_model_stretch | >= 9.6 (stretch) | bits | 9.829 | 9.821 | 9.858 | 9.832 | model | model |
 | flow_slack_fast | >= 0 | ns | 0.1396 |  |  |  | routed controller | flow |
 | flow_slack_slow | >= 0 | ns | 0.4037 |  |  |  | routed controller | flow |
 | flow_violations | <= 0 | violations | 0 |  |  |  | routed controller | flow |
-| input_hold | <= 0.5 | LSB | 0.001024 | 0.003072 | 0.001536 | 0.000768 | extracted core | hold |
+| input_hold | <= 0.5 | LSB | 0.00256 | 0.00256 | 0.000512 | 0.001536 | extracted core, switches and buffer | hold |
 | logic_bench | <= 0 | failures | 0 |  |  |  | controller RTL | logic |
 | logic_reset | <= 0 | outputs | 0 |  |  |  | controller RTL | logic |
-| model_agreement | <= 1 | LSB | 0 | 0 | 0 | 0 | model | modelramp |
-| offset_after_trim | <= 1.5 | mV | 1.304 | 1.052 | 1.055 | 1.307 | extracted core | trim |
-| offset_after_trim_stretch | <= 0.8 (stretch) | mV | 1.304 | 1.052 | 1.055 | 1.307 | extracted core | trim |
-| offset_before_trim | printed | mV | 7.313 | 7.34 | 7.427 | 7.291 | extracted core | trim |
-| ramp_inl | <= 2 | LSB | 0 | 0 | 0 | 0 | extracted core | ramp |
-| sine_transistors | >= 9.3 | bits | 9.865 |  |  |  | extracted core | sine |
-| smp_low_in_calibration | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core | ramp |
-| supply_step | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core | pstep |
+| model_agreement | <= 1 | LSB | 1 | 0 | 0 | 1 | model | modelramp |
+| offset_after_trim | <= 1.5 | mV | 1.304 | 0.8256 | 1.061 | 1.542 | extracted core, switches and buffer | trim |
+| offset_after_trim_stretch | <= 0.8 (stretch) | mV | 1.304 | 0.8256 | 1.061 | 1.542 | extracted core, switches and buffer | trim |
+| offset_before_trim | printed | mV | 7.313 | 9.383 | 7.427 | 7.291 | extracted core, switches and buffer | trim |
+| ramp_inl | <= 2 | LSB | 1 | 0 | 0 | 1 | extracted core, switches and buffer | ramp |
+| sine_transistors | >= 9.3 | bits | 9.844 |  |  |  | extracted core, switches and buffer | sine |
+| smp_low_in_calibration | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core, switches and buffer | ramp |
+| supply_step | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core, switches and buffer | pstep |
 | trim_range | >= 25 | mV | 30.66 | 26.31 | 29.62 | 34.7 | extracted core | trimdac |
 | trim_step | >= 1.8, <= 2.2 | mV | 2.044 |  |  |  | extracted core | trimdac |
-| vcm_stability | >= 60 | deg | 86.23 | 90.54 | 87.28 | 84.07 | schematic | vcmloop |
+| vcm_stability | >= 60 | deg | 86.04 | 90.31 | 86.99 | 83.92 | extracted switches and buffer | vcmloop |
 
 Simulation time of each bench in the same run, the total elapsed time that ngspice prints (rusage all) at the end of each run. Every run is one thread on one core, and the runs of the sine bench run side by side.
 
 | Bench | ngspice runs | minutes, all runs | longest run, minutes |
 | --- | --- | --- | --- |
-| bgramp | 1 | 5.3 | 5.3 |
-| bgtrim | 4 | 18.2 | 7.7 |
-| hold | 4 | 3.5 | 1.1 |
-| modelramp | 4 | 29.8 | 7.8 |
+| bgramp | 1 | 5.8 | 5.8 |
+| bgtrim | 4 | 33.9 | 13.7 |
+| hold | 4 | 6.6 | 1.8 |
+| modelramp | 4 | 32.1 | 8.1 |
 | noise | 1 | 0.0 | 0.0 |
-| pstep | 4 | 7.3 | 1.9 |
-| ramp | 4 | 12.4 | 3.2 |
-| sine | 8 | 60.5 | 7.7 |
-| trim | 80 | 66.4 | 0.9 |
-| trimdac | 4 | 2.6 | 0.8 |
-| vcmloop | 4 | 0.0 | 0.0 |
+| pstep | 4 | 9.8 | 2.6 |
+| ramp | 4 | 21.3 | 5.4 |
+| sine | 8 | 67.5 | 8.5 |
+| trim | 80 | 150.2 | 2.7 |
+| trimdac | 4 | 2.5 | 0.8 |
+| vcmloop | 4 | 1.8 | 0.6 |
 
 Wall time of each command bench that prints its own (wall_seconds), from start to its figures. It holds the block runs for the model's parameters and the Icarus or OpenROAD runs, and counts ngspice runs again that the table above lists.
 
 | Bench | runs | minutes, all runs | longest run, minutes |
 | --- | --- | --- | --- |
-| bgtrim | 2 | 18.2 | 9.4 |
-| flow | 1 | 3.7 | 3.7 |
-| logic | 1 | 1.5 | 1.5 |
-| model | 4 | 5.8 | 1.6 |
-| modeldrift | 4 | 8.4 | 2.3 |
-| modelramp | 4 | 29.8 | 7.8 |
+| bgtrim | 2 | 33.9 | 17.5 |
+| flow | 1 | 3.8 | 3.8 |
+| logic | 1 | 1.1 | 1.1 |
+| model | 4 | 5.6 | 1.5 |
+| modeldrift | 4 | 9.9 | 2.6 |
+| modelramp | 4 | 32.1 | 8.1 |
 
 <!-- end of results -->
 
@@ -129,7 +141,7 @@ Run one bench at one corner, for example the model's sine, the background trim o
     make sim BENCH=bgtrim CORNER=tt
     make sim BENCH=flow
 
-Draw the comparator core and render its picture:
+Draw the comparator core, the top switch and the VCM buffer, and render their pictures:
 
     make layout layout-png
 
@@ -138,8 +150,8 @@ Write the README's and the datasheet's tables and the datasheet's curves from a 
     make docs RUN=build/signoff/esker LABEL="the run of commit 1234567"
 
 The sweeps outside CI are make targets whose results are recorded in `doc/crossings.md`:
-`make crossings`, `make trimdac-mismatch`, `make drift`, `make coldtrim`, `make warmtrim` and
-`make bgtrim-cold`.
+`make crossings`, `make trimdac-mismatch`, `make drift`, `make coldtrim`, `make warmtrim`,
+`make bgtrim-cold`, `make transitions` and `make vref-impedance`.
 
 `bash .ci/run` installs what it uses, builds everything, runs the tests and then `signoff run` on
 each configuration in `signoff/`.
@@ -154,7 +166,7 @@ each configuration in `signoff/`.
 | `tb/` | the controller's testbench around the model and its reset test |
 | `flow/` | the controller's OpenROAD flow script, its settings and constraints |
 | `bench/` | ngspice decks, and the Tcl scripts that run and measure them (`bench/lib/`) |
-| `layout/` | the KLayout script that draws the comparator core, and the one that renders it |
+| `layout/` | one KLayout script a drawn block (comparator core, top switch, VCM buffer), and the one that renders them |
 | `signoff/` | the configurations, the locked rows and the pending list |
 | `tests/` | tcltest tests of the measurement scripts, planted faults in `tests/faults/`, and inputs of the testbenches in `tests/cases/` |
 | `doc/` | the datasheet with its curves, design notes, the design review, the recorded sweeps, and the scripts that write the tables and curves |

@@ -10,7 +10,10 @@ Every figure in this document is from the schematic (every block on transistors 
 models and estimated wire loads, simulated in ngspice with `--schematic`, so the drawn comparator
 core is not in these runs), except the second run of the clocked trim at 0 C and the two background-
 trim runs, which simulate the extracted core as CI does. None is from the model. The analog circuit
-is the one of commit 071a07d (latch clock enable), which the later commits did not change. The warm
+is the one of commit 071a07d (latch clock enable) up to the redesign of the top switch and the VCM
+buffer. The sections on the top switch, the transitions, the VREF source resistance and the second
+run of `trim_cm` were made on that redesign (commit 5fd8152 or, for the first switch, the commit
+named there) and say which blocks were extracted. The other sections were not rerun on it. The warm
 trim was run with the controller and benches of commit aec8db6, the sample-enable delay on the same
 circuit, and the background trim at the cold corners on commit 4991722. The runs were made on this
 machine with at most three simulations at a time, and every command below is the one that made the
@@ -123,8 +126,8 @@ The converter ramp at that corner gives exact codes (next section), but its inpu
 centres, half an LSB from the nearest transitions, so it cannot show a loss under half an LSB.
 A converter run outside these make targets, on the extracted core with inputs at the transitions
 near both ends (codes 8 and 1014) and at mid-scale, found the same offset of 0.5 LSB in every
-group at tt and at ff, 1.32 V, 110 C, while at ff, 1.08 V, 110 C both end transitions moved toward
-mid-scale by 0.9 to 1.0 LSB against the mid-scale one. Its figures are quoted here and were not
+group at tt and at ff, 1.32 V, 110 C, while at ff, 1.08 V, 110 C the codes near both ends moved
+toward mid-scale by 0.9 to 1.0 LSB against the mid-scale one (their transitions moved away from it). Its figures are quoted here and were not
 rerun. The switch was then redesigned (section Top switch against its leak).
 
 
@@ -331,6 +334,139 @@ exact codes, in a run of this form:
 | --- | --- | --- | --- | --- | --- | --- |
 | ss_cold | 0 | 0.55 | 0.548 | 16 | 64 192 320 448 576 704 832 960 | 0 |
 
+## Transitions near the ends and at mid-scale
+
+The `transitions` bench (`bench/crossings/transitions.spice`) runs the whole converter from
+power-up through calibration, as the ramp does, with the background loop off. It then converts
+77 inputs. The first repeats one point of the low window, and the other 76 step in 1/8 LSB
+across three code transitions: 7|8 near the bottom end, 511|512 at mid-scale and 1015|1016
+near the top end. Each input is held until 5 ns after its sampling edge and then jumps to the
+opposite full scale, as in the ramp. `esker::transitions::plan` in
+`bench/lib/transitions.tcl` sets the points and writes the deck's two input sources.
+
+| Window | Transition | From (LSB) | To (LSB) | Points |
+| --- | --- | --- | --- | --- |
+| low | 7\|8 | -1.75 | +1.75 | 28 |
+| mid | 511\|512 | -0.75 | +1.75 | 20 |
+| high | 1015\|1016 | -0.75 | +2.75 | 28 |
+
+Positions are given against the ideal transition, floor(512 (1 + Vd / VREF)), in LSB of the
+differential input. Every point sits in the middle of its step, and a window is wider than one
+LSB, so it holds the neighbouring transitions as well. `bench/transitions_post.tcl` takes each
+transition's position as the window start plus the number of points whose code lies below the
+transition, times the step, which is exact to half a step. Codes that turn back along a window,
+that skip a code between two neighbouring points (a lost sample lands at the opposite end of the
+range), or a window whose transition lies outside it, fail the run with the point named. The
+figures are printed in LSB.
+
+| Figure | Meaning |
+| --- | --- |
+| low_lsb, mid_lsb, high_lsb | deviation of each transition from its ideal position |
+| low_shift_lsb | low_lsb - mid_lsb, positive when the low end transition lies toward mid-scale |
+| high_shift_lsb | mid_lsb - high_lsb, positive when the high end transition lies toward mid-scale |
+| end_shift_lsb | the larger magnitude of the two shifts |
+| gain_error_lsb | span from 7\|8 to 1015\|1016 less the ideal 1008 LSB, negative when the ends lie closer together |
+| first_code_change | code of the first conversion after calibration less the code of the same input in the low window |
+
+A resolution of 1/8 LSB in each position leaves up to 1/8 LSB in a shift. The bench holds the
+row end_transitions (end_shift_lsb at most 0.25 LSB at ff_hot_low_slow_rc and
+ff_hot_low_fast_rc), judged on the extracted core, which is what CI simulates for the converter
+benches:
+
+    make transitions
+
+### Drawn top switch
+
+The top switch with long channels, the VCM buffer and the comparator core from their layouts
+(commit 5fd8152), the DAC from its schematic:
+
+    signoff sim -j 2 bench/crossings/crossings.toml transitions \
+        --corner ff_hot_low_slow_rc,ff_hot_low_fast_rc --out build/crossings/transitions_ff
+    signoff sim bench/crossings/crossings.toml transitions --corner tt --at rref=2 \
+        --out build/sweeps/vref_a
+
+| Corner | low_lsb | mid_lsb | high_lsb | low_shift_lsb | high_shift_lsb | end_shift_lsb | gain_error_lsb | first_code_change |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | +0.500 | +0.375 | +0.500 | +0.125 | -0.125 | 0.125 | 0.000 | 0 |
+| ff_hot_low_slow_rc | +0.375 | +0.375 | +0.500 | 0.000 | -0.125 | 0.125 | +0.125 | 0 |
+| ff_hot_low_fast_rc | +0.375 | +0.375 | +0.625 | 0.000 | -0.250 | 0.250 | +0.250 | 0 |
+
+end_transitions is met at both crossings, at ff_hot_low_fast_rc with no margin left at the
+bench's resolution. Every window is monotonic, with one code per LSB.
+
+### First top switch
+
+The same conversions with the top switch of commit a5c2b1c (minimum length, schematic), the
+comparator core extracted, were run with the earlier windows of the bench: 76 conversions in
+1/8 LSB steps from -1.25 to +2.25 LSB around 7|8, -1.25 to +1.25 around 511|512 and -2.25 to
++1.25 around 1015|1016, with no separate first conversion. The configuration included
+`bench/crossings/crossings.toml`, added the bench, and replaced the schematic of esker_tgsw by
+that commit's.
+
+    signoff sim CONFIG transitions --corner tt
+    signoff sim -j 2 CONFIG transitions --corner ff_hot_low_slow_rc,ff_hot_low_fast_rc
+
+Their figures were taken from codes.txt by `esker::transitions::position`, with the first
+conversion left out of the low window. At both fast and hot corners 1015|1016 lay above the
+top of its window, so the high end is given by 1014|1015, the transition below it.
+
+| Corner | low_lsb | mid_lsb | high_lsb | low_shift_lsb | high_shift_lsb | end_shift_lsb | gain_error_lsb | First conversion |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | +0.500 | +0.375 | +0.500 | +0.125 | -0.125 | 0.125 | 0.000 | 6, as the next point |
+| ff_hot_low_slow_rc | -0.750 | +0.375 | +1.500 (1014\|1015) | -1.125 | -1.125 | 1.125 | +2.250 | 8, where the next two points give 7 |
+| ff_hot_low_fast_rc | -0.750 | +0.375 | +1.625 (1014\|1015) | -1.125 | -1.250 | 1.250 | +2.375 | 8, where the next two points give 7 |
+
+With the first switch both end transitions move away from mid-scale by 1.1 to 1.25 LSB against
+the mid-scale one, so the codes near both ends move toward mid-scale. The leak pulls the top
+plate that sits away from VCM back toward it during the conversion and shrinks the residue that
+the later trials resolve. The shifts are negative in the sign of the figures above. The first
+conversion after calibration read one code high at both corners, 0.44 LSB or more off its
+transition. The drawn switch removes both effects.
+
+### Transitions against their ideal positions
+
+Every transition sits about half an LSB above its ideal position at tt and at the crossings,
+511|512 at +0.375 LSB and its neighbours at +0.5 LSB. The 8-point ramp's inputs, which sit
+half an LSB above the ideal transitions, therefore lie within 1/16 LSB of a transition at tt.
+
+## VREF source resistance
+
+The ramp and the transitions bench were run at tt with VREF fed through 2, 50, 200 and 1000 ohm
+(`rref`, the bench parameter of `bench/converter.spice`), on the extracted comparator core, top
+switch and VCM buffer. `bench/vref_impedance.tcl` reads the run folders and makes the table.
+
+    make vref-impedance
+
+The table was made from runs of the same benches, by `bench/vref_impedance.tcl` over their
+folders: the ramps with `signoff sim signoff/esker.toml ramp --corner tt --at rref=...` and the
+transitions with `signoff sim bench/crossings/crossings.toml transitions --corner tt --at rref=...`,
+on commit 5fd8152.
+
+| VREF source (ohm) | Ramp codes | Against 64 192 320 448 576 704 832 960 | inl_lsb | gain_error_lsb | end_shift_lsb |
+| --- | --- | --- | --- | --- | --- |
+| 2 | 64 192 320 447 576 704 832 960 | +0 +0 +0 -1 +0 +0 +0 +0 | 1.000 | +0.000 | 0.125 |
+| 50 | 63 191 319 447 576 704 832 960 | -1 -1 -1 -1 +0 +0 +0 +0 | 0.429 | -0.750 | 0.500 |
+| 200 | 62 191 319 447 576 704 833 961 | -2 -1 -1 -1 +0 +0 +1 +1 | 0.571 | not measured: transition 8 lies above its window (the highest code is 7) | not measured |
+| 1000 | 57 186 316 446 577 707 837 967 | -7 -6 -4 -2 +1 +3 +5 +7 | 1.000 | not measured: transition 8 lies above its window (the highest code is 4) | not measured |
+
+At 200 and 1000 ohm the transition 7|8 lay above the bench's window, so those runs give no
+transition figures and the bench failed there, as it must. The ramp codes show what happens. The
+reference drops under the DAC's switching current, so the codes move outward from mid-scale, by
+at most one code at 50 ohm, two at 200 ohm and seven at 1000 ohm (about 1.6 % of gain). The
+ramp's end-point INL stays within 1 LSB at every resistance, and at 2 ohm its one code off is the
+ramp input at 448 lying within 1/16 LSB of a transition (section Transitions against their
+ideal positions). A VREF source of up to 50 ohm keeps the gain error under 1 LSB, and a higher
+source impedance shows mainly as gain error.
+
+| Command | CPU (s) |
+| --- | --- |
+| transitions, first switch, tt | 1527 |
+| transitions, first switch, ff_hot_low_slow_rc and ff_hot_low_fast_rc | 2765 |
+| transitions, drawn switch, ff_hot_low_slow_rc and ff_hot_low_fast_rc | 3903 |
+| transitions, drawn switch, tt, rref 2 ohm | 2064 |
+| transitions, drawn switch, tt, rref 50, 200 and 1000 ohm | 5611 |
+| ramp, tt, rref 50, 200 and 1000 ohm | 726 |
+
 ## Trim found at VCM, offset at the common mode of conversion
 
 The `trim_cm` bench finds the trim with both comparator inputs on VCM, as the controller does at
@@ -365,6 +501,36 @@ range. The trim found at VCM therefore holds at the common mode of conversion to
 0.25 mV. Note that every nominal and mismatch sample here ends with a magnitude of at most 2, so
 the extra gate capacitance of a strongly trimmed bank on one top plate (design review, R6) is not
 exercised.
+
+### With the drawn top switch and VCM buffer
+
+The same bench was run again on commit 5fd8152, where the trim search runs with the VCM buffer's
+start-up leg on and the offset ramps with it off, and where the comparator core, the top switches
+and the VCM buffer are simulated from their extracted layouts:
+
+    signoff sim -j 3 bench/crossings/crossings.toml trim_cm --out build/crossings/trim_cm
+
+| Corner | Sample | TRIM | Offset before trim at Vic 0.5 V (mV) | Residual at Vic 0.475 V (mV) | Residual at Vic 0.5 V (mV) | Residual at Vic 0.525 V (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | nominal | 16 | -1.43 | -0.59 | -0.59 | -0.59 |
+| ss_cold | 1 | 19 | -5.42 | -0.59 | -0.59 | -0.59 |
+| ss_cold | 2 | 2 | 4.57 | 0.35 | 0.35 | 0.35 |
+| ss_cold | 3 | 2 | 4.58 | 0.82 | 0.82 | 0.59 |
+| ss_cold | 4 | 1 | 0.57 | -0.59 | -0.59 | -0.59 |
+| ss_cold | 5 | 2 | 2.58 | -0.83 | -0.83 | -0.82 |
+| ff_cold | nominal | 16 | -1.29 | -0.81 | -0.81 | -0.81 |
+| ff_cold | 1 | 19 | -5.29 | 0.37 | 0.37 | 0.37 |
+| ff_cold | 2 | 1 | 2.71 | 0.84 | 0.84 | 0.84 |
+| ff_cold | 3 | 2 | 4.71 | -0.81 | -0.81 | -0.81 |
+| ff_cold | 4 | 0 | 0.71 | 0.60 | 0.60 | 0.60 |
+| ff_cold | 5 | 1 | 2.71 | 0.60 | 0.60 | 0.60 |
+
+Every residual meets the 1.5 mV of offset_after_trim (worst 0.84 mV, ff_cold sample 2). Across
+the three common modes no residual moves by more than 0.24 mV (ss_cold sample 3), one step of
+the fine ramp. The trim found at VCM with the start-up leg on therefore still holds at the common
+mode of conversion with the leg off. The run took 8210 CPU seconds. The offsets before trim are read on the coarse ramp of
+2 mV steps, and the mismatch samples draw over the drawn blocks' devices as well, so a sample here
+is not the sample of the same number in the table above.
 
 ## Trim-step mismatch
 

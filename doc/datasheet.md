@@ -44,8 +44,8 @@ does not move the bias. No block is self-biased, and there is no start-up state.
 | DVDD | 1.08 | 1.2 | 1.32 | V | equal to AVDD in every testbench |
 | Temperature | 0 | 27 | 110 | C | |
 | VREF | | 1.0 | | V | |
-| VREF source impedance | | | 2 | ohm | |
-| VREF current | | 31.9 | | uA | converting at 1 MS/s, tt (ramp bench, extracted core) |
+| VREF source impedance | | 2 | 50 | ohm | gain error under 1 LSB up to 50 ohm (section Operating conditions) |
+| VREF current | | 19.9 | | uA | converting at 1 MS/s, tt (ramp bench, extracted blocks) |
 | CLK frequency | | 16 | | MHz | 50 % duty cycle |
 | Differential input AINP - AINN | -VREF | | +VREF | V | |
 | Input common mode | VREF/2 - 25 mV | VREF/2 | VREF/2 + 25 mV | V | |
@@ -53,15 +53,25 @@ does not move the bias. No block is self-biased, and there is no start-up state.
 | RST_N release after AVDD and VREF are up | 1 | | | us | |
 
 The VREF pin carries the switching charge of the DAC arrays besides the bias currents, and no
-VREF decoupling is placed inside the macro. Every converter testbench drives VREF through 2 ohm,
-so a reference with a higher source impedance is not covered by the results below. The
+VREF decoupling is placed inside the macro. Every converter testbench of the results drives VREF
+through 2 ohm. The reference drops under the switching current, so its source impedance shows as
+gain error. A recorded sweep at tt (`make vref-impedance`, drawn blocks extracted) gives a gain
+error of -0.75 LSB between the end transitions at 50 ohm and 0 at 2 ohm. At 200 ohm the codes of
+the 8-point ramp move outward from mid-scale by up to 2 codes, and at 1000 ohm by up to 7 codes
+(about 1.6 % of gain). The ramp stays within 1 LSB of its end-point line at every resistance up to
+1000 ohm. The
 testbenches drive each analog input through 25 ohm (50 ohm differential) with 100 ps edges, and
 CLK and RST_N through 50 ohm with 100 ps edges. Each input sees the bottom plates of its array,
 about 2.25 pF, while it is sampled.
 
 The reset release must wait at least 1 us after AVDD and VREF are up, because the VCM buffer
-settles from 0 V within that time and the trim search is made at VCM. Every testbench that
-calibrates starts with VCM at 0 V and uses this delay.
+settles from 0 V within that time and the trim search is made at VCM. The analog top inverts
+CAL_DONE into the buffer's FAST input, which adds a start-up leg (24 uA of tail current against
+4 uA) from power-up until the search ends. With both top plates on, VCM comes within 10 mV of its
+settled value 692 ns after the supply ramps start at worst (ss_cold, extracted buffer, row
+vcm_startup of the buffer's own configuration, same run as the results below), and turning the
+leg off moves VCM by at most 1.1 mV. Every testbench that calibrates starts with VCM at 0 V and
+uses this delay.
 
 ## Conversion
 
@@ -203,10 +213,11 @@ at every corner.
 | ff_cold | ff | 1.32 | 0 | bcs |
 
 Every figure of this datasheet that names no other source comes from one run, the clean-clone CI
-run of commit 4991722 (`.ci/run` with an empty HOME, `signoff run` on both configurations). Every
-bench that holds the comparator core simulates the C-only extraction of the drawn core inside the
-otherwise schematic converter. The DAC arrays, the top-plate switches and the VCM
-buffer are schematic with estimated wire loads. The comparator noise is an estimate from `.noise`,
+run of commit 451662d (`.ci/run` with an empty HOME, `signoff run` on all four configurations).
+That run failed offset_after_trim at ff_cold with one mismatch sample (1.542 mV), which is now
+listed in `signoff/pending`. Every converter bench simulates the C-only extractions of the drawn
+comparator core, top-plate switches and VCM buffer inside the otherwise schematic converter. The
+DAC arrays are schematic with estimated wire loads. The comparator noise is an estimate from `.noise`,
 because ngspice has no periodic noise analysis and its devices are silent in transient. Rows
 marked as stretch are printed and gate nothing. The descriptions are those of the esker-trim
 specification, and where one names the schematic, the Source column gives the netlist that the
@@ -220,35 +231,35 @@ Each cell gives the worst figure at its corner, over the 20 mismatch samples of 
 
 | Row | Description | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ramp_inl | 8-point full-scale ramp after trim: largest code error from the endpoint line | <= 2 | LSB | 0 | 0 | 0 | 0 | extracted core |
-| offset_after_trim | residual comparator offset after the power-up trim, 20 mismatch samples | <= 1.5 | mV | 1.304 | 1.052 | 1.055 | 1.307 | extracted core |
-| offset_before_trim | comparator offset before trim, printed only | printed | mV | 7.313 | 7.34 | 7.427 | 7.291 | extracted core |
-| cal_cycles | clock cycles from reset release to the end of the trim search, on transistors | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core |
-| supply_step | code change for a 60 mV AVDD step during conversion, input at quarter scale | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core |
+| ramp_inl | 8-point full-scale ramp after trim: largest code error from the endpoint line | <= 2 | LSB | 1 | 0 | 0 | 1 | extracted core, switches and buffer |
+| offset_after_trim | residual comparator offset after the power-up trim, 20 mismatch samples | <= 1.5 | mV | 1.304 | 0.8256 | 1.061 | 1.542 | extracted core, switches and buffer |
+| offset_before_trim | comparator offset before trim, printed only | printed | mV | 7.313 | 9.383 | 7.427 | 7.291 | extracted core, switches and buffer |
+| cal_cycles | clock cycles from reset release to the end of the trim search, on transistors | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core, switches and buffer |
+| supply_step | code change for a 60 mV AVDD step during conversion, input at quarter scale | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core, switches and buffer |
 | comparator_noise | comparator input-referred noise, an estimate from .noise on the schematic | <= 400 | uV |  | 195.5 |  |  | extracted core |
-| enob_model | ENOB for a near-Nyquist sine, on the real-number model | >= 9.3 | bits | 9.835 | 9.791 | 9.86 | 9.851 | model |
-| avdd_current | AVDD current converting at 1 MS/s, on transistors | <= 300 | uA | 65.81 |  |  |  | extracted core |
-| offset_after_trim_stretch | stretch: residual offset after trim | <= 0.8 (stretch) | mV | 1.304 | 1.052 | 1.055 | 1.307 | extracted core |
-| enob_model_stretch | stretch: ENOB on the model | >= 9.6 (stretch) | bits | 9.835 | 9.791 | 9.86 | 9.851 | model |
-| model_agreement | largest code difference between the model and the transistor-level 8-point ramp, both in one run | <= 1 | LSB | 0 | 0 | 0 | 0 | model |
+| enob_model | ENOB for a near-Nyquist sine, on the real-number model | >= 9.3 | bits | 9.829 | 9.821 | 9.858 | 9.832 | model |
+| avdd_current | AVDD current converting at 1 MS/s, on transistors | <= 300 | uA | 47.85 |  |  |  | extracted core, switches and buffer |
+| offset_after_trim_stretch | stretch: residual offset after trim | <= 0.8 (stretch) | mV | 1.304 | 0.8256 | 1.061 | 1.542 | extracted core, switches and buffer |
+| enob_model_stretch | stretch: ENOB on the model | >= 9.6 (stretch) | bits | 9.829 | 9.821 | 9.858 | 9.832 | model |
+| model_agreement | largest code difference between the model and the transistor-level 8-point ramp, both in one run | <= 1 | LSB | 1 | 0 | 0 | 1 | model |
 | trim_range | input-referred offset shift at full trim code, the smaller of the two signs | >= 25 | mV | 30.66 | 26.31 | 29.62 | 34.7 | extracted core |
 | trim_step | mean input-referred trim step at typical, 2 mV nominal | >= 1.8, <= 2.2 | mV | 2.044 |  |  |  | extracted core |
-| sine_transistors | main function at typical: ENOB of a near-Nyquist sine converted on transistors | >= 9.3 | bits | 9.865 |  |  |  | extracted core |
-| vcm_stability | phase margin of the common-mode buffer's loop, lightest and heaviest load | >= 60 | deg | 86.23 | 90.54 | 87.28 | 84.07 | schematic |
+| sine_transistors | main function at typical: ENOB of a near-Nyquist sine converted on transistors | >= 9.3 | bits | 9.844 |  |  |  | extracted core, switches and buffer |
+| vcm_stability | phase margin of the common-mode buffer's loop, lightest and heaviest load | >= 60 | deg | 86.04 | 90.31 | 86.99 | 83.92 | extracted switches and buffer |
 | core_area | area of the drawn comparator core | printed | um2 | 2852 |  |  |  | drawn core |
 | logic_bench | failures of the controller's self-checking bench around the model | <= 0 | failures | 0 |  |  |  | controller RTL |
 | logic_reset | controller outputs still unknown after reset, in Icarus | <= 0 | outputs | 0 |  |  |  | controller RTL |
 | flow_slack_slow | worst setup or hold slack of the routed controller at the slow corner, 5% derate | >= 0 | ns | 0.4037 |  |  |  | routed controller |
 | flow_slack_fast | worst setup or hold slack of the routed controller at the fast corner, 5% derate | >= 0 | ns | 0.1396 |  |  |  | routed controller |
 | flow_violations | routing and design-rule violations of the routed controller | <= 0 | violations | 0 |  |  |  | routed controller |
-| smp_low_in_calibration | time SMP is high between reset release and CAL_DONE, so the bottom plates stay driven through the trim search | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core |
-| input_hold | change of the held sample when the input jumps to the opposite full scale at the stated hold time after the sampling edge | <= 0.5 | LSB | 0.001024 | 0.003072 | 0.001536 | 0.000768 | extracted core |
-| bg_settle | frames until the background loop brings a code loaded one step off back to the power-up result | <= 40 | frames | 16 | 16 |  |  | extracted core |
-| bg_residual | residual comparator offset with the code that the background loop holds | <= 1.5 | mV | 0.8059 | 0.809 |  |  | extracted core |
-| bg_hold | code changes of the background loop in the last 32 frames, once settled | <= 0 | changes | 0 | 0 |  |  | extracted core |
-| bg_ramp_inl | 8-point full-scale ramp with the background loop running after the power-up search | <= 2 | LSB | 0 |  |  |  | extracted core |
-| bg_ramp_changes | code changes of the background loop during the 8-point ramp | <= 0 | changes | 0 |  |  |  | extracted core |
-| drift_residual | largest residual offset on the model after the first settle, offset drifting by 4 mV and back with the background loop on | <= 1.5 | mV | 1.115 | 0.992 | 1.135 | 1.28 | model |
+| smp_low_in_calibration | time SMP is high between reset release and CAL_DONE, so the bottom plates stay driven through the trim search | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core, switches and buffer |
+| input_hold | change of the held sample when the input jumps to the opposite full scale at the stated hold time after the sampling edge | <= 0.5 | LSB | 0.00256 | 0.00256 | 0.000512 | 0.001536 | extracted core, switches and buffer |
+| bg_settle | frames until the background loop brings a code loaded one step off back to the power-up result | <= 40 | frames | 16 | 16 |  |  | extracted core, switches and buffer |
+| bg_residual | residual comparator offset with the code that the background loop holds | <= 1.5 | mV | 0.8059 | 0.8141 |  |  | extracted core, switches and buffer |
+| bg_hold | code changes of the background loop in the last 32 frames, once settled | <= 0 | changes | 0 | 0 |  |  | extracted core, switches and buffer |
+| bg_ramp_inl | 8-point full-scale ramp with the background loop running after the power-up search | <= 2 | LSB | 0 |  |  |  | extracted core, switches and buffer |
+| bg_ramp_changes | code changes of the background loop during the 8-point ramp | <= 0 | changes | 0 |  |  |  | extracted core, switches and buffer |
+| drift_residual | largest residual offset on the model after the first settle, offset drifting by 4 mV and back with the background loop on | <= 1.5 | mV | 1.115 | 0.992 | 1.134 | 1.28 | model |
 | drift_changes | code changes of the background loop on the model per step that the drift requires | <= 2 | changes per step | 1 | 1 | 1 | 1 | model |
 
 <!-- end of results by corner -->
@@ -265,41 +276,43 @@ worst slack of 0.4037 ns at the slow corner and 0.1396 ns at the fast corner (a 
 
 ## Power
 
-The AVDD current converting at 1 MS/s is 65.81 uA at tt, averaged over six conversions of the
-ramp bench (extracted core), which is 79.0 uW at 1.2 V.
-The VREF current in the same conversions is 31.91 uA, 31.9 uW at 1.0 V. The controller runs as a
+The AVDD current converting at 1 MS/s is 47.85 uA at tt, averaged over six conversions of the
+ramp bench (extracted blocks), which is 57.4 uW at 1.2 V.
+The VREF current in the same conversions is 19.90 uA, 19.9 uW at 1.0 V. The controller runs as a
 logic co-simulation in every converter testbench, so its DVDD current is not simulated. OpenSTA's
 power report in the final report of the `flow` bench (same run, routed controller, slow Liberty
 corner, the flow's default switching activity with CLK at 16 MHz) estimates 61.1 uW; this is an
 estimate of the tool, not a simulation.
 
 The comparator core and the VCM buffer were simulated alone in the same run: the core deciding
-on every edge of a 16 MHz clock with 2 mV at its input (`trimdac` bench, extracted core), and the
-buffer with its load (`vcmloop` bench, schematic). The third line is the converter's current
-less the other two, so it also holds any difference between the core in the converter, where
-the latch is clocked only for the decisions that are used, and the core alone.
+on every edge of a 16 MHz clock with 2 mV at its input (`trimdac` bench), and the buffer with its
+start-up leg off and both top plates on (`vcmloop` bench), both extracted. The third line is the
+converter's current less the other two, so it also holds any difference between the core in the
+converter, where the latch is clocked only for the decisions that are used, and the core alone.
 
-| Block | AVDD current at tt | VREF current at tt | AVDD budget of the architecture |
+| Block | AVDD current at tt | VREF current at tt | Budget of the architecture |
 | --- | --- | --- | --- |
-| preamplifier with its bias, trim banks, latch and clock gate (esker_comp) | 40.03 uA | 14.17 uA | 165 uA |
-| VCM buffer (esker_vcm) | 22.34 uA | 13.83 uA | 30 uA |
-| the rest: switch drivers of both DAC sides, both top-plate switches, DAC charge | 3.44 uA | 3.91 uA | 20 uA |
-| Total (ramp bench) | 65.81 uA | 31.91 uA | 215 uA |
+| preamplifier with its bias, trim banks, latch and clock gate (esker_comp) | 40.03 uA | 14.17 uA | 165 uA from AVDD |
+| VCM buffer (esker_vcm) | 4.31 uA | 1.84 uA | 10 uA from AVDD and VREF together |
+| the rest: switch drivers of both DAC sides, both top-plate switches, DAC charge | 3.51 uA | 3.89 uA | 20 uA from AVDD |
+| Total (ramp bench) | 47.85 uA | 19.90 uA | |
 
 ## Figure of merit
 
 The figure of merit (Walden) is FOM = (P_AVDD + P_VREF) / (2^ENOB fs), with fs = 1 MS/s and the ENOB of
-the transistor-level sine at tt (row sine_transistors, 9.865 bits, extracted core). With P_AVDD = 79.0 uW and P_VREF = 31.9 uW from the ramp bench of the same run, it
-is 118.9 fJ per conversion step. AVDD alone contributes 84.7 fJ per conversion step. The
-controller's DVDD power is not included, because it is not simulated.
+the transistor-level sine at tt (row sine_transistors, 9.844 bits, extracted blocks). With
+P_AVDD = 57.4 uW and P_VREF = 19.9 uW from the ramp bench of the same run, it is 84.1 fJ per
+conversion step. AVDD alone contributes 62.5 fJ per conversion step. The controller's DVDD power
+is not included, because it is not simulated.
 
 ## Area
 
 | Part | Area | Source |
 | --- | --- | --- |
-| comparator core (esker_comp) | 2852 um2 (71.04 x 40.14 um) | drawn core, bounding box |
+| comparator core (esker_comp) | 2852 um2 (71.04 x 40.14 um) | drawn, bounding box |
+| top-plate switch (esker_tgsw), two in the macro | 221 um2 each | drawn, bounding box |
+| VCM buffer with its 6 pF of decoupling (esker_vcm) | 13248 um2 | drawn, bounding box |
 | two DAC arrays with wiring | about 0.012 mm2 | estimate of the architecture |
-| VCM buffer with its decoupling | about 0.01 mm2 | estimate of the architecture, made for 10 pF of decoupling against the 6 pF that the schematic carries |
 | controller | 0.0267 mm2 | routed block of the `flow` bench: 7479 um2 of standard cells without fill, placed at 40 % utilization |
 | macro | at most 0.05 mm2 | estimate of the architecture |
 
@@ -309,6 +322,27 @@ The comparator core is drawn from the kit's KLayout PCells. The input pair is an
 centroid with a dummy finger at each end, the two trim banks are mirrored about the pair's axis
 with each unit beside its tail switch, the rppd loads are interdigitated between dummies, and the
 latch sits above on the same axis.
+
+![Layout of the top-plate switch](esker_tgsw_layout.png)
+
+The top-plate switch is drawn as one cell, of which the macro places two. Its PMOS (10.7/0.5 um)
+and NMOS (8.3/0.35 um) have long channels, because at equal on-resistance they leak about a fifth
+of what minimum-length devices leak at ff, 1.08 V, 110 C. Its half-size dummies sit beside the main
+devices on the top-plate side, and its four gate drivers at the other end. The on-resistance is
+1.885 kOhm at VCM at ss, 1.08 V, 0 C, the differential pedestal at most 0.028 mV, and an open
+switch lets a top plate at its first-trial level droop by at most 0.904 LSB over a conversion
+(extracted switch, row droop of its own configuration in the same run). At ff, 1.08 V, 110 C the
+end transitions lie within 0.125 and 0.25 LSB of the mid-scale one (recorded `transitions` run,
+crossing record). With the top plate at the ends of its range (1.12 and 0.08 V, input common mode
+and VCM at their limits) the droop there is 2.6 to 2.9 LSB, over the 1.5 LSB budget, which is
+listed in `signoff/pending`.
+
+![Layout of the VCM buffer](esker_vcm_layout.png)
+
+The VCM buffer's divider pieces are interdigitated in mirrored groups between end dummies, the
+bias resistor above them, the follower's input pair in ABBA order with a dummy at each end, and the
+four decoupling capacitors beside the array. VCM is within -5.2 to +6.3 mV of 0.6 VREF at every
+corner with the start-up leg on or off (extracted buffer, `vcmstart` bench of the same run).
 
 ## Offset drift after power-up
 

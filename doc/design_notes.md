@@ -318,3 +318,19 @@ within 692 ns on the extracted buffer.
 On the extracted buffer an earlier layout settled in 995 ns at ss_hot, against 632 ns on the
 schematic: wiring put 5 fF between VCM and the divider tap. The dummies' AVSS gate track now runs
 between the two gate tracks.
+
+### New mismatch draws of the trim samples
+The clean-clone CI run of commit 451662d failed offset_after_trim at ff_cold, sample 6, with
+1.542 mV against 1.5 mV. The trim bench now holds the start-up leg's inverter and the buffer's
+new devices ahead of the core, so every mismatch sample of the 20 draws differently from before
+(sample 6 had 0.84 mV in the run of commit 4991722). The sample ends at code 0, where the first
+step at ff_cold is 2.51 mV without mismatch, and the search rounds to within the step less the
+half unit. The row is listed in signoff/pending. The repair is a smaller first step at the fast
+corner in the drawn trim banks, the same margin as the open trim-step spread.
+
+### Ramp inputs on the transitions
+With the three drawn blocks the ramp at tt and at ff_cold reads 447 for the input meant for 448
+(ramp_inl 1 LSB, limit 2). With only the switch or only the buffer extracted it reads 448. The
+`transitions` bench shows why: every transition lies about half an LSB above its ideal position
+(511|512 at +0.375 LSB), so the ramp's code-centre inputs lie within 1/16 LSB of a transition,
+and any small shift decides their code. The ramp's inputs were left where they are.
