@@ -17,6 +17,9 @@ xcbandn OUTP AVSS cap_cmim w=7.5u l=7.5u  ; 85 fF, band limit near 100 MHz for n
 * Units are 0.72 um long for step matching and graded in width for equal steps. The widths come
 * from simulated steps because the kit's reverse short-channel effect makes a longer unit
 * stronger per square. Each tail switch drops under 5 mV.
+* The half unit sets the rounding point, so a trimmed offset lies between minus the half unit and
+* the next step less the half unit. At ff_cold the step is largest and spreads 2.6 times as much
+* as the half unit under mismatch, so the half unit is 0.55 of a step there, not 0.5.
 xmtp15 OUTN INP sp15 AVSS sg13_lv_nmos w=0.32u l=0.72u
 xmsp15 sp15 gp15 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
 xmtp14 OUTN INP sp14 AVSS sg13_lv_nmos w=0.32u l=0.72u
@@ -47,8 +50,8 @@ xmtp2 OUTN INP sp2 AVSS sg13_lv_nmos w=0.26u l=0.72u
 xmsp2 sp2 gp2 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
 xmtp1 OUTN INP sp1 AVSS sg13_lv_nmos w=0.25u l=0.72u
 xmsp1 sp1 gp1 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp0a OUTN INP midp0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit, unit geometry so it tracks the units
-xmtp0b midp0 INP sp0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit in series, half a step at tt
+xmtp0a OUTN INP midp0 AVSS sg13_lv_nmos w=0.34u l=0.72u  ; half unit, unit length so it tracks the units
+xmtp0b midp0 INP sp0 AVSS sg13_lv_nmos w=0.34u l=0.72u  ; in series, 0.55 of a step at ff_cold
 xmsp0 sp0 gp0 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
 
 * trim bank n
@@ -82,8 +85,8 @@ xmtn2 OUTP INN sn2 AVSS sg13_lv_nmos w=0.26u l=0.72u
 xmsn2 sn2 gn2 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
 xmtn1 OUTP INN sn1 AVSS sg13_lv_nmos w=0.25u l=0.72u
 xmsn1 sn1 gn1 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn0a OUTP INN midn0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit, unit geometry so it tracks the units
-xmtn0b midn0 INN sn0 AVSS sg13_lv_nmos w=0.28u l=0.72u  ; half unit in series, half a step at tt
+xmtn0a OUTP INN midn0 AVSS sg13_lv_nmos w=0.34u l=0.72u  ; half unit, unit length so it tracks the units
+xmtn0b midn0 INN sn0 AVSS sg13_lv_nmos w=0.34u l=0.72u  ; in series, 0.55 of a step at ff_cold
 xmsn0 sn0 gn0 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
 
 * tp buffers, two logic inverters a bit

@@ -2,7 +2,7 @@
 
 * divider
 * five equal units, so the 0.6 ratio holds at every resistor corner; each unit is drawn as
-* eight series pieces of 48 um
+* four series pieces of 96 um
 xr1 VREF d1 AVSS rppd w=0.5u l=384u       ; 200 kohm unit, 1 uA from VREF for the string
 xr2 d1 inp AVSS rppd w=0.5u l=384u        ; unit
 xr3 inp d3 AVSS rppd w=0.5u l=384u        ; unit
@@ -11,7 +11,7 @@ xr5 d4 AVSS AVSS rppd w=0.5u l=384u       ; unit
 
 * bias
 * fed from VREF so that an AVDD step does not move the tail current
-xrb VREF nb AVSS rppd w=0.5u l=1728u      ; 900 kohm in 36 pieces of 48 um, 0.8 uA into the diode
+xrb VREF nb AVSS rppd w=0.5u l=1728u      ; 900 kohm in 18 pieces of 96 um, 0.8 uA into the diode
 xmb nb nb AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1        ; unit of the tail mirror
 xmt tail nb AVSS AVSS sg13_lv_nmos w=10u l=2u ng=5     ; five units, 4 uA tail while converting
 

@@ -99,6 +99,7 @@ class Drawing:
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.points = {}
         self.placed = []
+        self.gate_contacts = []
 
     def box(self, layer, x1, y1, x2, y2):
         box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
@@ -237,10 +238,20 @@ class Mos:
         left = min(min(p.left for p in self.polys), min(centres) - 0.15)
         right = max(max(p.right for p in self.polys), max(centres) + 0.15)
         frame.box("poly", left, v - 0.15, right, v + 0.15)
-        for c in centres:
-            frame.box("cont", c - 0.08, v - 0.08, c + 0.08, v + 0.08)
         frame.box("m1", min(centres) - 0.16, v - 0.15, max(centres) + 0.16, v + 0.15)
+
+        # the two rows of a bank meet on one gate row, so a contact that lands within a contact
+        # pitch of one already drawn is left out: the poly and Metal1 bars join the two
         for c in centres:
+            x, y = frame.point(c, v)
+            near = [n for (cx, cy, n) in frame.drawing.gate_contacts
+                    if abs(cy - y) < 0.01 and abs(cx - x) < 0.36]
+            if near and any(n != net for n in near):
+                raise RuntimeError("gate contact of %s too close to another net" % net)
+            if near:
+                continue
+            frame.drawing.gate_contacts.append((x, y, net))
+            frame.box("cont", c - 0.08, v - 0.08, c + 0.08, v + 0.08)
             via1(frame, c, v, net, pad=False)
 
 

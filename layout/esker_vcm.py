@@ -9,7 +9,7 @@ OUTPUT = "build/layout/esker_vcm.gds"
 GRID = 0.005
 PITCH = 0.48
 ROW_PITCH = 0.9
-PIECE = 48.0
+PIECE = 96.0
 TRACK_PITCH = 0.6
 LEFT = 2.0
 
@@ -489,10 +489,15 @@ def main():
         drawing.box("m2", x - 0.1, amp["avss_top"], x + 0.1, bottom)
     drawing.label("m2.label", vref, places[vref][0], bottom + 0.3)
 
-    # decoupling to the right of the array, ground through a stack at each corner
-    island, (left, right) = decoupling(drawing, elements, width + 6.0, 1.5)
-    drawing.box("m5", left - 0.6, amp["avss_top"] - 0.3, right + 0.6, 1.5)
-    drawing.box("m2", amp["right"] - 0.5, amp["avss_top"] - 0.3, right + 0.6, amp["avss_top"] + 0.3)
+    # decoupling above the array, ground through a stack at each corner
+    base = top + 4.0
+    island, (left, right) = decoupling(drawing, elements, 0.0, base)
+    # two straps narrower than Metal5's slit width, and the AVSS rail out under the array's
+    # right-hand tracks
+    for low, high in ((left - 0.6, left + 19.0), (right - 19.0, right + 0.6)):
+        drawing.box("m5", low, amp["avss_top"] - 0.3, high, base)
+    drawing.box("m2", amp["right"] - 0.5, amp["avss_top"] - 0.3, max(right, width) + 0.6,
+                amp["avss_top"] + 0.3)
     for x in (left + 1.0, right - 1.0):
         stack(drawing, x, amp["avss_top"], 2, 5)
 

@@ -127,8 +127,10 @@ counted from the first rising edge after reset release (c0).
 | c23 to c26 | the same for bit 0 |
 | c27 | half unit off, CAL_DONE rises |
 
-From the trial of bit 3 onwards the half unit of the other bank is on, adding half a step in the
-direction of the offset, so the search rounds to the nearest code instead of truncating. An
+From the trial of bit 3 onwards the half unit of the other bank is on, adding about half a step in
+the direction of the offset, so the search rounds to the nearest code instead of truncating. The
+half unit is 0.55 of a step at ff_cold, where the step is largest and spreads most under
+mismatch, so the residual after trim lies between -0.55 and +0.45 of a step there. An
 offset beyond the trim range ends at full code. TRIM<4:0> follows the search while CAL_DONE is
 low and is final once CAL_DONE is high.
 
@@ -150,8 +152,8 @@ on without a gap, and the sampling edge, DOUT and DVALID keep their timing. The 
 comparator, the trim banks and their half units, and nothing is added to the analog blocks.
 
 Let L be the live code as a signed number, positive for TRIM<4> = 1 (bank n, which raises the trip
-point), s the step from L to the next code away from zero and h the shift of one half unit, about
-half a step. The tests come in pairs of frames, each test with the half unit of the bank that is not
+point), s the step from L to the next code away from zero and h the shift of one half unit, 0.5 to
+0.6 of a step. The tests come in pairs of frames, each test with the half unit of the bank that is not
 active on, which shifts the trip point by the whole h at any code:
 
 | Live code | Even frame | Odd frame |
@@ -341,7 +343,7 @@ listed in `signoff/pending`.
 
 The VCM buffer's divider pieces are interdigitated in mirrored groups between end dummies, the
 bias resistor above them, the follower's input pair in ABBA order with a dummy at each end, and the
-four decoupling capacitors beside the array. VCM is within -5.2 to +6.3 mV of 0.6 VREF at every
+four decoupling capacitors above the array. VCM is within -5.2 to +6.3 mV of 0.6 VREF at every
 corner with the start-up leg on or off (extracted buffer, `vcmstart` bench of the same run).
 
 ## Offset drift after power-up

@@ -51,8 +51,8 @@ step (bank n, unit 5) has a sigma of 0.41 mV, while the others lie between 0.19 
 is monotonic, and the largest step of a sample reaches 3.06 mV.
 
 In weak inversion a step's spread is the step times the unit's threshold spread over n kT/q, so
-only a larger unit lowers it. A bank with its half unit takes 3.46 of the 3.6 um2 that the budget
-allows for its gate capacitance, and the half unit holds 0.40 um2 of it. A fourth design freed
+only a larger unit lowers it. A bank with its half unit took 3.46 of the 3.6 um2 that the budget
+allows for its gate capacitance, and the half unit held 0.40 um2 of it. A fourth design freed
 that area: the half unit was made of two pieces of 0.28 um by 0.45 um, and the units were
 lengthened to 0.77 um with widths corrected from the simulated steps, for 3.598 um2 a bank. It
 met the figure (largest spread 0.386 mV, bank n unit 5, average 0.25 mV, largest step 3.04 mV,
@@ -323,10 +323,42 @@ between the two gate tracks.
 The clean-clone CI run of commit 451662d failed offset_after_trim at ff_cold, sample 6, with
 1.542 mV against 1.5 mV. The trim bench now holds the start-up leg's inverter and the buffer's
 new devices ahead of the core, so every mismatch sample of the 20 draws differently from before
-(sample 6 had 0.84 mV in the run of commit 4991722). The sample ends at code 0, where the first
-step at ff_cold is 2.51 mV without mismatch, and the search rounds to within the step less the
-half unit. The row is listed in signoff/pending. The repair is a smaller first step at the fast
-corner in the drawn trim banks, the same margin as the open trim-step spread.
+(sample 6 had 0.84 mV in the run of commit 4991722). Any change to a drawn block does the same,
+because extraction orders the devices by their place in the layout. Sample 6 ended at code 0.
+Its deck rerun with a stored code of +1 left -1.28 mV, so its first step was 2.82 mV against
+2.37 mV without mismatch. The search chose code 0 because the step less the half unit, about
+1.6 mV, lay above the sample's 1.54 mV. See the next note for the repair.
+
+### Rounding point of the half unit at the fast corner
+The search leaves a residual between minus the half unit and the next step less the half unit.
+At ff_cold the step is largest (2.37 mV for the first unit, against 2.04 mV at tt and 1.65 mV at
+ss_hot), and a 60-seed run of the preamplifier schematic alone at ff_cold gave a step spread of
+0.24 to 0.28 mV against 0.10 mV for the half unit. The upper side, the step less the half unit,
+therefore sets the worst residual there: it was 1.20 mV on average and up to 1.90 mV. The
+spread of the step with corner comes from the process and not from the bias. With an ideal tail
+current the first step at ff_cold was 2.48 mV, and a longer unit (1.0 and 1.5 um, in the same
+run) flattened the ratio of ff_cold to tt only from 1.12 to 1.10 and 1.08, at more gate area.
+The half unit's two pieces were widened from 0.28 to 0.34 um, so that it is 0.55 of a step at
+ff_cold (0.5 before). In the same 60 seeds the mean share of a sample's offsets that would end
+above 1.5 mV fell from 0.82 % to 0.30 %; 0.32 um gave 0.41 % and 0.37 um 0.48 %, where the lower
+side starts to bind. The deck of the failed sample 6 from the CI run of commit 451662d, with only
+the four half-unit devices widened, now ends at code +1 with 1.28 mV. A bank takes 3.55 of its
+3.6 um2.
+
+### Gate contacts of the two bank rows
+With the wider half unit the lower row of a bank moved by 30 nm against the upper row, and the
+gate contacts of two units, one from each row, landed 30 nm apart on the shared gate row (DRC
+CntB.a1 and V1.a). A gate contact within a contact pitch of one of the same net is now left out,
+because the poly and Metal1 bars already join the two gates.
+
+### Converter runs slowed by the drawn buffer
+A trim run took 113 s on average in the clean-clone CI run of commit 451662d, against 66 s in
+that of commit 07bf547, before the buffer was drawn, at about the same number of time points.
+The extracted buffer's 79 rppd pieces of 48 um cost most of it. One trim deck at ff_cold ran in
+137 s as extracted, in 59 s with the schematic buffer, in 65 s with the pieces as linear
+resistors and in 77 s with pieces of 96 um (41 in all). The pieces are now
+96 um long, and the decoupling capacitors sit above the shorter array, so the buffer grew from
+13248 to 14963 um2.
 
 ### Ramp inputs on the transitions
 With the three drawn blocks the ramp at tt and at ff_cold reads 447 for the input meant for 448
