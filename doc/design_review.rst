@@ -24,8 +24,10 @@ in its configuration.
        1.5 mV happen with a probability of 0.3 %.
      - high
      - A half trim unit in each bank. During the magnitude search the half unit of the bank
-       that is not chosen is on, which adds half a step in the direction of the offset, so the
-       search rounds. It is switched off when CAL_DONE rises.
+       that is not chosen is on, which adds about half a step in the direction of the offset, so
+       the search rounds. It is switched off when CAL_DONE rises. The half unit is 0.55 of a
+       step at ff_cold, because there the step less the half unit binds (design notes, section
+       "Rounding point of the half unit at the fast corner").
      - ``trim`` bench, row offset_after_trim, 20 seeds at each of the four corners. The
        controller's testbench (``logic`` bench, row logic_bench) calibrates the model at
        offsets of (k+0.4) and (k+0.6) steps of both signs for k = 0..14 and checks the code and

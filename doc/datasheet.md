@@ -68,7 +68,7 @@ The reset release must wait at least 1 us after AVDD and VREF are up, because th
 settles from 0 V within that time and the trim search is made at VCM. The analog top inverts
 CAL_DONE into the buffer's FAST input, which adds a start-up leg (24 uA of tail current against
 4 uA) from power-up until the search ends. With both top plates on, VCM comes within 10 mV of its
-settled value 692 ns after the supply ramps start at worst (ss_cold, extracted buffer, row
+settled value 688 ns after the supply ramps start at worst (ss_cold, extracted buffer, row
 vcm_startup of the buffer's own configuration, same run as the results below), and turning the
 leg off moves VCM by at most 1.1 mV. Every testbench that calibrates starts with VCM at 0 V and
 uses this delay.
@@ -129,8 +129,9 @@ counted from the first rising edge after reset release (c0).
 
 From the trial of bit 3 onwards the half unit of the other bank is on, adding about half a step in
 the direction of the offset, so the search rounds to the nearest code instead of truncating. The
-half unit is 0.55 of a step at ff_cold, where the step is largest and spreads most under
-mismatch, so the residual after trim lies between -0.55 and +0.45 of a step there. An
+half unit is 0.57 of the mean step at ff_cold, where the step is largest and spreads most under
+mismatch, and 0.59 to 0.62 at the other corners (`trimdac` bench), so the residual after trim
+lies between -0.57 and +0.43 of a step at ff_cold. An
 offset beyond the trim range ends at full code. TRIM<4:0> follows the search while CAL_DONE is
 low and is final once CAL_DONE is high.
 
@@ -152,8 +153,8 @@ on without a gap, and the sampling edge, DOUT and DVALID keep their timing. The 
 comparator, the trim banks and their half units, and nothing is added to the analog blocks.
 
 Let L be the live code as a signed number, positive for TRIM<4> = 1 (bank n, which raises the trip
-point), s the step from L to the next code away from zero and h the shift of one half unit, 0.5 to
-0.6 of a step. The tests come in pairs of frames, each test with the half unit of the bank that is not
+point), s the step from L to the next code away from zero and h the shift of one half unit, 0.57 to
+0.62 of a step. The tests come in pairs of frames, each test with the half unit of the bank that is not
 active on, which shifts the trip point by the whole h at any code:
 
 | Live code | Even frame | Odd frame |
@@ -215,9 +216,8 @@ at every corner.
 | ff_cold | ff | 1.32 | 0 | bcs |
 
 Every figure of this datasheet that names no other source comes from one run, the clean-clone CI
-run of commit 451662d (`.ci/run` with an empty HOME, `signoff run` on all four configurations).
-That run failed offset_after_trim at ff_cold with one mismatch sample (1.542 mV), which is now
-listed in `signoff/pending`. Every converter bench simulates the C-only extractions of the drawn
+run of commit 67c65ca (`.ci/run` with an empty HOME, `signoff run` on all four configurations,
+each ending in SIGNOFF PASS). Every converter bench simulates the C-only extractions of the drawn
 comparator core, top-plate switches and VCM buffer inside the otherwise schematic converter. The
 DAC arrays are schematic with estimated wire loads. The comparator noise is an estimate from `.noise`,
 because ngspice has no periodic noise analysis and its devices are silent in transient. Rows
@@ -233,54 +233,54 @@ Each cell gives the worst figure at its corner, over the 20 mismatch samples of 
 
 | Row | Description | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ramp_inl | 8-point full-scale ramp after trim: largest code error from the endpoint line | <= 2 | LSB | 1 | 0 | 0 | 1 | extracted core, switches and buffer |
-| offset_after_trim | residual comparator offset after the power-up trim, 20 mismatch samples | <= 1.5 | mV | 1.304 | 0.8256 | 1.061 | 1.542 | extracted core, switches and buffer |
-| offset_before_trim | comparator offset before trim, printed only | printed | mV | 7.313 | 9.383 | 7.427 | 7.291 | extracted core, switches and buffer |
+| ramp_inl | 8-point full-scale ramp after trim: largest code error from the endpoint line | <= 2 | LSB | 1 | 0.857 | 0 | 1 | extracted core, switches and buffer |
+| offset_after_trim | residual comparator offset after the power-up trim, 20 mismatch samples | <= 1.5 | mV | 1.069 | 1.057 | 1.291 | 1.307 | extracted core, switches and buffer |
+| offset_before_trim | comparator offset before trim, printed only | printed | mV | 9.313 | 9.384 | 9.428 | 9.291 | extracted core, switches and buffer |
 | cal_cycles | clock cycles from reset release to the end of the trim search, on transistors | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core, switches and buffer |
-| supply_step | code change for a 60 mV AVDD step during conversion, input at quarter scale | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core, switches and buffer |
+| supply_step | code change for a 60 mV AVDD step during conversion, input at quarter scale | <= 1 | LSB | 0 | 1 | 0 | 0 | extracted core, switches and buffer |
 | comparator_noise | comparator input-referred noise, an estimate from .noise on the schematic | <= 400 | uV |  | 195.5 |  |  | extracted core |
 | enob_model | ENOB for a near-Nyquist sine, on the real-number model | >= 9.3 | bits | 9.829 | 9.821 | 9.858 | 9.832 | model |
-| avdd_current | AVDD current converting at 1 MS/s, on transistors | <= 300 | uA | 47.85 |  |  |  | extracted core, switches and buffer |
-| offset_after_trim_stretch | stretch: residual offset after trim | <= 0.8 (stretch) | mV | 1.304 | 0.8256 | 1.061 | 1.542 | extracted core, switches and buffer |
+| avdd_current | AVDD current converting at 1 MS/s, on transistors | <= 300 | uA | 47.86 |  |  |  | extracted core, switches and buffer |
+| offset_after_trim_stretch | stretch: residual offset after trim | <= 0.8 (stretch) | mV | 1.069 | 1.057 | 1.291 | 1.307 | extracted core, switches and buffer |
 | enob_model_stretch | stretch: ENOB on the model | >= 9.6 (stretch) | bits | 9.829 | 9.821 | 9.858 | 9.832 | model |
-| model_agreement | largest code difference between the model and the transistor-level 8-point ramp, both in one run | <= 1 | LSB | 1 | 0 | 0 | 1 | model |
+| model_agreement | largest code difference between the model and the transistor-level 8-point ramp, both in one run | <= 1 | LSB | 1 | 1 | 0 | 1 | model |
 | trim_range | input-referred offset shift at full trim code, the smaller of the two signs | >= 25 | mV | 30.66 | 26.31 | 29.62 | 34.7 | extracted core |
 | trim_step | mean input-referred trim step at typical, 2 mV nominal | >= 1.8, <= 2.2 | mV | 2.044 |  |  |  | extracted core |
-| sine_transistors | main function at typical: ENOB of a near-Nyquist sine converted on transistors | >= 9.3 | bits | 9.844 |  |  |  | extracted core, switches and buffer |
-| vcm_stability | phase margin of the common-mode buffer's loop, lightest and heaviest load | >= 60 | deg | 86.04 | 90.31 | 86.99 | 83.92 | extracted switches and buffer |
-| core_area | area of the drawn comparator core | printed | um2 | 2852 |  |  |  | drawn core |
+| sine_transistors | main function at typical: ENOB of a near-Nyquist sine converted on transistors | >= 9.3 | bits | 9.841 |  |  |  | extracted core, switches and buffer |
+| vcm_stability | phase margin of the common-mode buffer's loop, lightest and heaviest load | >= 60 | deg | 86.07 | 90.35 | 87.01 | 83.96 | extracted switches and buffer |
+| core_area | area of the drawn comparator core | printed | um2 | 2842 |  |  |  | drawn core |
 | logic_bench | failures of the controller's self-checking bench around the model | <= 0 | failures | 0 |  |  |  | controller RTL |
 | logic_reset | controller outputs still unknown after reset, in Icarus | <= 0 | outputs | 0 |  |  |  | controller RTL |
 | flow_slack_slow | worst setup or hold slack of the routed controller at the slow corner, 5% derate | >= 0 | ns | 0.4037 |  |  |  | routed controller |
 | flow_slack_fast | worst setup or hold slack of the routed controller at the fast corner, 5% derate | >= 0 | ns | 0.1396 |  |  |  | routed controller |
 | flow_violations | routing and design-rule violations of the routed controller | <= 0 | violations | 0 |  |  |  | routed controller |
 | smp_low_in_calibration | time SMP is high between reset release and CAL_DONE, so the bottom plates stay driven through the trim search | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core, switches and buffer |
-| input_hold | change of the held sample when the input jumps to the opposite full scale at the stated hold time after the sampling edge | <= 0.5 | LSB | 0.00256 | 0.00256 | 0.000512 | 0.001536 | extracted core, switches and buffer |
+| input_hold | change of the held sample when the input jumps to the opposite full scale at the stated hold time after the sampling edge | <= 0.5 | LSB | 0.0007168 | 0.002458 | 0.001024 | 0.001024 | extracted core, switches and buffer |
 | bg_settle | frames until the background loop brings a code loaded one step off back to the power-up result | <= 40 | frames | 16 | 16 |  |  | extracted core, switches and buffer |
-| bg_residual | residual comparator offset with the code that the background loop holds | <= 1.5 | mV | 0.8059 | 0.8141 |  |  | extracted core, switches and buffer |
+| bg_residual | residual comparator offset with the code that the background loop holds | <= 1.5 | mV | 1.312 | 0.8331 |  |  | extracted core, switches and buffer |
 | bg_hold | code changes of the background loop in the last 32 frames, once settled | <= 0 | changes | 0 | 0 |  |  | extracted core, switches and buffer |
 | bg_ramp_inl | 8-point full-scale ramp with the background loop running after the power-up search | <= 2 | LSB | 0 |  |  |  | extracted core, switches and buffer |
 | bg_ramp_changes | code changes of the background loop during the 8-point ramp | <= 0 | changes | 0 |  |  |  | extracted core, switches and buffer |
-| drift_residual | largest residual offset on the model after the first settle, offset drifting by 4 mV and back with the background loop on | <= 1.5 | mV | 1.115 | 0.992 | 1.134 | 1.28 | model |
-| drift_changes | code changes of the background loop on the model per step that the drift requires | <= 2 | changes per step | 1 | 1 | 1 | 1 | model |
+| drift_residual | largest residual offset on the model after the first settle, offset drifting by 4 mV and back with the background loop on | <= 1.5 | mV | 1.275 | 1.118 | 1.276 | 1.4 | model |
+| drift_changes | code changes of the background loop on the model per step that the drift requires | <= 2 | changes per step | 1 | 0.667 | 1 | 1 | model |
 
 <!-- end of results by corner -->
 
 The rows marked "model" in the Source column come from the real-number model of the macro,
 model/esker_adc_rnm.sv, with the real controller inside it. Its parameters were simulated in the
 same run at each corner from the block netlists, with the extracted comparator core. The model
-gives an ENOB of 9.791 to 9.86 bits for a near-Nyquist sine over the four
-corners (9.835 bits at tt), and its codes of the 8-point ramp equal those of the transistor-level
-ramp at every corner (0 LSB apart). The controller's self-checking bench around the model reports
+gives an ENOB of 9.821 to 9.858 bits for a near-Nyquist sine over the four
+corners (9.829 bits at tt), and its codes of the 8-point ramp lie within 1 LSB of those of the
+transistor-level ramp at every corner (equal at ss_cold). The controller's self-checking bench around the model reports
 0 failures, and the reset test in Icarus leaves 0 outputs unknown. The routed controller has a
 worst slack of 0.4037 ns at the slow corner and 0.1396 ns at the fast corner (a hold path) with a
 5 % derate, and 0 routing and design-rule violations.
 
 ## Power
 
-The AVDD current converting at 1 MS/s is 47.85 uA at tt, averaged over six conversions of the
+The AVDD current converting at 1 MS/s is 47.86 uA at tt, averaged over six conversions of the
 ramp bench (extracted blocks), which is 57.4 uW at 1.2 V.
-The VREF current in the same conversions is 19.90 uA, 19.9 uW at 1.0 V. The controller runs as a
+The VREF current in the same conversions is 19.91 uA, 19.9 uW at 1.0 V. The controller runs as a
 logic co-simulation in every converter testbench, so its DVDD current is not simulated. OpenSTA's
 power report in the final report of the `flow` bench (same run, routed controller, slow Liberty
 corner, the flow's default switching activity with CLK at 16 MHz) estimates 61.1 uW; this is an
@@ -295,25 +295,25 @@ converter, where the latch is clocked only for the decisions that are used, and 
 | Block | AVDD current at tt | VREF current at tt | Budget of the architecture |
 | --- | --- | --- | --- |
 | preamplifier with its bias, trim banks, latch and clock gate (esker_comp) | 40.03 uA | 14.17 uA | 165 uA from AVDD |
-| VCM buffer (esker_vcm) | 4.31 uA | 1.84 uA | 10 uA from AVDD and VREF together |
+| VCM buffer (esker_vcm) | 4.32 uA | 1.85 uA | 10 uA from AVDD and VREF together |
 | the rest: switch drivers of both DAC sides, both top-plate switches, DAC charge | 3.51 uA | 3.89 uA | 20 uA from AVDD |
-| Total (ramp bench) | 47.85 uA | 19.90 uA | |
+| Total (ramp bench) | 47.86 uA | 19.91 uA | |
 
 ## Figure of merit
 
 The figure of merit (Walden) is FOM = (P_AVDD + P_VREF) / (2^ENOB fs), with fs = 1 MS/s and the ENOB of
-the transistor-level sine at tt (row sine_transistors, 9.844 bits, extracted blocks). With
-P_AVDD = 57.4 uW and P_VREF = 19.9 uW from the ramp bench of the same run, it is 84.1 fJ per
-conversion step. AVDD alone contributes 62.5 fJ per conversion step. The controller's DVDD power
+the transistor-level sine at tt (row sine_transistors, 9.841 bits, extracted blocks). With
+P_AVDD = 57.4 uW and P_VREF = 19.9 uW from the ramp bench of the same run, it is 84.3 fJ per
+conversion step. AVDD alone contributes 62.6 fJ per conversion step. The controller's DVDD power
 is not included, because it is not simulated.
 
 ## Area
 
 | Part | Area | Source |
 | --- | --- | --- |
-| comparator core (esker_comp) | 2852 um2 (71.04 x 40.14 um) | drawn, bounding box |
+| comparator core (esker_comp) | 2842 um2 (70.80 x 40.14 um) | drawn, bounding box |
 | top-plate switch (esker_tgsw), two in the macro | 221 um2 each | drawn, bounding box |
-| VCM buffer with its 6 pF of decoupling (esker_vcm) | 13248 um2 | drawn, bounding box |
+| VCM buffer with its 6 pF of decoupling (esker_vcm) | 14963 um2 (108.26 x 138.21 um) | drawn, bounding box |
 | two DAC arrays with wiring | about 0.012 mm2 | estimate of the architecture |
 | controller | 0.0267 mm2 | routed block of the `flow` bench: 7479 um2 of standard cells without fill, placed at 40 % utilization |
 | macro | at most 0.05 mm2 | estimate of the architecture |
@@ -343,7 +343,7 @@ listed in `signoff/pending`.
 
 The VCM buffer's divider pieces are interdigitated in mirrored groups between end dummies, the
 bias resistor above them, the follower's input pair in ABBA order with a dummy at each end, and the
-four decoupling capacitors above the array. VCM is within -5.2 to +6.3 mV of 0.6 VREF at every
+four decoupling capacitors above the array. VCM is within -5.1 to +6.2 mV of 0.6 VREF at every
 corner with the start-up leg on or off (extracted buffer, `vcmstart` bench of the same run).
 
 ## Offset drift after power-up

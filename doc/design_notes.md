@@ -338,8 +338,9 @@ therefore sets the worst residual there: it was 1.20 mV on average and up to 1.9
 spread of the step with corner comes from the process and not from the bias. With an ideal tail
 current the first step at ff_cold was 2.48 mV, and a longer unit (1.0 and 1.5 um, in the same
 run) flattened the ratio of ff_cold to tt only from 1.12 to 1.10 and 1.08, at more gate area.
-The half unit's two pieces were widened from 0.28 to 0.34 um, so that it is 0.55 of a step at
-ff_cold (0.5 before). In the same 60 seeds the mean share of a sample's offsets that would end
+The half unit's two pieces were widened from 0.28 to 0.34 um, so that at ff_cold it is 0.56 of
+the first step and 0.57 of the mean step (0.5 before; `trimdac` in the clean-clone CI run of
+commit 67c65ca, where the 80 samples of offset_after_trim end at 1.31 mV at most). In the same 60 seeds the mean share of a sample's offsets that would end
 above 1.5 mV fell from 0.82 % to 0.30 %; 0.32 um gave 0.41 % and 0.37 um 0.48 %, where the lower
 side starts to bind. The deck of the failed sample 6 from the CI run of commit 451662d, with only
 the four half-unit devices widened, now ends at code +1 with 1.28 mV. A bank takes 3.55 of its
@@ -358,7 +359,11 @@ The extracted buffer's 79 rppd pieces of 48 um cost most of it. One trim deck at
 137 s as extracted, in 59 s with the schematic buffer, in 65 s with the pieces as linear
 resistors and in 77 s with pieces of 96 um (41 in all). The pieces are now
 96 um long, and the decoupling capacitors sit above the shorter array, so the buffer grew from
-13248 to 14963 um2.
+13248 to 14963 um2. Run side by side on the idle machine, the trim deck of tt sample 1 took
+133 s with the old buffer (from the clean-clone CI run of commit df8b7f7) and 87 s with the new
+one (from that of commit 67c65ca). In those CI runs, where eight runs share the machine, the same
+sample took 112 and 111 s and the whole runs 3059 and 3265 s, so the shorter deck did not
+shorten CI. The larger area was kept.
 
 ### Ramp inputs on the transitions
 With the three drawn blocks the ramp at tt and at ff_cold reads 447 for the input meant for 448
