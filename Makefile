@@ -4,6 +4,12 @@ CORNER ?= tt
 
 rtl_sources := rtl/esker_ctrl.sv rtl/esker_ctrl_cosim.sv
 
+# Magic crashes (signal 11) when it extracts a layout with no writable HOME, so a shell without
+# one gets a folder of its own
+ifneq ($(shell test -n "$$HOME" && test -w "$$HOME" && echo yes),yes)
+export HOME := $(shell mktemp -d /tmp/esker-home.XXXXXX)
+endif
+
 .PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift coldtrim warmtrim bgtrim-cold transitions vref-impedance docs
 
 all: rtl layout

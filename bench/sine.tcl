@@ -11,11 +11,15 @@ if {[catch {esker::spicerun::require sine {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NE
 }
 set dir $env(SIGNOFF_DIR)
 
-# 64 samples with 31 cycles, -0.5 dBFS; segment s holds samples 8s..8s+7
+# 64 samples with 31 cycles, -0.5 dBFS; segment s holds samples 16s..16s+15
 set points 64
 set cycles 31
-set segments 8
+set segments 4
 set per_segment [expr {$points / $segments}]
+
+# The bench is one job of the sign-off's pool, so it never runs more segments at once than the
+# machine has cores.
+set parallel [expr {min($segments, [exec nproc])}]
 set rate 1e6
 set fin [expr {$cycles * $rate / $points}]
 set amplitude [expr {pow(10, -0.5 / 20)}]
@@ -30,27 +34,29 @@ proc segment_deck {folder segment setting} {
     set offset [expr {$segment * $per_segment / $rate - $first_sample}]
     set phase [expr {fmod((2 * $pi * $fin * $offset + $start) * 180 / $pi, 360.0)}]
     esker::spicerun::deck $folder "esker-trim sine segment $segment" [list {*}$setting \
-        ".param amplitude=$amplitude fin=$fin phase=$phase" ".include bench/sine_segment.spice"]
-}
-
-set runs {}
-for {set segment 0} {$segment < $segments} {incr segment} {
-    set folder [file join $dir segment$segment]
-    if {[catch {esker::spicerun::prepare $folder $root} message]} {
-        puts stderr "sine: $message"
-        exit 1
-    }
-    segment_deck $folder $segment {}
-    lappend runs $segment [esker::spicerun::run $folder]
+        ".param amplitude=$amplitude fin=$fin phase=$phase conversions=$per_segment" \
+        ".include bench/sine_segment.spice"]
 }
 
 # A segment that stops on numerics is run once more at reltol 1e-4. A segment that stops
 # twice voids the figure.
 set stopped {}
-foreach {segment pipe} $runs {
-    if {![esker::spicerun::finish [file join $dir segment$segment] $pipe]} {
-        puts stderr "sine: segment $segment stopped"
-        lappend stopped $segment
+for {set first 0} {$first < $segments} {incr first $parallel} {
+    set runs {}
+    for {set segment $first} {$segment < min($first + $parallel, $segments)} {incr segment} {
+        set folder [file join $dir segment$segment]
+        if {[catch {esker::spicerun::prepare $folder $root} message]} {
+            puts stderr "sine: $message"
+            exit 1
+        }
+        segment_deck $folder $segment {}
+        lappend runs $segment [esker::spicerun::run $folder]
+    }
+    foreach {segment pipe} $runs {
+        if {![esker::spicerun::finish [file join $dir segment$segment] $pipe]} {
+            puts stderr "sine: segment $segment stopped"
+            lappend stopped $segment
+        }
     }
 }
 foreach segment $stopped {

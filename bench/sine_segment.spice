@@ -1,5 +1,5 @@
-* one segment of the coherent sine; bench/sine.tcl sets amplitude, fin and phase and includes
-* the controller
+* one segment of the coherent sine; bench/sine.tcl sets amplitude, fin, phase and the number of
+* conversions, and includes the controller
 .include bench/converter.spice
 
 * background loop off
@@ -11,11 +11,13 @@ vinn ainn_src 0 sin(0.5 {-amplitude/2} {fin} 0 0 {phase})
 rinp ainp_src ainp 25
 rinn ainn_src ainn 25
 
+* power-up and calibration, then the segment's conversions
+.csparam conversions={conversions} tstop={2.9u + conversions * 1u}
+
 .control
 save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 0.5n 10.9u 0 2n
+tran 0.5n $&tstop 0 2n
 linearize dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 let step = 0.5n
-let conversions = 8
 .endc
 .include bench/readout.spice

@@ -43,7 +43,7 @@ proc esker::vref::ideal_codes {} {
 
 # codes, their differences from the ideal codes and the end-point inl of a ramp run
 proc esker::vref::ramp {folder} {
-    set codes [esker::codes::load [file join $folder codes.txt] 8]
+    set codes [esker::codes::load [file join $folder transistors codes.txt] 8]
     set differences {}
     foreach code $codes ideal [ideal_codes] {
         lappend differences [expr {$code - $ideal}]

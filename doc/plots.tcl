@@ -105,7 +105,7 @@ proc ramp_codes {file} {
     set script ""
     set curves {}
     foreach corner $corners {
-        set codes [esker::codes::load [require_file [file join $run spec ramp $corner codes.txt]] 8]
+        set codes [esker::codes::load [require_file [file join $run spec ramp $corner transistors codes.txt]] 8]
         set lines {}
         set conversion 0
         foreach code $codes {

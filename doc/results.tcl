@@ -42,29 +42,63 @@ foreach name [lsort [dict keys $table]] {
     lappend lines "| $name | [limit_text $row] | $unit | [join $cells { | }] | [dict get $netlists $name] | $bench |"
 }
 
-# ngspice's own time of every run of every bench, from the run logs
+# ngspice's own report at the end of every run of every bench, and the CPU time that the
+# benches which start ngspice themselves append to its log
+proc last_number {text pattern} {
+    set found [regexp -all -inline -line "^$pattern = (\\S+)" $text]
+    if {![llength $found]} {
+        return ""
+    }
+    set value [lindex $found end]
+    if {![string is double -strict $value]} {
+        fail "unreadable figure \"$pattern = $value\""
+    }
+    return $value
+}
+
 set times {}
 foreach folder [lsort [glob -nocomplain -type d [file join $run spec *]]] {
     set bench [file tail $folder]
     set runs 0
-    set total 0.0
-    set longest 0.0
+    set measured 0
+    foreach name {analysis longest load iterations points cpu} {
+        set $name 0.0
+    }
     foreach log [exec find $folder -name *.log] {
         set channel [open $log]
         set text [read $channel]
         close $channel
-        set found [regexp -all -inline -line {^Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text]
-        if {![llength $found]} {
+        set seconds [last_number $text {Total analysis time \(seconds\)}]
+        if {$seconds eq ""} {
             continue
         }
-        set seconds [lindex $found end]
+        foreach {name pattern} {load {Matrix load time} iterations {Total iterations}
+                points {Transient timepoints}} {
+            set value [last_number $text $pattern]
+            if {$value eq ""} {
+                fail "$log has no \"$pattern\" line"
+            }
+            set $name [expr {[set $name] + $value}]
+        }
         incr runs
-        set total [expr {$total + $seconds}]
+        set analysis [expr {$analysis + $seconds}]
         set longest [expr {max($longest, $seconds)}]
+        if {[regexp -line {^CPU time \(seconds\) = ([0-9.]+) user ([0-9.]+) system$} $text -> user system]} {
+            incr measured
+            set cpu [expr {$cpu + $user + $system}]
+        }
     }
-    if {$runs} {
-        lappend times "| $bench | $runs | [format %.1f [expr {$total / 60}]] | [format %.1f [expr {$longest / 60}]] |"
+    if {!$runs} {
+        continue
     }
+    if {$measured == $runs} {
+        set cpu_text [format %.1f [expr {$cpu / 60}]]
+    } elseif {$measured == 0} {
+        set cpu_text "not measured"
+    } else {
+        fail "bench $bench: $measured of $runs runs give their CPU time"
+    }
+    lappend times "| $bench | $runs | $cpu_text | [format %.1f [expr {$analysis / 60}]] | [format %.1f [expr {$longest / 60}]] | [format %.2f [expr {$iterations / 1e6}]] | [format %.0f [expr {$points / 1e3}]] | [format %.1f [expr {$load / 60}]] |"
 }
 
 # wall time that each command bench prints for itself, its block runs and Icarus included
@@ -90,10 +124,28 @@ foreach folder [lsort [glob -nocomplain -type d [file join $run spec *]]] {
     }
 }
 
+# CPU and wall time of the whole CI run, which .ci/run writes beside the sign-off's folders
+set totals [file join [file dirname [file dirname $run]] ci_time.txt]
+if {![file exists $totals]} {
+    fail "$totals is missing: the tables need a whole CI run"
+}
+set channel [open $totals]
+set text [read $channel]
+close $channel
+foreach name {wall_seconds user_seconds system_seconds cores} {
+    set value [last_number $text $name]
+    if {$value eq ""} {
+        fail "$totals has no $name"
+    }
+    set $name $value
+}
+set cpu_minutes [expr {($user_seconds + $system_seconds) / 60}]
+
 set text "Results of $label, made by doc/results.tcl from its spec/values.csv.\n\n"
 append text [join $lines \n]
-append text "\n\nSimulation time of each bench in the same run, the total elapsed time that ngspice prints (rusage all) at the end of each run. Every run is one thread on one core, and the runs of the sine bench run side by side.\n\n"
-append text "| Bench | ngspice runs | minutes, all runs | longest run, minutes |\n| --- | --- | --- | --- |\n"
+append text "\n\nThe whole of `.ci/run` took [format %.1f $cpu_minutes] CPU-minutes (user plus system time, [format %.0f $user_seconds] s and [format %.0f $system_seconds] s) and [format %.1f [expr {$wall_seconds / 60}]] minutes of wall time on [format %.0f $cores] cores, against budgets of 200 and 35 minutes.\n\n"
+append text "Simulation time of each bench in the same run, from the report that ngspice prints at the end of each run (rusage all). This ngspice counts its analysis and load times as elapsed time, so they hold the wait for a core where runs share the machine; the iterations and timepoints do not depend on the load. The CPU column is the run's user plus system time, which the benches that start ngspice themselves append to its log; signoff starts the plain decks, whose CPU is not measured.\n\n"
+append text "| Bench | ngspice runs | CPU minutes | analysis minutes, all runs | longest run, minutes | iterations, millions | timepoints, thousands | matrix load minutes |\n| --- | --- | --- | --- | --- | --- | --- | --- |\n"
 append text [join $times \n]
 if {[llength $walls]} {
     append text "\n\nWall time of each command bench that prints its own (wall_seconds), from start to its figures. It holds the block runs for the model's parameters and the Icarus or OpenROAD runs, and counts ngspice runs again that the table above lists.\n\n"

@@ -92,8 +92,11 @@ proc netlist_of {run bench fallback} {
 # where a row's figure comes from, also for a row that the run did not give
 proc source_of {run row table} {
     set bench [bench_of $row]
+    if {[dict get $row figure] eq "ramp.ramp_match_lsb"} {
+        return "model against the [source_of $run [dict replace $row figure ramp.inl_lsb name ramp_inl] $table]"
+    }
     switch -- $bench {
-        model - modelramp - modeldrift {return model}
+        model - modeldrift {return model}
         logic {return "controller RTL"}
         flow {return "routed controller"}
     }

@@ -42,7 +42,7 @@ proc run {name runs} {
     dict for {rref run} $runs {
         lassign $run ramp deviations printed
         set folder tt_rref_$rref
-        write [file join $directory spec ramp $folder codes.txt] [record $ramp]
+        write [file join $directory spec ramp $folder transistors codes.txt] [record $ramp]
         write [file join $directory spec transitions $folder codes.txt] [record [transition_codes $deviations]]
         write [file join $directory spec transitions $folder run.log] "rref_ohm = $printed\nend_shift_lsb = 0\n"
     }
@@ -102,7 +102,7 @@ test rows-6 {a resistance with a ramp and no transitions run fails} -body {
 
 test rows-7 {a garbled ramp code fails} -body {
     set directory [run rows_garbled [dict create 2.0 [list $exact $flat 2]]]
-    write [file join $directory spec ramp tt_rref_2.0 codes.txt] "0 64\n1 192\n2 3x0\n3 448\n4 576\n5 704\n6 832\n7 960\n"
+    write [file join $directory spec ramp tt_rref_2.0 transistors codes.txt] "0 64\n1 192\n2 3x0\n3 448\n4 576\n5 704\n6 832\n7 960\n"
     esker::vref::rows $directory
 } -returnCodes error -match glob -result {*unreadable line "2 3x0"}
 

@@ -2,7 +2,7 @@ package require Tcl 8.6-
 package provide esker::spicerun 1.0
 
 namespace eval esker::spicerun {
-    namespace export require prepare deck run
+    namespace export require prepare deck run finish figures
 }
 
 # the environment that signoff gives a command bench
@@ -61,9 +61,11 @@ proc esker::spicerun::deck {folder title lines} {
     close $deck
 }
 
-# ngspice in the background on the folder's deck; returns the pipe for finish
+# ngspice in the background on the folder's deck; returns the pipe for finish. The log ends with
+# the run's own CPU time, because this ngspice's rusage reports elapsed time only.
 proc esker::spicerun::run {folder} {
-    return [open "|sh -c {cd '$folder' && exec ngspice -b run.spice > run.log 2>&1}" r]
+    set time {/usr/bin/time -f "CPU time (seconds) = %U user %S system"}
+    return [open "|sh -c {cd '$folder' && exec $time ngspice -b run.spice > run.log 2>&1}" r]
 }
 
 # 1 when the run ended cleanly and its log holds no error
@@ -75,4 +77,31 @@ proc esker::spicerun::finish {folder pipe} {
     set log [read $channel]
     close $channel
     return [expr {![regexp -nocase {timestep too small|simulation\(s\) aborted} $log]}]
+}
+
+# the "NAME = VALUE" lines that a deck echoes, for the given names; a name missing or given
+# twice, or a value that is no finite number, fails
+proc esker::spicerun::figures {path names} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach name $names {
+        set found [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
+        if {![llength $found]} {
+            error "$path: no value for $name"
+        }
+        if {[llength $found] > 2} {
+            error "$path: $name given [expr {[llength $found] / 2}] times"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "$path: $name is not a finite number: \"$value\""
+        }
+        dict set values $name $value
+    }
+    return $values
 }

@@ -65,4 +65,7 @@ foreach decision 1 2 3 4 5 6
   meas tran delay trig v(clk) val=$&clk_half rise=1 td=$&from targ v(cmp) val=$&cmp_half cross=1 td=$&from
   echo param delay_$decision = $&delay
 end
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc

@@ -53,4 +53,7 @@ let latch = sqrt(4 * kt / ($gmv * tint)) / $gainv
 echo param noise_gain = $gainv
 echo param noise_preamp = $&preamp
 echo param noise_latch = $&latch
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc

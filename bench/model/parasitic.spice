@@ -40,4 +40,7 @@ let stepp = 1 / real(1 / v(topp))
 let stepn = 1 / real(1 / v(topn))
 echo param top_step_p = $&stepp
 echo param top_step_n = $&stepn
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc

@@ -35,4 +35,7 @@ meas tran tracked find v(top) at=$&sample_read_pre
 meas tran held find v(top) at=$&sample_read_post
 let drop = tracked - held
 echo param sample_drop_fall = $&drop
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc

@@ -33,4 +33,7 @@ meas tran charge integ flow from=$&track_begin to=$&track_end
 meas tran moment integ weighted from=$&track_begin to=$&track_end
 echo param track_charge = $&charge
 echo param track_moment = $&moment
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc

@@ -150,4 +150,7 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtn$code dc = 0
 end
 alter vtp0 dc = 0
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc

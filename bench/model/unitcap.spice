@@ -8,4 +8,7 @@ xunit plate 0 cap_cmim w={unit_w} l={unit_l}
 ac lin 1 1e6 1e6
 let unit = -imag(i(vunit)) / (2 * pi * 1e6)
 echo param unit_c = $&unit
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc

@@ -8,4 +8,7 @@ xvcm vref vcm 0 avdd 0 esker_vcm
 op
 let out = v(vcm)
 echo param vcm = $&out
+
+* simulation time of this run, for the table of bench times
+rusage all
 .endc
