@@ -1,17 +1,18 @@
 .subckt esker_vcm VREF VCM FAST AVDD AVSS
 
 * divider
-* five equal units, so the 0.6 ratio holds at every resistor corner; each unit is drawn as
-* four series pieces of 96 um
-xr1 VREF d1 AVSS rppd w=0.5u l=384u       ; 200 kohm unit, 1 uA from VREF for the string
-xr2 d1 inp AVSS rppd w=0.5u l=384u        ; unit
-xr3 inp d3 AVSS rppd w=0.5u l=384u        ; unit
-xr4 d3 d4 AVSS rppd w=0.5u l=384u         ; unit
-xr5 d4 AVSS AVSS rppd w=0.5u l=384u       ; unit
+* five equal units, so the 0.6 ratio holds at every resistor corner
+* Every resistor is drawn as one bent rppd PCell and carries that PCell's l (one leg), b and ps,
+* which the extraction reports; the kit's own LVS length of a bent one simulates too high.
+xr1 VREF d1 AVSS rppd w=0.5u l=96u b=3 ps=0.36u     ; 200 kohm unit in four legs, 1 uA from VREF for the string
+xr2 d1 inp AVSS rppd w=0.5u l=96u b=3 ps=0.36u      ; unit
+xr3 inp d3 AVSS rppd w=0.5u l=96u b=3 ps=0.36u      ; unit
+xr4 d3 d4 AVSS rppd w=0.5u l=96u b=3 ps=0.36u       ; unit
+xr5 d4 AVSS AVSS rppd w=0.5u l=96u b=3 ps=0.36u     ; unit
 
 * bias
 * fed from VREF so that an AVDD step does not move the tail current
-xrb VREF nb AVSS rppd w=0.5u l=1728u      ; 900 kohm in 18 pieces of 96 um, 0.8 uA into the diode
+xrb VREF nb AVSS rppd w=0.5u l=96u b=17 ps=0.36u    ; 900 kohm in 18 legs, 0.8 uA into the diode
 xmb nb nb AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1        ; unit of the tail mirror
 xmt tail nb AVSS AVSS sg13_lv_nmos w=10u l=2u ng=5     ; five units, 4 uA tail while converting
 

@@ -8,8 +8,6 @@ OUTPUT = "build/layout/esker_vcm.gds"
 
 GRID = 0.005
 PITCH = 0.48
-ROW_PITCH = 0.9
-PIECE = 96.0
 TRACK_PITCH = 0.6
 LEFT = 2.0
 
@@ -231,95 +229,81 @@ def rail(drawing, x1, x2, y, tap=None):
             drawing.box("cont", c - 0.08, y - 0.08, c + 0.08, y + 0.08)
 
 
-# resistor array: divider units interdigitated, the bias resistor above, dummies at the ends
+# resistor array: one bent rppd a resistor, the bias resistor above the divider, dummies at the ends
 
-def pieces(element):
-    count = element.um("l") / PIECE
-    if element.um("w") != 0.5 or abs(count - round(count)) > 1e-6:
-        raise RuntimeError("%s: drawn as rppd pieces 0.5 um wide and %g um long"
-                           % (element.name, PIECE))
-    return int(round(count))
+# Units from the bottom. The three below the tap take the middle places and the two above it the
+# ends, so a linear gradient across the array leaves the 0.6 ratio unchanged.
+ORDER = ("xr2", "xr3", "xr4", "xr5", "xr1", "xrb")
 
 
-def resistor_rows(elements):
-    """Rows from the bottom as (element, piece) or None for a dummy: the five divider units
-    in mirrored groups (12345 54321), so each unit's centroid sits at the array's centre."""
-    units = [elements["xr%d" % k] for k in range(1, 6)]
-    count = pieces(units[0])
-    if any(pieces(unit) != count for unit in units) or count % 2:
-        raise RuntimeError("the divider is drawn as equal units of an even number of pieces")
-    rows, seen = [None], {unit.name: 0 for unit in units}
-    for group in range(count):
-        order = units if group % 2 == 0 else units[::-1]
-        for unit in order:
-            rows.append((unit, seen[unit.name]))
-            seen[unit.name] += 1
-    rows.append(None)
-    bias = elements["xrb"]
-    rows += [(bias, piece) for piece in range(pieces(bias))] + [None]
-    return rows
+def bent(element):
+    params = {key: element.params.get(key, "") for key in ("w", "l", "b", "ps")}
+    if element.model != "rppd" or "" in params.values() or int(params["b"]) % 2 == 0:
+        raise RuntimeError("%s: drawn as one bent rppd with w, l, b and ps given and an odd b, "
+                           "so that both heads lie on one side" % element.name)
+    return params
 
 
 def resistor_array(drawing, elements, exits):
-    rows = resistor_rows(elements)
-    heads = []
-    for index, row in enumerate(rows):
-        y = index * ROW_PITCH
-        drawing.pcell("rppd", {"w": "0.5u", "l": "%gu" % PIECE},
-                      pya.DTrans(pya.DTrans.R90, pya.DVector(PIECE, y)))
-        heads.append(((-0.28, y + 0.25), (PIECE + 0.28, y + 0.25)))
-        if row is not None and row[1] == 0:
-            drawing.placed.append(row[0].name)
-    top = (len(rows) - 1) * ROW_PITCH + 0.5
+    resistors = [elements[name] for name in ORDER]
+    shapes = [bent(element) for element in resistors]
+    if any(dict(s, b="") != dict(shapes[0], b="") for s in shapes) or \
+            len({s["b"] for s in shapes[:5]}) != 1:
+        raise RuntimeError("the divider units are drawn alike, and the bias resistor with "
+                           "their w, l and ps")
+    dummy = dict(shapes[0], b="1")
+    length = resistors[0].um("l")
+    pitch = resistors[0].um("w") + resistors[0].um("ps")
 
-    # pSD and EXTBlock of neighbouring pieces would leave gaps under pSD.b
-    drawing.box("psd", -0.61, -0.18, PIECE + 0.61, top + 0.18)
-    drawing.box("extblock", -0.61, -0.2, PIECE + 0.61, top + 0.2)
+    # each head joins a net; the lower head of a unit takes the net it shares with the one below
+    heads, extent = [], pya.DBox()
+    y, below = 0.0, None
+    for element, params in [(None, dummy)] + list(zip(resistors, shapes)) + [(None, dummy)]:
+        trans = pya.DTrans(pya.DTrans.R90, pya.DVector(length, y))
+        cell = drawing.pcell("rppd", params, trans)
+        extent += trans * cell.dbbox()
+        found = sorted(drawing.cell_boxes(cell, "m1", trans), key=lambda box: box.bottom)
+        if len(found) != 2:
+            raise RuntimeError("rppd with %s: %d heads" % (params, len(found)))
+        if element is None:
+            nets = ["AVSS", "AVSS"]
+        else:
+            nets = list(element.nodes[:2])
+            if below is not None and nets[1] in below.nodes[:2]:
+                nets.reverse()
+            drawing.placed.append(element.name)
+            below = element
+        heads += [(box.center().x, box.center().y, net) for box, net in zip(found, nets)]
+        # the last leg's SalBlock reaches 0.2 um past it beside the next head (Sal.d)
+        y += (int(params["b"]) + 1) * pitch - resistors[0].um("ps") + 0.4
+    top = y - 0.4
 
-    # every head joins a net: the pieces of a resistor snake, each entering on the side where
-    # the one before it left
-    joints = {0: {}, 1: {}}
-    for index, row in enumerate(rows):
-        if row is None:
-            for side in (0, 1):
-                joints[side].setdefault("AVSS", []).append(index)
-            continue
-        element, piece = row
-        last = pieces(element) - 1
-        enter, leave = piece % 2, 1 - piece % 2
-        names = {enter: element.nodes[0] if piece == 0 else "%s_%d" % (element.name, piece - 1),
-                 leave: element.nodes[1] if piece == last else "%s_%d" % (element.name, piece)}
-        for side, net in names.items():
-            joints[side].setdefault(net, []).append(index)
+    # pSD and EXTBlock over the 0.04 um steps between the PCells' own (pSD.b, EXTB.b)
+    for layer in ("psd", "extblock"):
+        drawing.box(layer, extent.left, extent.bottom, extent.right, extent.top)
 
-    # vertical Metal2 tracks beside the array, packed from the inside; nets that leave the
+    # vertical Metal2 tracks right of the heads, packed from the inside; nets that leave the
     # array run down past its bottom
     bottom = -1.2
-    places = {}
-    for side in (0, 1):
-        spans = []
-        for net, indices in joints[side].items():
-            low = -2 if net in exits else min(indices)
-            spans.append((low, max(indices), net))
-        ends = []
-        for low, high, net in sorted(spans):
-            track = next((t for t, end in enumerate(ends) if end < low), len(ends))
-            if track == len(ends):
-                ends.append(high)
-            else:
-                ends[track] = high
-            x = -0.28 - 0.9 - track * TRACK_PITCH if side == 0 else \
-                PIECE + 0.28 + 0.9 + track * TRACK_PITCH
-            ys = [heads[i][side][1] for i in joints[side][net]]
-            for i in joints[side][net]:
-                head = heads[i][side]
-                drawing.box("m1", min(head[0], x) - 0.15, head[1] - 0.15,
-                            max(head[0], x) + 0.15, head[1] + 0.15)
-                drawing.box("v1", x - 0.095, head[1] - 0.095, x + 0.095, head[1] + 0.095)
-            y_low = bottom if net in exits else min(ys) - 0.145
-            drawing.box("m2", x - 0.1, y_low, x + 0.1, max(ys) + 0.145)
-            if net in exits:
-                places.setdefault(net, []).append(x)
+    joints = {}
+    for x, y, net in heads:
+        joints.setdefault(net, []).append((x, y))
+    spans = sorted((bottom if net in exits else min(y for _, y in points),
+                    max(y for _, y in points), net) for net, points in joints.items())
+    places, ends = {}, []
+    for low, high, net in spans:
+        track = next((t for t, end in enumerate(ends) if end + 0.6 < low), len(ends))
+        if track == len(ends):
+            ends.append(high)
+        else:
+            ends[track] = high
+        x = max(head[0] for head in heads) + 0.9 + track * TRACK_PITCH
+        for head_x, head_y in joints[net]:
+            drawing.box("m1", head_x - 0.15, head_y - 0.15, x + 0.15, head_y + 0.15)
+            drawing.box("v1", x - 0.095, head_y - 0.095, x + 0.095, head_y + 0.095)
+        drawing.box("m2", x - 0.1, low if net in exits else low - 0.145, x + 0.1, high + 0.145)
+        if net in exits:
+            places.setdefault(net, []).append(x)
     width = max(x for xs in places.values() for x in xs)
     return places, bottom, top, width
 
@@ -478,8 +462,7 @@ def main():
     drawing = Drawing("esker_vcm")
     inp, nb, vref = elements["xr2"].nodes[1], elements["xrb"].nodes[1], elements["xr1"].nodes[0]
     places, bottom, top, width = resistor_array(drawing, elements, {inp, nb, vref, "AVSS"})
-    left = min(x for xs in places.values() for x in xs) - 0.8
-    amp = amplifier(drawing, elements, bottom - 0.6, left)
+    amp = amplifier(drawing, elements, bottom - 0.6, 0.0)
 
     # divider tap and bias down from the array to their rows
     for net, y in ((inp, amp["inp"]), (nb, amp["nb"])):
