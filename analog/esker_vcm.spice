@@ -2,8 +2,8 @@
 
 * divider
 * five equal units, so the 0.6 ratio holds at every resistor corner
-* Every resistor is drawn as one bent rppd PCell and carries that PCell's l (one leg), b and ps,
-* which the extraction reports; the kit's own LVS length of a bent one simulates too high.
+* Each resistor is drawn as one bent rppd PCell and takes the PCell's own l (one leg), b and ps,
+* as its extraction does. A total length would not match, and the kit's LVS length simulates high.
 xr1 VREF d1 AVSS rppd w=0.5u l=96u b=3 ps=0.36u     ; 200 kohm unit in four legs, 1 uA from VREF for the string
 xr2 d1 inp AVSS rppd w=0.5u l=96u b=3 ps=0.36u      ; unit
 xr3 inp d3 AVSS rppd w=0.5u l=96u b=3 ps=0.36u      ; unit

@@ -229,10 +229,10 @@ def rail(drawing, x1, x2, y, tap=None):
             drawing.box("cont", c - 0.08, y - 0.08, c + 0.08, y + 0.08)
 
 
-# resistor array: one bent rppd a resistor, the bias resistor above the divider, dummies at the ends
+# resistor array: one bent rppd each, the bias resistor above the divider, dummies at the ends
 
-# Units from the bottom. The three below the tap take the middle places and the two above it the
-# ends, so a linear gradient across the array leaves the 0.6 ratio unchanged.
+# Resistors from the bottom. The three divider units below the tap take the middle places and the
+# two above it the ends, so a linear gradient across the array leaves the 0.6 ratio unchanged.
 ORDER = ("xr2", "xr3", "xr4", "xr5", "xr1", "xrb")
 
 
@@ -286,10 +286,10 @@ def resistor_array(drawing, elements, exits):
     # array run down past its bottom
     bottom = -1.2
     joints = {}
-    for x, y, net in heads:
-        joints.setdefault(net, []).append((x, y))
-    spans = sorted((bottom if net in exits else min(y for _, y in points),
-                    max(y for _, y in points), net) for net, points in joints.items())
+    for head_x, head_y, net in heads:
+        joints.setdefault(net, []).append((head_x, head_y))
+    spans = sorted((bottom if net in exits else min(p[1] for p in points),
+                    max(p[1] for p in points), net) for net, points in joints.items())
     places, ends = {}, []
     for low, high, net in spans:
         track = next((t for t, end in enumerate(ends) if end + 0.6 < low), len(ends))
@@ -462,6 +462,7 @@ def main():
     drawing = Drawing("esker_vcm")
     inp, nb, vref = elements["xr2"].nodes[1], elements["xrb"].nodes[1], elements["xr1"].nodes[0]
     places, bottom, top, width = resistor_array(drawing, elements, {inp, nb, vref, "AVSS"})
+    # rails from the far end of the array
     amp = amplifier(drawing, elements, bottom - 0.6, 0.0)
 
     # divider tap and bias down from the array to their rows
