@@ -259,7 +259,7 @@ def resistor_array(drawing, elements, exits):
     heads, extent = [], pya.DBox()
     y, below = 0.0, None
     for element, params in [(None, dummy)] + list(zip(resistors, shapes)) + [(None, dummy)]:
-        trans = pya.DTrans(pya.DTrans.R90, pya.DVector(length, y))
+        trans = pya.DTrans(pya.DTrans.M45, pya.DVector(0, y))
         cell = drawing.pcell("rppd", params, trans)
         extent += trans * cell.dbbox()
         found = sorted(drawing.cell_boxes(cell, "m1", trans), key=lambda box: box.bottom)
@@ -282,7 +282,7 @@ def resistor_array(drawing, elements, exits):
     for layer in ("psd", "extblock"):
         drawing.box(layer, extent.left, extent.bottom, extent.right, extent.top)
 
-    # vertical Metal2 tracks right of the heads, packed from the inside; nets that leave the
+    # vertical Metal2 tracks left of the heads, packed from the inside; nets that leave the
     # array run down past its bottom
     bottom = -1.2
     joints = {}
@@ -297,15 +297,14 @@ def resistor_array(drawing, elements, exits):
             ends.append(high)
         else:
             ends[track] = high
-        x = max(head[0] for head in heads) + 0.9 + track * TRACK_PITCH
+        x = min(head[0] for head in heads) - 0.9 - track * TRACK_PITCH
         for head_x, head_y in joints[net]:
-            drawing.box("m1", head_x - 0.15, head_y - 0.15, x + 0.15, head_y + 0.15)
+            drawing.box("m1", x - 0.15, head_y - 0.15, head_x + 0.15, head_y + 0.15)
             drawing.box("v1", x - 0.095, head_y - 0.095, x + 0.095, head_y + 0.095)
         drawing.box("m2", x - 0.1, low if net in exits else low - 0.145, x + 0.1, high + 0.145)
         if net in exits:
             places.setdefault(net, []).append(x)
-    width = max(x for xs in places.values() for x in xs)
-    return places, bottom, top, width
+    return places, bottom, top
 
 
 # amplifier below the array: pmos row, input pair, tail mirror, each with its own tracks
@@ -461,9 +460,9 @@ def main():
     elements = read_netlist(os.getcwd())
     drawing = Drawing("esker_vcm")
     inp, nb, vref = elements["xr2"].nodes[1], elements["xrb"].nodes[1], elements["xr1"].nodes[0]
-    places, bottom, top, width = resistor_array(drawing, elements, {inp, nb, vref, "AVSS"})
-    # rails from the far end of the array
-    amp = amplifier(drawing, elements, bottom - 0.6, 0.0)
+    places, bottom, top = resistor_array(drawing, elements, {inp, nb, vref, "AVSS"})
+    left = min(x for xs in places.values() for x in xs) - 0.8
+    amp = amplifier(drawing, elements, bottom - 0.6, left)
 
     # divider tap and bias down from the array to their rows
     for net, y in ((inp, amp["inp"]), (nb, amp["nb"])):
@@ -476,12 +475,9 @@ def main():
     # decoupling above the array, ground through a stack at each corner
     base = top + 4.0
     island, (left, right) = decoupling(drawing, elements, 0.0, base)
-    # two straps narrower than Metal5's slit width, and the AVSS rail out under the array's
-    # right-hand tracks
+    # two straps narrower than Metal5's slit width
     for low, high in ((left - 0.6, left + 19.0), (right - 19.0, right + 0.6)):
         drawing.box("m5", low, amp["avss_top"] - 0.3, high, base)
-    drawing.box("m2", amp["right"] - 0.5, amp["avss_top"] - 0.3, max(right, width) + 0.6,
-                amp["avss_top"] + 0.3)
     for x in (left + 1.0, right - 1.0):
         stack(drawing, x, amp["avss_top"], 2, 5)
 
