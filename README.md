@@ -47,7 +47,7 @@ The drawn blocks' own configurations in the same run:
 | --- | --- | --- | --- | --- |
 | esker_comp | DRC 0 errors, LVS match, layout fault caught | core_trim_range (at least 25 mV) | 26.31 mV | 2842 um2 |
 | esker_tgsw | DRC 0 errors, LVS match, layout fault caught | droop (at most 1.5 LSB, four corners and ff, 1.08 V, 110 C) | 0.904 LSB at ff, 1.08 V, 110 C | 221 um2 |
-| esker_vcm | DRC 0 errors, LVS match, layout fault caught | vcm_stability (at least 60 deg), vcm_startup (at most 1000 ns) | 83.96 deg at ff_cold, 688 ns at ss_cold | 14963 um2 |
+| esker_vcm | DRC 0 errors, LVS match, layout fault caught | vcm_stability (at least 60 deg), vcm_startup (at most 1000 ns) | 83.96 deg at ff_cold, 688 ns at ss_cold | 13932 um2, from its own sign-off run of commit 65d7653 |
 
 <!-- results: written by doc/results.tcl, do not edit by hand -->
 

@@ -313,7 +313,7 @@ is not included, because it is not simulated.
 | --- | --- | --- |
 | comparator core (esker_comp) | 2842 um2 (70.80 x 40.14 um) | drawn, bounding box |
 | top-plate switch (esker_tgsw), two in the macro | 221 um2 each | drawn, bounding box |
-| VCM buffer with its 6 pF of decoupling (esker_vcm) | 14963 um2 (108.26 x 138.21 um) | drawn, bounding box |
+| VCM buffer with its 6 pF of decoupling (esker_vcm) | 13932 um2 (101.14 x 137.75 um) | drawn, bounding box, from the buffer's own sign-off run of commit 65d7653 |
 | two DAC arrays with wiring | about 0.012 mm2 | estimate of the architecture |
 | controller | 0.0267 mm2 | routed block of the `flow` bench: 7479 um2 of standard cells without fill, placed at 40 % utilization |
 | macro | at most 0.05 mm2 | estimate of the architecture |
@@ -341,10 +341,13 @@ listed in `signoff/pending`.
 
 ![Layout of the VCM buffer](esker_vcm_layout.png)
 
-The VCM buffer's divider pieces are interdigitated in mirrored groups between end dummies, the
-bias resistor above them, the follower's input pair in ABBA order with a dummy at each end, and the
-four decoupling capacitors above the array. VCM is within -5.1 to +6.2 mV of 0.6 VREF at every
-corner with the start-up leg on or off (extracted buffer, `vcmstart` bench of the same run).
+Each resistor of the VCM buffer is one bent rppd PCell. The five divider units lie side by side
+between end dummies, with the three below the tap in the middle, and the bias resistor lies above
+them. The follower's input pair is in ABBA order with a dummy at each end, and the four decoupling
+capacitors sit above the array. VCM is within -5.1 to +6.2 mV of 0.6 VREF at every corner with
+the start-up leg on or off (extracted buffer with its earlier resistor pieces, `vcmstart` bench
+of the same run), and within -5.10 to +6.25 mV in the buffer's own sign-off run of commit
+65d7653.
 
 ## Offset drift after power-up
 

@@ -365,6 +365,55 @@ one (from that of commit 67c65ca). In those CI runs, where eight runs share the 
 sample took 112 and 111 s and the whole runs 3059 and 3265 s, so the shorter deck did not
 shorten CI. The larger area was kept.
 
+### Buffer resistors as bent PCells
+The 96 um pieces still left 41 rppd devices in the extracted buffer (20 in the divider, 18 in the
+bias resistor and three dummies). Every one is an r3_cmc device with its own thermal node, which
+ngspice evaluates at every iteration of every converter bench. Each divider unit is now one rppd
+PCell of four 96 um legs (b = 3) and the bias resistor one of 18 legs (b = 17), all with
+ps = 0.36 um, and a dummy of two legs sits at each end of the array. The extracted buffer holds
+eight rppd. An odd b puts both heads of a resistor on the side of its tracks, which stay left of
+the array as before. From the bottom the units are placed in the order xr2, xr3, xr4, xr5, xr1, so
+the three units below the tap take the middle places and a linear gradient across the array leaves
+the 0.6 ratio unchanged. Each unit keeps its area. The schematic gives each resistor the PCell's
+own l of one leg with its b and ps, as the extraction reports them, and the bends add 0.7 % to a
+unit and 0.9 % to the bias resistor in the kit's model.
+
+The figures below come from `signoff run signoff/esker_vcm.toml` on this machine, of commit 9fc799e
+(96 um pieces) and of commit 65d7653 (bent PCells), both on the extracted buffer. Each cell gives
+the old figure and then the new one. Both runs passed DRC and LVS and caught the planted fault.
+
+| Corner | settle_ns | fast_shift_mv | vcm_error_mv | vcm_error_fast_mv | pm_deg, lowest of four | AVDD current (uA) | VREF current (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 538 / 520 | 0.191 / 0.189 | 1.43 / 1.46 | 1.62 / 1.64 | 86.07 / 85.78 | 4.32 / 4.30 | 1.849 / 1.839 |
+| ss_hot | 668 / 649 | 1.124 / 1.111 | -5.15 / -5.10 | -4.03 / -3.99 | 90.35 / 89.84 | 4.01 / 3.99 | 1.669 / 1.660 |
+| ss_cold | 688 / 670 | 0.175 / 0.176 | -4.11 / -4.09 | -3.93 / -3.91 | 87.01 / 86.78 | 3.44 / 3.42 | 1.636 / 1.627 |
+| ff_cold | 428 / 412 | 0.098 / 0.098 | 6.13 / 6.15 | 6.23 / 6.25 | 83.96 / 83.59 | 5.05 / 5.02 | 2.085 / 2.075 |
+
+The buffer's bounding box went from 14963 um2 (108.26 x 138.21 um) to 13932 um2 (101.14 x
+137.75 um). The trim deck at ff_cold without mismatch (`signoff sim signoff/esker.toml trim
+--corner ff_cold --samples 0`) was run with the old and the new buffer side by side, each ngspice
+run on one thread, three times, while other simulations shared the machine. The times are the
+"Total analysis time" that ngspice prints.
+
+| Buffer | rppd in the extracted buffer | Iterations | Time points | Analysis time (s) |
+| --- | --- | --- | --- | --- |
+| 96 um pieces (commit 9fc799e) | 41 | 37645 | 12241 | 85.9, 89.5, 84.1 |
+| bent PCells (commit 65d7653) | 8 | 37496 | 12233 | 76.4, 76.1, 69.3 |
+
+An earlier cut with the heads and tracks right of the array (commit 1d43184) ran the divider tap's
+gate track under the VCM riser, and its extraction gave 0.74 fF from VCM to the tap and 24.5 fF on
+the tap, against 0.30 and 12.6 fF with the pieces. With the tracks on the left it is 0.30 and
+10.1 fF.
+
+### SalBlock of the last leg beside the next PCell
+With the PCells 0.36 um apart, like their legs, DRC found six Sal.d errors. Below ps of 0.4 um the
+kit's PCell moves its heads out of the bends and lengthens the last leg (by 0.02 um for four legs),
+and that leg's SalBlock reaches 0.2 um past it, 0.16 um from the next PCell's head. The PCells are
+now 0.4 um apart. The 0.04 um steps that this leaves between their own pSD and EXTBlock failed
+pSD.b and EXTB.b, so one pSD and one EXTBlock now cover the whole array. A ps of 0.4 um was no way
+out, because for ps between 0.36 and 0.67 um and more than two legs the kit's PCell stops in its
+notch fill with a Python error and leaves a partly drawn cell.
+
 ### Ramp inputs on the transitions
 With the three drawn blocks the ramp at tt and at ff_cold reads 447 for the input meant for 448
 (ramp_inl 1 LSB, limit 2). With only the switch or only the buffer extracted it reads 448. The
