@@ -166,7 +166,7 @@ if {[catch {
 
     # differential test voltage in series with vcm, zero while the frame runs
     # The first ramp spans +-6 mV for a loaded code that is a step and a drift off, the last one
-    # the fine +-4 mV of the trim bench.
+    # +-4 mV.
     foreach {name plus sign} {vdiffp swp_a -1 vdiffn swn_a 1} {
         set low [expr {$sign * $loaded_span}]m
         set high [expr {-$sign * $loaded_span}]m

@@ -29,14 +29,52 @@ rclkc clk_gate clk 50
 * the latch enable is tied high, because the stopped controller would hold it low
 vhigh high 0 {dvdd}
 
-* reset released 1 us after the supplies, asserted again to clear the trim for the second ramp
-vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd} 5050n {dvdd} 5050.1n 0)
+* reset released 1 us after the supplies, asserted again to clear the trim for the second staircase
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd} 4135n {dvdd} 4135.1n 0)
 rrst rst_src rst_n 50
 
-* differential test voltage in series with vcm: zero during calibration, then a fine ramp of
-* +-4 mV with the trim applied, then a coarse ramp of +-30 mV with the trim cleared
-vdiffp swp_a vcm pwl(0 0 2900n 0 2900.1n -2m 5025n 2m 5050n 2m 5050.1n -15m 5100n -15m 6975n 15m)
-vdiffn swn_a vcm pwl(0 0 2900n 0 2900.1n 2m 5025n -2m 5050n -2m 5050.1n 15m 5100n 15m 6975n -15m)
+* differential test voltage in series with vcm, half of it on each side, one level a decision:
+* zero in the search, steps of 0.25 mV within +-2 mV with the trim applied, then steps of 2 mV
+* within +-12 mV with the trim cleared, with one coarse level beyond each end
+* Each level starts on a falling clock edge, 29 ns before its decision. The levels include
+* +-1.5 mV, so a residual beyond the 1.5 mV limit never reads inside it.
+vtest swp_a vcm pwl(0 0 2900n 0 2900.1n -2m
++ 3000n -2m 3000.1n -1m
++ 3062.5n -1m 3062.6n -0.875m
++ 3125n -0.875m 3125.1n -0.75m
++ 3187.5n -0.75m 3187.6n -0.625m
++ 3250n -0.625m 3250.1n -0.5m
++ 3312.5n -0.5m 3312.6n -0.375m
++ 3375n -0.375m 3375.1n -0.25m
++ 3437.5n -0.25m 3437.6n -0.125m
++ 3500n -0.125m 3500.1n 0m
++ 3562.5n 0m 3562.6n 0.125m
++ 3625n 0.125m 3625.1n 0.25m
++ 3687.5n 0.25m 3687.6n 0.375m
++ 3750n 0.375m 3750.1n 0.5m
++ 3812.5n 0.5m 3812.6n 0.625m
++ 3875n 0.625m 3875.1n 0.75m
++ 3937.5n 0.75m 3937.6n 0.875m
++ 4000n 0.875m 4000.1n 1m
++ 4062.5n 1m 4062.6n 2m
++ 4135n 2m 4135.1n -15m
++ 4250n -15m 4250.1n -9m
++ 4312.5n -9m 4312.6n -6m
++ 4375n -6m 4375.1n -5m
++ 4437.5n -5m 4437.6n -4m
++ 4500n -4m 4500.1n -3m
++ 4562.5n -3m 4562.6n -2m
++ 4625n -2m 4625.1n -1m
++ 4687.5n -1m 4687.6n 0m
++ 4750n 0m 4750.1n 1m
++ 4812.5n 1m 4812.6n 2m
++ 4875n 2m 4875.1n 3m
++ 4937.5n 3m 4937.6n 4m
++ 5000n 4m 5000.1n 5m
++ 5062.5n 5m 5062.6n 6m
++ 5125n 6m 5125.1n 9m
++ 5187.5n 9m 5187.6n 15m)
+ediffn swn_a vcm swp_a vcm -1
 
 xvcm vref vcm fast avdd 0 esker_vcm
 
@@ -58,7 +96,7 @@ xcomp topp topn clk_latch high
 
 .control
 save topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
-tran 0.5n 7u 0 $&tstepmax
+tran 0.5n 5.26u 0 $&tstepmax
 linearize topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
 let step = 0.5n
 let level = dvdd / 2
@@ -66,24 +104,25 @@ let diff = 1000 * (topp - topn)
 
 * trim code as the controller left it
 let done = cal_done[floor(3000n / step)] gt level
-let index = floor(4500n / step)
+let index = floor(4100n / step)
 let code = 16*(trim4[index] gt level) + 8*(trim3[index] gt level) + 4*(trim2[index] gt level)
 let code = code + 2*(trim1[index] gt level) + (trim0[index] gt level)
 echo "trim code $&code cal_done $&done" > trim_code.txt
 
-* decisions: input 2 ns before the rising edge, output 40 ns later; edges less than 100 ns
-* after a jump of the test voltage are left out while the top plates settle
+* decisions: input 2 ns before the rising edge, output 40 ns later
+* The first decision of each staircase comes 68 and 84 ns after its jump, and edge 66 falls in
+* the reset.
 shell rm -f trim_after.txt trim_before.txt
-let edge = 48
-while edge < 111
+let edge = 47
+while edge < 84
   let at = floor((tclk/2 + edge * tclk - 2n) / step)
   let late = floor((tclk/2 + edge * tclk + 40n) / step)
   let input = diff[at]
   let decision = cmp[late] gt level
-  if edge < 80
+  if edge < 66
     echo "$&input $&decision" >> trim_after.txt
   end
-  if edge > 81
+  if edge > 66
     echo "$&input $&decision" >> trim_before.txt
   end
   let edge = edge + 1
