@@ -257,6 +257,54 @@ test offset-4.4 {missing record fails} -setup {
     removeDirectory trim_missing
 } -returnCodes error -match glob -result {*trim_after.txt*}
 
+# levels of the trim bench, differential mV
+set after_levels {-4 -2 -1.75 -1.5 -1.25 -1 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1 1.25 1.5 1.75 2 4}
+set before_levels {-30 -18 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 18 30}
+
+proc staircase_folder {name after before} {
+    global after_levels before_levels
+    set folder [makeDirectory $name]
+    makeFile "trim code 18 cal_done 1" trim_code.txt $folder
+    foreach file {trim_after.txt trim_before.txt} levels [list $after_levels $before_levels] \
+        trip [list $after $before] {
+        set lines [lmap level $levels {list $level [expr {$level > $trip ? 1 : 0}]}]
+        makeFile [join $lines \n] $file $folder
+    }
+    return $folder
+}
+
+test offset-5.1 {residual just beyond the limit reads beyond it} -setup {
+    set folder [staircase_folder trim_over 1.501 -5.0]
+} -body {
+    lrange [esker::offset::trim_run $folder] 1 2
+} -cleanup {
+    removeDirectory trim_over
+} -result {1.625 -5.0}
+
+test offset-5.2 {residual just inside the limit reads inside it} -setup {
+    set folder [staircase_folder trim_inside -1.499 7.0]
+} -body {
+    lrange [esker::offset::trim_run $folder] 1 2
+} -cleanup {
+    removeDirectory trim_inside
+} -result {-1.375 7.0}
+
+test offset-5.3 {coarse levels beyond the fine ones} -setup {
+    set folder [staircase_folder trim_coarse -2.6 13.0]
+} -body {
+    lrange [esker::offset::trim_run $folder] 1 2
+} -cleanup {
+    removeDirectory trim_coarse
+} -result {-3.0 15.0}
+
+test offset-5.4 {residual beyond the last level fails} -setup {
+    set folder [staircase_folder trim_beyond 4.5 1.0]
+} -body {
+    esker::offset::trim_run $folder
+} -cleanup {
+    removeDirectory trim_beyond
+} -returnCodes error -match glob -result {*never changes*}
+
 # effective number of bits
 
 test enob-1.1 {ideal 10-bit quantiser at full scale} -body {
