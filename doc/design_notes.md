@@ -244,6 +244,71 @@ sine_transistors (9.865 against 9.88 bits), enob_model at ff_cold (9.851 against
 avdd_current (65.8108 against 65.8105 uA) and input_hold (at most 0.00006 LSB apart); every
 offset, trim and ramp figure is the same.
 
+### Trim read-out as the largest CPU item
+The `trim` bench runs 80 times in CI. Its power-up and search take the first 2.9 us of the
+transient and are left as they were. The read-out took the other 4.1 us with 61 decisions: a ramp
+of +-4 mV after trim at 0.235 mV a decision, and after the reset that clears the trim a ramp of
++-30 mV at 2 mV a decision, each read only from 100 ns after its jump.
+
+The test voltage is now a staircase of one level a decision, with each level starting on a
+falling clock edge, 29 ns before its decision. The top plates settle through about 2 kOhm onto
+about 2.25 pF, a time constant near 4.5 ns, so a step of 0.25 mV is within 1 uV by then. After
+trim the levels run from -2 to +2 mV in steps of 0.25 mV, with one more at each of -4 and +4 mV
+(19 decisions). After the reset they run from -12 to +12 mV in steps of 2 mV, with two more at
+each end (18 and 30 mV, 17 decisions). The first decision of each staircase comes 68 and 84 ns
+after its jump, and the transient ends at 5.26 us instead of 7 us.
+
+A figure is the midpoint of the two levels around the change, so after trim it lies within
+0.125 mV of the trip point, as close as the old ramp's 0.118 mV. The levels include -1.5 and
++1.5 mV, so the limit of offset_after_trim falls on a level, and a residual beyond it reads
+1.625 mV or more, never inside the limit. A residual between 2 and 4 mV reads 3 mV, and one beyond
+4 mV makes the run fail. Before trim a figure lies within 1 mV of the trip point up to 12 mV, as
+before, and within 3 or 6 mV beyond.
+
+Both staircases read earlier in the settling of VCM. When the start-up leg turns off after
+cal_done, VCM settles from about 4 mV above its final value over about 700 ns, and when the
+reset turns the leg on again, VCM dips by 19 mV and settles within about 500 ns (the deck of tt
+sample 1 rerun with VCM saved, once with each read-out). That is common mode, and the table
+below shows no effect of it beyond the resolution.
+
+The 20 mismatch samples at tt, extracted core, switches and buffer, with the old read-out on
+commit 9fc799e and with the new one of commit f80fd9e:
+
+    signoff sim -j 3 signoff/esker.toml trim --corner tt --out build/trim_old
+    signoff sim -j 3 signoff/esker.toml trim --corner tt --out build/trim_new
+
+| Sample | TRIM old | TRIM new | After old (mV) | After new (mV) | Change (mV) | Before old (mV) | Before new (mV) | Change (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | 17 | 17 | +0.128 | +0.125 | -0.003 | -1.31 | -3.00 | -1.69 |
+| 2 | 18 | 18 | -0.578 | -0.375 | +0.203 | -3.31 | -5.00 | -1.69 |
+| 3 | 1 | 1 | -0.343 | -0.375 | -0.032 | +2.69 | +1.00 | -1.69 |
+| 4 | 19 | 19 | +1.069 | +0.875 | -0.194 | -5.31 | -5.00 | +0.31 |
+| 5 | 20 | 20 | -0.343 | -0.375 | -0.032 | -9.31 | -9.00 | +0.31 |
+| 6 | 4 | 4 | -1.049 | -0.875 | +0.174 | +8.69 | +9.00 | +0.31 |
+| 7 | 3 | 3 | +0.128 | +0.125 | -0.003 | +6.69 | +7.00 | +0.31 |
+| 8 | 2 | 2 | +0.363 | +0.375 | +0.012 | +4.69 | +3.00 | -1.69 |
+| 9 | 2 | 2 | +0.834 | +0.875 | +0.041 | +4.69 | +5.00 | +0.31 |
+| 10 | 18 | 18 | -0.108 | -0.125 | -0.017 | -5.31 | -5.00 | +0.31 |
+| 11 | 2 | 2 | -0.343 | -0.375 | -0.032 | +4.69 | +3.00 | -1.69 |
+| 12 | 17 | 17 | +0.128 | +0.125 | -0.003 | -1.31 | -1.00 | +0.31 |
+| 13 | 19 | 19 | -0.578 | -0.625 | -0.047 | -7.31 | -7.00 | +0.31 |
+| 14 | 1 | 1 | +0.128 | +0.125 | -0.003 | +2.69 | +3.00 | +0.31 |
+| 15 | 17 | 17 | -0.578 | -0.625 | -0.047 | -3.31 | -3.00 | +0.31 |
+| 16 | 2 | 2 | +0.128 | +0.125 | -0.003 | +4.69 | +3.00 | -1.69 |
+| 17 | 16 | 16 | -0.578 | -0.375 | +0.203 | -1.31 | -1.00 | +0.31 |
+| 18 | 18 | 18 | +1.069 | +1.125 | +0.056 | -3.31 | -3.00 | +0.31 |
+| 19 | 18 | 18 | -0.108 | -0.125 | -0.017 | -3.31 | -3.00 | +0.31 |
+| 20 | 1 | 1 | +0.598 | +0.375 | -0.223 | +2.69 | +3.00 | +0.31 |
+
+Every sample ends at the same code. In every sample the two levels around the change of the new
+staircase overlap the two inputs around the change of the old ramp, after trim and before it, so
+the two runs agree within their resolutions: the figures after trim differ by at most 0.223 mV
+against 0.243 mV for the two half steps together, and those before trim by at most 1.69 mV
+against 2 mV. The worst residual reads 1.125 mV (sample 18) against 1.069 mV (sample 4). A run
+took 29822 Newton iterations and 9467 time points on average instead of 39049 and 12435, and
+77.5 s of analysis time instead of 90.2 s. The 20 runs took 1452 CPU seconds instead of 1821
+(user and system time of the command, with other simulations sharing the machine).
+
 ## Background trim
 
 ### Fault patches that no longer applied
