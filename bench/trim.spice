@@ -26,8 +26,16 @@ rclk clk_src clk_latch 50
 vgate clk_src clk_gate pwl(0 0 2878n 0 2880n {dvdd})
 rclkc clk_gate clk 50
 
-* the latch enable is tied high, because the stopped controller would hold it low
-vhigh high 0 {dvdd}
+* latch enable: the controller's own through the search, so the latch decides only where the
+* search uses a decision, as in the converter; high once the controller's clock has stopped,
+* because the stopped controller would hold it low
+vread read_src 0 pwl(0 0 2878n 0 2878.1n {dvdd})
+aenin [cmp_en read_src] [d_en_search d_en_read] en_in
+.model en_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
+aenor [d_en_search d_en_read] d_en en_or
+.model en_or d_or rise_delay=10p fall_delay=10p
+aenout [d_en] [en] en_out
+.model en_out dac_bridge out_low=0 out_high={dvdd} t_rise=100p t_fall=100p
 
 * reset released 1 us after the supplies, asserted again to clear the trim for the second staircase
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd} 4135n {dvdd} 4135.1n 0)
@@ -89,7 +97,7 @@ xswn swn_a topn smpt avdd 0 esker_tgsw
 xctp topp 0 cap_cmim w=38.5u l=38.5u
 xctn topn 0 cap_cmim w=38.5u l=38.5u
 
-xcomp topp topn clk_latch high
+xcomp topp topn clk_latch en
 + tp15 tp14 tp13 tp12 tp11 tp10 tp9 tp8 tp7 tp6 tp5 tp4 tp3 tp2 tp1 tp0
 + tn15 tn14 tn13 tn12 tn11 tn10 tn9 tn8 tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0
 + cmp vref avdd 0 esker_comp

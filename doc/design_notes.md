@@ -309,6 +309,25 @@ took 29822 Newton iterations and 9467 time points on average instead of 39049 an
 77.5 s of analysis time instead of 90.2 s. The 20 runs took 1452 CPU seconds instead of 1821
 (user and system time of the command, with other simulations sharing the machine).
 
+### Latch enable of the trim bench
+The `trim` bench tied the comparator's EN high, so that the latch kept deciding once the
+controller's clock had stopped for the read-out. The latch then also decided on the 17 edges of
+power-up before reset release, on the eight settle cycles and on the four cycles that set a
+magnitude bit, all with its inputs on one node, where it resolves only by numerical asymmetry.
+The converter drives EN from the controller, which raises it only for the 15 decisions that the
+search uses. EN of the trim bench is now the controller's own through the search and high from
+the stop of the controller's clock (an OR of the two in the bench's logic).
+
+The 20 mismatch samples at tt (extracted core, switches and buffer) end at the same codes with the
+same offsets after and before trim, to the last digit, as with EN tied high, and a run takes
+24035 Newton iterations and 7976 time points on average instead of 29741 and 9434, and 53.4 s of
+CPU instead of 63.6 s (`signoff sim -j 4 signoff/esker.toml trim --corner tt`, against the same
+command on commit a5ea1db). The sample without mismatch ends at code 16 with 0.875 mV at tt,
+where it ended at code 17 with 1.375 mV with EN tied high: the decisions on equal inputs before
+the search had moved one of its votes. The converter benches, whose latch is enabled as here,
+find code 16 for it as well (the transitions at tt lie 0.375 to 0.5 LSB above their ideal
+positions, about 0.86 mV at the input).
+
 ## Background trim
 
 ### Fault patches that no longer applied
