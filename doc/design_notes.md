@@ -324,9 +324,7 @@ same offsets after and before trim, to the last digit, as with EN tied high, and
 CPU instead of 63.6 s (`signoff sim -j 4 signoff/esker.toml trim --corner tt`, against the same
 command on commit a5ea1db). The sample without mismatch ends at code 16 with 0.875 mV at tt,
 where it ended at code 17 with 1.375 mV with EN tied high: the decisions on equal inputs before
-the search had moved one of its votes. The converter benches, whose latch is enabled as here,
-find code 16 for it as well (the transitions at tt lie 0.375 to 0.5 LSB above their ideal
-positions, about 0.86 mV at the input).
+the search had moved one of its votes.
 
 ## Background trim
 
