@@ -15,9 +15,9 @@ vavdd avdd 0 pwl(0 0 100n {vdd}
 + 5458.75n {vdd} 5459.75n {vdd+dstep} 5863.75n {vdd+dstep} 5864.75n {vdd}
 + 6771.25n {vdd} 6772.25n {vdd+dstep} 6863.75n {vdd+dstep} 6864.75n {vdd})
 
-* quarter scale plus half an lsb
-vinp ainp_src 0 {0.5 + (0.5 + 1/1024)/2}
-vinn ainn_src 0 {0.5 - (0.5 + 1/1024)/2}
+* quarter scale plus 15/16 lsb, about half an lsb from the measured transitions, as in the ramp
+vinp ainp_src 0 {0.5 + (0.5 + 1.875/1024)/2}
+vinn ainn_src 0 {0.5 - (0.5 + 1.875/1024)/2}
 rinp ainp_src ainp 25
 rinn ainn_src ainn 25
 

@@ -3,21 +3,24 @@
 * linearized with the rest.
 vavdd avdd 0 pwl(0 0 100n {vdd})
 
+* Conversion k converts -0.875 + 0.25 k of VREF plus 15/16 LSB, which lies about half an LSB
+* from the measured transitions at every corner (their offset from the ideal ones is the trim's
+* residual, 0.3 to 0.5 LSB), so that a shift under that shows in no code.
 * Each ramp point is held until 5 ns after the sampling edge (f4), the stated input hold time,
 * and the input then jumps to the opposite full scale for the rest of the conversion, so a
 * held sample that leaks away shows up as a code error.
-vinp ainp_src 0 pwl(0 0.062988 3161.25n 0.062988 3161.35n 1.000000 3906.25n 1.000000 3906.35n 0.187988
-+ 4161.25n 0.187988 4161.35n 1.000000 4906.25n 1.000000 4906.35n 0.312988 5161.25n 0.312988 5161.35n 1.000000
-+ 5906.25n 1.000000 5906.35n 0.437988 6161.25n 0.437988 6161.35n 1.000000 6906.25n 1.000000 6906.35n 0.562988
-+ 7161.25n 0.562988 7161.35n 0.000000 7906.25n 0.000000 7906.35n 0.687988 8161.25n 0.687988 8161.35n 0.000000
-+ 8906.25n 0.000000 8906.35n 0.812988 9161.25n 0.812988 9161.35n 0.000000 9906.25n 0.000000 9906.35n 0.937988
-+ 10161.25n 0.937988 10161.35n 0.000000)
-vinn ainn_src 0 pwl(0 0.937012 3161.25n 0.937012 3161.35n 0.000000 3906.25n 0.000000 3906.35n 0.812012
-+ 4161.25n 0.812012 4161.35n 0.000000 4906.25n 0.000000 4906.35n 0.687012 5161.25n 0.687012 5161.35n 0.000000
-+ 5906.25n 0.000000 5906.35n 0.562012 6161.25n 0.562012 6161.35n 0.000000 6906.25n 0.000000 6906.35n 0.437012
-+ 7161.25n 0.437012 7161.35n 1.000000 7906.25n 1.000000 7906.35n 0.312012 8161.25n 0.312012 8161.35n 1.000000
-+ 8906.25n 1.000000 8906.35n 0.187012 9161.25n 0.187012 9161.35n 1.000000 9906.25n 1.000000 9906.35n 0.062012
-+ 10161.25n 0.062012 10161.35n 1.000000)
+vinp ainp_src 0 pwl(0 0.063416 3161.25n 0.063416 3161.35n 1.000000 3906.25n 1.000000 3906.35n 0.188416
++ 4161.25n 0.188416 4161.35n 1.000000 4906.25n 1.000000 4906.35n 0.313416 5161.25n 0.313416 5161.35n 1.000000
++ 5906.25n 1.000000 5906.35n 0.438416 6161.25n 0.438416 6161.35n 1.000000 6906.25n 1.000000 6906.35n 0.563416
++ 7161.25n 0.563416 7161.35n 0.000000 7906.25n 0.000000 7906.35n 0.688416 8161.25n 0.688416 8161.35n 0.000000
++ 8906.25n 0.000000 8906.35n 0.813416 9161.25n 0.813416 9161.35n 0.000000 9906.25n 0.000000 9906.35n 0.938416
++ 10161.25n 0.938416 10161.35n 0.000000)
+vinn ainn_src 0 pwl(0 0.936584 3161.25n 0.936584 3161.35n 0.000000 3906.25n 0.000000 3906.35n 0.811584
++ 4161.25n 0.811584 4161.35n 0.000000 4906.25n 0.000000 4906.35n 0.686584 5161.25n 0.686584 5161.35n 0.000000
++ 5906.25n 0.000000 5906.35n 0.561584 6161.25n 0.561584 6161.35n 0.000000 6906.25n 0.000000 6906.35n 0.436584
++ 7161.25n 0.436584 7161.35n 1.000000 7906.25n 1.000000 7906.35n 0.311584 8161.25n 0.311584 8161.35n 1.000000
++ 8906.25n 1.000000 8906.35n 0.186584 9161.25n 0.186584 9161.35n 1.000000 9906.25n 1.000000 9906.35n 0.061584
++ 10161.25n 0.061584 10161.35n 1.000000)
 rinp ainp_src ainp 25
 rinn ainn_src ainn 25
 

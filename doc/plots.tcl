@@ -107,10 +107,8 @@ proc ramp_codes {file} {
     foreach corner $corners {
         set codes [esker::codes::load [require_file [file join $run spec ramp $corner transistors codes.txt]] 8]
         set lines {}
-        set conversion 0
-        foreach code $codes {
-            lappend lines "[expr {-0.875 + 0.25 * $conversion + 1.0 / 1024}] $code"
-            incr conversion
+        foreach pair [esker::codes::ramp_pairs $codes] {
+            lappend lines [join $pair " "]
         }
         append script [datablock ramp_$corner $lines]
         lappend curves "\$ramp_$corner using 1:2 with points [dict get $styles $corner] title '$corner'"

@@ -126,10 +126,30 @@ test codes-inputs-5 {an odd list of values fails} -body {
 
 # ramp points of the ramp bench
 
-test ramp-1 {code centres from -7/8 to +7/8 of VREF} -match near -body {
+test ramp-1 {15/16 LSB above the ideal transitions from -7/8 to +7/8 of VREF} -match near -body {
     set pairs [esker::codes::ramp_pairs {64 192 320 448 576 704 832 960}]
     concat [lindex $pairs 0] [lindex $pairs 3] [lindex $pairs end]
-} -result {-0.8740234375 64 -0.1240234375 448 0.8759765625 960}
+} -result {-0.8731689453125 64 -0.1231689453125 448 0.8768310546875 960}
+
+test ramp-1.1 {the ramp deck holds those inputs at each sampling edge, within 2 uV} -body {
+    set channel [open [file join $root bench ramp_common.spice]]
+    set rows [esker::codes::ramp_inputs [read $channel]]
+    close $channel
+    set pairs [esker::codes::ramp_pairs {0 0 0 0 0 0 0 0}]
+    set errors {}
+    for {set conversion 0} {$conversion < 8} {incr conversion} {
+        set edge [expr {3156.25 + 1000.0 * $conversion}]
+        set held {}
+        foreach row $rows {
+            if {[lindex $row 0] <= $edge} {
+                set held $row
+            }
+        }
+        set input [expr {[lindex $held 1] - [lindex $held 2]}]
+        lappend errors [expr {abs($input - [lindex $pairs $conversion 0]) < 2e-6}]
+    }
+    set errors
+} -result {1 1 1 1 1 1 1 1}
 
 test ramp-2 {codes on the line, then one 2 LSB high} -match near -body {
     list [esker::inl::endpoint [esker::codes::ramp_pairs {64 192 320 448 576 704 832 960}]] \

@@ -102,8 +102,8 @@ proc esker::codes::ramp_inputs {text} {
     return $rows
 }
 
-# the eight ramp codes with their differential inputs in units of VREF, on the code centres
-# from -7/8 to +7/8
+# the eight ramp codes with their differential inputs in units of VREF, 15/16 LSB above the
+# ideal transitions from -7/8 to +7/8
 proc esker::codes::ramp_pairs {codes} {
     if {[llength $codes] != 8} {
         error "the ramp has 8 conversions, got [llength $codes] codes"
@@ -111,7 +111,7 @@ proc esker::codes::ramp_pairs {codes} {
     set pairs {}
     set conversion 0
     foreach code $codes {
-        lappend pairs [list [expr {-0.875 + 0.25 * $conversion + 1.0 / 1024}] $code]
+        lappend pairs [list [expr {-0.875 + 0.25 * $conversion + 1.875 / 1024}] $code]
         incr conversion
     }
     return $pairs
