@@ -7,12 +7,11 @@ source [file join $root bench lib bgtrim.tcl]
 
 set start [clock milliseconds]
 
-# run length in frames, and the loaded code's offset from the power-up result in levels, up at
-# two corners and down at the other two so that the loop steps both ways
+# run length in frames, and the loaded code's offset from the power-up result in levels; with
+# none given, one level on the side of the power-up residual (see below)
 set frames 50
 set load_step ""
 set powerup_temp ""
-set directions {tt 1 ss_hot 1 ss_cold -1 ff_cold -1}
 
 set tclk 62.5
 set trst 1100.0
@@ -101,13 +100,7 @@ if {[catch {
 
     esker::spicerun::require bgtrim {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT}
     set folder $env(SIGNOFF_DIR)
-    if {$load_step eq ""} {
-        if {![dict exists $directions $env(SIGNOFF_CORNER)]} {
-            error "no loading direction for corner $env(SIGNOFF_CORNER), give -load_step"
-        }
-        set load_step [dict get $directions $env(SIGNOFF_CORNER)]
-    }
-    if {![string is integer -strict $load_step]} {
+    if {$load_step ne "" && ![string is integer -strict $load_step]} {
         error "-load_step is not a whole number of levels: \"$load_step\""
     }
 
@@ -120,8 +113,16 @@ if {[catch {
     }
     set trim_reruns [simulate $powerup "esker-trim trim" {{.include bench/trim.spice}}]
     set env(SIGNOFF_HEADER) $header
-    lassign [esker::offset::trim_run $powerup] powerup_code powerup_trip untrimmed_trip
+    lassign [esker::offset::search_run $powerup] powerup_code powerup_trip untrimmed_trip
     set powerup_level [esker::bgtrim::level $powerup_code]
+
+    # A level up raises the trip point by a step. The code is loaded one level off on the side of
+    # the power-up residual, so that its trip point lies at least a step from zero and outside
+    # its hold region. A sample whose power-up residual lies near the rounding point would,
+    # loaded the other way, land on a code that it may hold as well.
+    if {$load_step eq ""} {
+        set load_step [expr {$powerup_trip < 0 ? -1 : 1}]
+    }
     set loaded_level [expr {$powerup_level + $load_step}]
     set loaded_code [esker::bgtrim::code $loaded_level]
 
@@ -230,6 +231,7 @@ puts "residual_mv = [format %.4f [expr {abs($final_trip)}]]"
 puts "late_changes = $late"
 puts "settle_frames = $settle"
 puts "powerup_code = $powerup_code"
+puts "load_step = $load_step"
 puts "loaded_code = $loaded_code"
 puts "final_code = [lindex $codes end]"
 puts "powerup_residual_mv = [format %.4f [expr {abs($powerup_trip)}]]"

@@ -37,52 +37,39 @@ aenor [d_en_search d_en_read] d_en en_or
 aenout [d_en] [en] en_out
 .model en_out dac_bridge out_low=0 out_high={dvdd} t_rise=100p t_fall=100p
 
-* reset released 1 us after the supplies, asserted again to clear the trim for the second staircase
-vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd} 4135n {dvdd} 4135.1n 0)
+* reset released 1 us after the supplies, asserted again to clear the trim for the second search
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {dvdd} 3375n {dvdd} 3375.1n 0)
 rrst rst_src rst_n 50
 
-* differential test voltage in series with vcm, half of it on each side, one level a decision:
-* zero in the search, steps of 0.25 mV within +-2 mV with the trim applied, then steps of 2 mV
-* within +-12 mV with the trim cleared, with one coarse level beyond each end
-* Each level starts on a falling clock edge, 29 ns before its decision. The levels include
-* +-1.5 mV, so a residual beyond the 1.5 mV limit never reads inside it.
-vtest swp_a vcm pwl(0 0 2900n 0 2900.1n -2m
-+ 3000n -2m 3000.1n -1m
-+ 3062.5n -1m 3062.6n -0.875m
-+ 3125n -0.875m 3125.1n -0.75m
-+ 3187.5n -0.75m 3187.6n -0.625m
-+ 3250n -0.625m 3250.1n -0.5m
-+ 3312.5n -0.5m 3312.6n -0.375m
-+ 3375n -0.375m 3375.1n -0.25m
-+ 3437.5n -0.25m 3437.6n -0.125m
-+ 3500n -0.125m 3500.1n 0m
-+ 3562.5n 0m 3562.6n 0.125m
-+ 3625n 0.125m 3625.1n 0.25m
-+ 3687.5n 0.25m 3687.6n 0.375m
-+ 3750n 0.375m 3750.1n 0.5m
-+ 3812.5n 0.5m 3812.6n 0.625m
-+ 3875n 0.625m 3875.1n 0.75m
-+ 3937.5n 0.75m 3937.6n 0.875m
-+ 4000n 0.875m 4000.1n 1m
-+ 4062.5n 1m 4062.6n 2m
-+ 4135n 2m 4135.1n -15m
-+ 4250n -15m 4250.1n -9m
-+ 4312.5n -9m 4312.6n -6m
-+ 4375n -6m 4375.1n -5m
-+ 4437.5n -5m 4437.6n -4m
-+ 4500n -4m 4500.1n -3m
-+ 4562.5n -3m 4562.6n -2m
-+ 4625n -2m 4625.1n -1m
-+ 4687.5n -1m 4687.6n 0m
-+ 4750n 0m 4750.1n 1m
-+ 4812.5n 1m 4812.6n 2m
-+ 4875n 2m 4875.1n 3m
-+ 4937.5n 3m 4937.6n 4m
-+ 5000n 4m 5000.1n 5m
-+ 5062.5n 5m 5062.6n 6m
-+ 5125n 6m 5125.1n 9m
-+ 5187.5n 9m 5187.6n 15m)
-ediffn swn_a vcm swp_a vcm -1
+* differential test voltage in series with vcm, half of it on each side: zero in the search, then
+* a binary search of the trip point with the trim applied and one more after the reset that
+* clears it. As in the delay deck of the model, a charge pump moves each estimate at the falling
+* edge after a decision, down after a high decision and up after a low one, by a step that halves
+* at every decision: 2 mV down to 62.5 uV after trim, 16 mV down to 0.5 mV before it. The trip
+* point then lies within the last step of the estimate.
+vpumpa pumpa 0 pwl(0 0
++ 3000n 0 3000.1n 2m 3001.1n 2m 3001.2n 0
++ 3062.5n 0 3062.6n 1m 3063.6n 1m 3063.7n 0
++ 3125n 0 3125.1n 0.5m 3126.1n 0.5m 3126.2n 0
++ 3187.5n 0 3187.6n 0.25m 3188.6n 0.25m 3188.7n 0
++ 3250n 0 3250.1n 0.125m 3251.1n 0.125m 3251.2n 0
++ 3312.5n 0 3312.6n 0.0625m 3313.6n 0.0625m 3313.7n 0)
+vpumpb pumpb 0 pwl(0 0
++ 3500n 0 3500.1n 16m 3501.1n 16m 3501.2n 0
++ 3562.5n 0 3562.6n 8m 3563.6n 8m 3563.7n 0
++ 3625n 0 3625.1n 4m 3626.1n 4m 3626.2n 0
++ 3687.5n 0 3687.6n 2m 3688.6n 2m 3688.7n 0
++ 3750n 0 3750.1n 1m 3751.1n 1m 3751.2n 0
++ 3812.5n 0 3812.6n 0.5m 3813.6n 0.5m 3813.7n 0)
+bpumpa 0 esta i = {1p / 1.1n} * v(pumpa) * (v(cmp) > {vdd / 2} ? -1 : 1)
+cesta esta 0 1p
+resta esta 0 1e15
+bpumpb 0 estb i = {1p / 1.1n} * v(pumpb) * (v(cmp) > {vdd / 2} ? -1 : 1)
+cestb estb 0 1p
+restb estb 0 1e15
+vselect select 0 pwl(0 0 3375n 0 3375.1n 1)
+etestp swp_a vcm vol='(v(esta) * (1 - v(select)) + v(estb) * v(select)) / 2'
+etestn swn_a vcm vol='-(v(esta) * (1 - v(select)) + v(estb) * v(select)) / 2'
 
 xvcm vref vcm fast avdd 0 esker_vcm
 
@@ -102,39 +89,33 @@ xcomp topp topn clk_latch en
 + tn15 tn14 tn13 tn12 tn11 tn10 tn9 tn8 tn7 tn6 tn5 tn4 tn3 tn2 tn1 tn0
 + cmp vref avdd 0 esker_comp
 
+.csparam reach_after={2m * (1 - 0.5^6) * 2} reach_before={16m * (1 - 0.5^6) * 2}
+
 .control
-save topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
-tran 0.5n 5.26u 0 $&tstepmax
-linearize topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0
-let step = 0.5n
-let level = dvdd / 2
-let diff = 1000 * (topp - topn)
+save topp topn cmp cal_done trim4 trim3 trim2 trim1 trim0 esta estb
+tran 0.5n 3.85u 0 $&tstepmax
 
 * trim code as the controller left it
-let done = cal_done[floor(3000n / step)] gt level
-let index = floor(4100n / step)
-let code = 16*(trim4[index] gt level) + 8*(trim3[index] gt level) + 4*(trim2[index] gt level)
-let code = code + 2*(trim1[index] gt level) + (trim0[index] gt level)
-echo "trim code $&code cal_done $&done" > trim_code.txt
+let level = dvdd / 2
+meas tran done find v(cal_done) at=3000n
+meas tran sign find v(trim4) at=3300n
+meas tran bit3 find v(trim3) at=3300n
+meas tran bit2 find v(trim2) at=3300n
+meas tran bit1 find v(trim1) at=3300n
+meas tran bit0 find v(trim0) at=3300n
+let code = 16*(sign gt level) + 8*(bit3 gt level) + 4*(bit2 gt level) + 2*(bit1 gt level) + (bit0 gt level)
+let finished = done gt level
+echo "trim code $&code cal_done $&finished" > trim_code.txt
 
-* decisions: input 2 ns before the rising edge, output 40 ns later
-* The first decision of each staircase comes 68 and 84 ns after its jump, and edge 66 falls in
-* the reset.
-shell rm -f trim_after.txt trim_before.txt
-let edge = 47
-while edge < 84
-  let at = floor((tclk/2 + edge * tclk - 2n) / step)
-  let late = floor((tclk/2 + edge * tclk + 40n) / step)
-  let input = diff[at]
-  let decision = cmp[late] gt level
-  if edge < 66
-    echo "$&input $&decision" >> trim_after.txt
-  end
-  if edge > 66
-    echo "$&input $&decision" >> trim_before.txt
-  end
-  let edge = edge + 1
-end
+* estimates after the last move of each search, in mV, with the reach of the search
+meas tran after find v(esta) at=3330n
+meas tran before find v(estb) at=3830n
+let after_mv = 1000 * after
+let before_mv = 1000 * before
+let after_reach = 1000 * reach_after
+let before_reach = 1000 * reach_before
+echo "after $&after_mv $&after_reach" > trim_search.txt
+echo "before $&before_mv $&before_reach" >> trim_search.txt
 
 * simulation time of this run, for the table of bench times
 rusage all

@@ -25,7 +25,7 @@ if {[catch {
         error "ngspice failed or stopped with both settings, see stopped0.log and stopped1.log"
     }
 
-    lassign [esker::offset::trim_run $folder] code after before
+    lassign [esker::offset::search_run $folder] code after before
 } message]} {
     puts stderr "trim: $message"
     exit 1

@@ -257,53 +257,98 @@ test offset-4.4 {missing record fails} -setup {
     removeDirectory trim_missing
 } -returnCodes error -match glob -result {*trim_after.txt*}
 
-# levels of the trim bench, differential mV
-set after_levels {-4 -2 -1.75 -1.5 -1.25 -1 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1 1.25 1.5 1.75 2 4}
-set before_levels {-30 -18 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 18 30}
+# binary searches of the trim bench
 
-proc staircase_folder {name after before} {
-    global after_levels before_levels
+proc search_folder {name code lines} {
     set folder [makeDirectory $name]
-    makeFile "trim code 18 cal_done 1" trim_code.txt $folder
-    foreach file {trim_after.txt trim_before.txt} levels [list $after_levels $before_levels] \
-        trip [list $after $before] {
-        set lines [lmap level $levels {list $level [expr {$level > $trip ? 1 : 0}]}]
-        makeFile [join $lines \n] $file $folder
-    }
+    makeFile $code trim_code.txt $folder
+    makeFile [join $lines \n] trim_search.txt $folder
     return $folder
 }
 
-test offset-5.1 {residual just beyond the limit reads beyond it} -setup {
-    set folder [staircase_folder trim_over 1.501 -5.0]
-} -body {
-    lrange [esker::offset::trim_run $folder] 1 2
-} -cleanup {
-    removeDirectory trim_over
-} -result {1.625 -5.0}
+set channel [open [file join $root bench trim.spice]]
+set trim_deck [read $channel]
+close $channel
 
-test offset-5.2 {residual just inside the limit reads inside it} -setup {
-    set folder [staircase_folder trim_inside -1.499 7.0]
+test offset-5.1 {search gives the code and both signed trip points, in either order} -setup {
+    set folder [search_folder search_known "trim code 18 cal_done 1" \
+        {"before 7.5 31.5" "after -1.1875 3.9375"}]
 } -body {
-    lrange [esker::offset::trim_run $folder] 1 2
+    esker::offset::search_run $folder
 } -cleanup {
-    removeDirectory trim_inside
-} -result {-1.375 7.0}
+    removeDirectory search_known
+} -result {18 -1.1875 7.5}
 
-test offset-5.3 {coarse levels beyond the fine ones} -setup {
-    set folder [staircase_folder trim_coarse -2.6 13.0]
+test offset-5.2 {a trip point at the end of the reach fails} -setup {
+    set folder [search_folder search_reach "trim code 18 cal_done 1" \
+        {"after 3.9375 3.9375" "before 7.5 31.5"}]
 } -body {
-    lrange [esker::offset::trim_run $folder] 1 2
+    esker::offset::search_run $folder
 } -cleanup {
-    removeDirectory trim_coarse
-} -result {-3.0 15.0}
+    removeDirectory search_reach
+} -returnCodes error -match glob -result {*after trim lies beyond the search's reach*}
 
-test offset-5.4 {residual beyond the last level fails} -setup {
-    set folder [staircase_folder trim_beyond 4.5 1.0]
+test offset-5.3 {a missing search fails} -setup {
+    set folder [search_folder search_missing "trim code 18 cal_done 1" {"after 0.5 3.9375"}]
 } -body {
-    esker::offset::trim_run $folder
+    esker::offset::search_run $folder
 } -cleanup {
-    removeDirectory trim_beyond
-} -returnCodes error -match glob -result {*never changes*}
+    removeDirectory search_missing
+} -returnCodes error -match glob -result {*no search before trim}
+
+test offset-5.4 {a garbled estimate fails} -setup {
+    set folder [search_folder search_garbled "trim code 18 cal_done 1" \
+        {"after 0.5x 3.9375" "before 7.5 31.5"}]
+} -body {
+    esker::offset::search_run $folder
+} -cleanup {
+    removeDirectory search_garbled
+} -returnCodes error -match glob -result {not a finite number*}
+
+test offset-5.5 {a search given twice fails} -setup {
+    set folder [search_folder search_twice "trim code 18 cal_done 1" \
+        {"after 0.5 3.9375" "after 0.4 3.9375" "before 7.5 31.5"}]
+} -body {
+    esker::offset::search_run $folder
+} -cleanup {
+    removeDirectory search_twice
+} -returnCodes error -match glob -result {*given twice}
+
+test offset-5.6 {unfinished calibration fails} -setup {
+    set folder [search_folder search_open "trim code 0 cal_done 0" \
+        {"after 0.5 3.9375" "before 7.5 31.5"}]
+} -body {
+    esker::offset::search_run $folder
+} -cleanup {
+    removeDirectory search_open
+} -returnCodes error -match glob -result {calibration did not finish*}
+
+test offset-6.1 {the deck's steps halve from 2 and 16 mV} -body {
+    list [esker::offset::pump_steps $trim_deck vpumpa] [esker::offset::pump_steps $trim_deck vpumpb]
+} -result {{2 1 0.5 0.25 0.125 0.0625} {16 8 4 2 1 0.5}}
+
+test offset-6.2 {the deck's search after trim ends within its last step of known trip points} -body {
+    set steps [esker::offset::pump_steps $trim_deck vpumpa]
+    lmap trip {1.234 -0.7 1.49 -3.9} {
+        expr {abs([esker::offset::bisect $steps $trip] - $trip) <= [lindex $steps end]}
+    }
+} -result {1 1 1 1}
+
+test offset-6.3 {a search moves down above the trip point and up below it} -body {
+    list [esker::offset::bisect {2 1 0.5} 1.2] [esker::offset::bisect {2 1 0.5} -1.2]
+} -result {1.5 -1.5}
+
+test offset-6.4 {the deck's reach is the sum of its steps} -body {
+    lmap {name reach} {vpumpa reach_after vpumpb reach_before} {
+        regexp "$reach=\\{(\[^\}\]*)\\}" $trim_deck -> formula
+        set value [expr [string map {m e-3 ^ **} $formula]]
+        expr {abs(1e3 * $value - [tcl::mathop::+ {*}[esker::offset::pump_steps $trim_deck $name]]) < 1e-9}
+    }
+} -result {1 1}
+
+test offset-6.5 {a deck without the pump fails} -body {
+    esker::offset::pump_steps "vpumpb pumpb 0 pwl(0 0 1n 1m 2n 1m)" vpumpa
+} -returnCodes error -result {no pwl source vpumpa}
 
 # effective number of bits
 

@@ -4,7 +4,7 @@ package provide esker::offset 1.0
 source [file join [file dirname [file normalize [info script]]] record.tcl]
 
 namespace eval esker::offset {
-    namespace export trip trim_run
+    namespace export trip trim_run search_run pump_steps bisect
 }
 
 proc esker::offset::Number {value} {
@@ -88,6 +88,82 @@ proc esker::offset::trim_run {folder} {
     set after [trip [ReadPairs [file join $folder trim_after.txt] {0 1} ""]]
     set before [trip [ReadPairs [file join $folder trim_before.txt] {0 1} ""]]
     return [list $code $after $before]
+}
+
+# trim code and signed trip points after and before trim, in mV, from the two binary searches of
+# the trim bench: one "after|before ESTIMATE REACH" line each, in mV. An estimate at the end of
+# its search's reach means the trip point lies beyond it, which fails.
+proc esker::offset::search_run {folder} {
+    set channel [open [file join $folder trim_code.txt] r]
+    set line [string trim [read $channel]]
+    close $channel
+    if {![regexp {^trim code (\d+) cal_done 1$} $line -> code]} {
+        error "calibration did not finish: \"$line\""
+    }
+    set path [file join $folder trim_search.txt]
+    set estimates {}
+    foreach row [esker::record::columns $path {0 1 2}] {
+        lassign $row name estimate reach
+        if {$name ni {after before}} {
+            error "$path: unknown search \"$name\""
+        }
+        if {[dict exists $estimates $name]} {
+            error "$path: the search $name is given twice"
+        }
+        set estimate [Number $estimate]
+        set reach [Number $reach]
+        if {$reach <= 0.0} {
+            error "$path: the search $name has no reach ($reach)"
+        }
+        if {abs($estimate) >= 0.99 * $reach} {
+            error "$path: the trip point $name trim lies beyond the search's reach of $reach mV (estimate $estimate mV)"
+        }
+        dict set estimates $name $estimate
+    }
+    foreach name {after before} {
+        if {![dict exists $estimates $name]} {
+            error "$path: no search $name trim"
+        }
+    }
+    return [list $code [dict get $estimates after] [dict get $estimates before]]
+}
+
+# step of each move of a charge-pump search, from the pulses of its pwl source NAME in a deck, in
+# mV: the value of every pulse's flat top, in time order
+proc esker::offset::pump_steps {text name} {
+    set joined [regsub -all {\n\+} $text { }]
+    if {![regexp -nocase -line "^$name\\s+\\S+\\s+\\S+\\s+pwl\\((\[^)\]*)\\)" $joined -> body]} {
+        error "no pwl source $name"
+    }
+    if {[llength $body] % 2} {
+        error "$name: the pwl has no whole list of breakpoints"
+    }
+    set steps {}
+    set previous 0.0
+    foreach {time value} $body {
+        if {![regexp {^([0-9.eE+-]+)(m?)$} $value -> number scale] || ![string is double -strict $number]} {
+            error "$name: unreadable value \"$value\""
+        }
+        set value [expr {$scale eq "m" ? $number : $number * 1e3}]
+        if {$value != 0.0 && $value == $previous} {
+            lappend steps $value
+        }
+        set previous $value
+    }
+    if {![llength $steps]} {
+        error "$name: no pulse"
+    }
+    return $steps
+}
+
+# final estimate of the charge-pump search for a comparator that trips at TRIP: each decision
+# moves the estimate down by the step when the input lies above the trip point, else up
+proc esker::offset::bisect {steps trip} {
+    set estimate 0.0
+    foreach step $steps {
+        set estimate [expr {$estimate > $trip ? $estimate - $step : $estimate + $step}]
+    }
+    return $estimate
 }
 
 proc esker::offset::main {arguments} {

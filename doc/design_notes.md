@@ -326,6 +326,55 @@ command on commit a5ea1db). The sample without mismatch ends at code 16 with 0.8
 where it ended at code 17 with 1.375 mV with EN tied high: the decisions on equal inputs before
 the search had moved one of its votes.
 
+### Binary searches in place of the staircases
+The staircases still took 36 decisions and 2.36 us of each trim run. The read-out is now two
+binary searches of six decisions each, made by a charge pump in the bench as in the model's
+delay deck: at the falling edge after each decision the estimate moves down after a high
+decision and up after a low one, by a step that halves every time, so that the input changes
+where the DAC would move in conversion and holds still at the decision. After trim the steps run
+from 2 mV down to 62.5 uV (reach 3.94 mV), after the reset that clears the trim from 16 mV down to
+0.5 mV (reach 31.5 mV), and the trip point lies within the last step of the final estimate. An
+estimate at the end of its reach fails the run. The transient ends at 3.85 us.
+
+The original bench (the 7 us ramps of commit 9fc799e, latch enable tied high) and the present one
+were run on the same layouts, on the 20 mismatch samples at tt (extracted core, switches and
+buffer; `signoff sim -j 2 signoff/esker.toml trim --corner tt`, the old deck on a copy of this
+commit). Offsets are signed, in mV.
+
+| Sample | TRIM old | TRIM new | After old | After new | Change | Before old | Before new | Change |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | 2 | 2 | -0.813 | -0.687 | +0.126 | +2.69 | +3.50 | +0.81 |
+| 2 | 0 | 0 | +0.598 | +0.562 | -0.036 | +0.69 | +0.50 | -0.19 |
+| 3 | 2 | 2 | +0.598 | +0.562 | -0.036 | +4.69 | +5.50 | +0.81 |
+| 4 | 17 | 17 | +0.834 | +0.812 | -0.021 | -1.31 | -1.50 | -0.19 |
+| 5 | 17 | 17 | -0.108 | -0.062 | +0.045 | -1.31 | -2.50 | -1.19 |
+| 6 | 19 | 19 | +1.069 | +1.062 | -0.007 | -5.31 | -4.50 | +0.81 |
+| 7 | 17 | 17 | +0.128 | +0.062 | -0.066 | -1.31 | -1.50 | -0.19 |
+| 8 | 2 | 2 | +0.363 | +0.311 | -0.052 | +4.69 | +4.50 | -0.19 |
+| 9 | 1 | 1 | -0.813 | -0.938 | -0.125 | +0.69 | +1.50 | +0.81 |
+| 10 | 17 | 17 | +0.363 | +0.062 | -0.301 | -1.31 | -2.50 | -1.19 |
+| 11 | 21 | 21 | -0.343 | -0.312 | +0.030 | -11.31 | -10.49 | +0.82 |
+| 12 | 16 | 16 | -0.578 | -0.562 | +0.016 | -1.31 | -0.50 | +0.81 |
+| 13 | 17 | 17 | -0.813 | -0.813 | +0.001 | -3.31 | -2.50 | +0.81 |
+| 14 | 4 | 4 | -0.813 | -0.812 | +0.001 | +6.69 | +7.50 | +0.81 |
+| 15 | 18 | 18 | -0.343 | -0.312 | +0.030 | -3.31 | -3.50 | -0.19 |
+| 16 | 18 | 18 | -0.108 | +0.062 | +0.170 | -3.31 | -4.50 | -1.19 |
+| 17 | 18 | 18 | -0.578 | -0.562 | +0.016 | -5.31 | -4.50 | +0.81 |
+| 18 | 1 | 1 | +1.069 | +1.063 | -0.006 | +4.69 | +3.50 | -1.19 |
+| 19 | 1 | 1 | +0.128 | +0.187 | +0.060 | +2.69 | +2.50 | -0.19 |
+| 20 | 0 | 0 | +0.363 | +0.312 | -0.051 | +0.69 | +0.50 | -0.19 |
+
+Every sample ends at the same code, and the worst residual reads 1.063 mV against 1.069 mV. The
+old ramp read each trip point to within 0.118 mV after trim and 0.5 mV before it, the searches to
+within 0.0625 and 0.5 mV. After trim 19 samples agree within those resolutions together
+(0.18 mV). Sample 10 differs by 0.30 mV, and four samples differ by 1.19 mV before trim, against
+1.0 mV. In each of those the new figure is the lower one, and after trim sample 10 agrees with
+the staircase on the same layouts (0.125 mV in the run of the note above). This points to the
+rising ramp reading those trip points up to 0.2 mV late, while its input moved on and the
+comparator held its last decision; it was not examined further. A run took 17128 Newton
+iterations and 5776 time points on average instead of 40744 and 13067, and 38.3 s of CPU instead
+of 85.4 s, with both sets sharing the machine.
+
 ## Background trim
 
 ### Fault patches that no longer applied
@@ -352,6 +401,21 @@ minutes of ngspice time each, 8.9 to 11.2 minutes of wall time with the controll
 power-up run) started 20 to 24 minutes into the run and ended it. The runs at ss_cold and
 ff_cold are now the recorded target `make bgtrim-cold`, and the rows bg_settle, bg_residual and
 bg_hold are judged at tt and ss_hot in CI.
+
+### Code loaded onto a code that holds
+With the latch enable of the trim bench as in the converter, the sample without mismatch at tt
+ends its power-up search at level 0 with a residual of -0.875 mV. The `bgtrim` bench loaded the
+code one level up at tt and ss_hot, as planned, and at tt level +1 read +1.05 mV, rising to
++1.31 mV over the run. The loop held that code, so bg_settle read 52 frames, the length of the
+run, against 40 (clean-clone CI run of commit 4def0ee, the only miss of that run). The power-up
+residual lay near the rounding point, where the code above lies inside its own hold region as
+well. The bench now loads the code
+one level off on the side of the power-up residual, down at tt (level -1, -2.70 mV) and up at
+ss_hot (level +2, +2.61 mV), so that the loaded trip point lies a step beyond the residual and
+outside its hold region whatever the residual. Both came back in 16 frames and held for the last
+32 (`signoff sim -j 2 signoff/esker.toml bgtrim --corner tt,ss_hot`, 0.806 and 0.833 mV after
+the loop). The case that missed stays recorded here: loaded up at tt, the loop keeps level +1
+with 1.31 mV, within the 1.5 mV of bg_residual, and never returns to level 0.
 
 ## Top switch and VCM buffer
 
