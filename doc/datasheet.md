@@ -52,17 +52,16 @@ does not move the bias. No block is self-biased, and there is no start-up state.
 | Input hold after the sampling edge | 5 | | | ns | rising CLK edge that starts f4 |
 | RST_N release after AVDD and VREF are up | 1 | | | us | |
 
-The VREF pin carries the switching charge of the DAC arrays besides the bias currents, and no
-VREF decoupling is placed inside the macro. Every converter testbench of the results drives VREF
-through 2 ohm. The reference drops under the switching current, so its source impedance shows as
-gain error. A recorded sweep at tt (`make vref-impedance`, drawn blocks extracted) gives a gain
-error of -0.75 LSB between the end transitions at 50 ohm and 0 at 2 ohm. At 200 ohm the codes of
-the 8-point ramp move outward from mid-scale by up to 2 codes, and at 1000 ohm by up to 7 codes
-(about 1.6 % of gain). The ramp stays within 1 LSB of its end-point line at every resistance up to
-1000 ohm. The
-testbenches drive each analog input through 25 ohm (50 ohm differential) with 100 ps edges, and
-CLK and RST_N through 50 ohm with 100 ps edges. Each input sees the bottom plates of its array,
-about 2.25 pF, while it is sampled.
+The VREF pin carries the switching charge of the DAC arrays besides the bias currents, and no VREF
+decoupling is placed inside the macro. Every converter testbench of the results drives VREF through
+2 ohm. The reference drops under the switching current, so its source impedance shows as gain error.
+A recorded sweep at tt (`make vref-impedance`, drawn blocks extracted) gives a gain error of -0.75
+LSB between the end transitions at 50 ohm and 0 at 2 ohm. At 200 ohm the codes of the 8-point ramp
+move outward from mid-scale by up to 2 codes, and at 1000 ohm by up to 7 codes (about 1.6 % of
+gain). The ramp stays within 1 LSB of its end-point line at every resistance up to 1000 ohm. The
+testbenches drive each analog input through 25 ohm (50 ohm differential) with 100 ps edges, and CLK
+and RST_N through 50 ohm with 100 ps edges. Each input sees the bottom plates of its array, about
+2.25 pF, while it is sampled.
 
 The reset release must wait at least 1 us after AVDD and VREF are up, because the VCM buffer
 settles from 0 V within that time and the trim search is made at VCM. The analog top inverts
@@ -75,14 +74,13 @@ uses this delay.
 
 ## Conversion
 
-Conversions start after CAL_DONE rises and follow each other without a gap, one every 16 cycles
-of CLK. While SMP and SMPT are high, every bottom plate sits on its input and both top plates on
-VCM. Both fall at the rising edge that starts f4, which is the sampling instant. The DAC delays
-its own sample enable by 1.6 to 3.0 ns (SMP falling to the gate of the input switches, schematic
-DAC at the four corners and the crossings, `bench/crossings/sample_delay.spice`), so the top
-plates always open first, and the input must
-stay where it was for the hold time after that edge. Ten binary trials follow, and DOUT is loaded
-at the start of f15.
+Conversions start after CAL_DONE rises and follow each other without a gap, one every 16 cycles of
+CLK. While SMP and SMPT are high, every bottom plate sits on its input and both top plates on VCM.
+Both fall at the rising edge that starts f4, which is the sampling instant. The DAC delays its own
+sample enable by 1.6 to 3.0 ns (SMP falling to the gate of the input switches, schematic DAC at the
+four corners and the crossings, `bench/crossings/sample_delay.spice`), so the top plates always open
+first, and the input must stay where it was for the hold time after that edge. Ten binary trials
+follow, and DOUT is loaded at the start of f15.
 
 | Cycle | Activity |
 | --- | --- |
@@ -107,11 +105,11 @@ VREF = 1.0 V).
 
 ## Power-up calibration
 
-The controller holds every register in reset while RST_N is low. Reset is asserted
-asynchronously and released synchronously, by a two-stage synchroniser that releases the
-controller at the second rising edge of CLK after RST_N rises. The two edges of the synchroniser are taken from
-the settle cycles, so CAL_DONE rises on the 28th rising edge after reset release. A release that
-meets the first edge within the synchroniser's recovery time can add one cycle.
+The controller holds every register in reset while RST_N is low. Reset is asserted asynchronously
+and released synchronously, by a two-stage synchroniser that releases the controller at the second
+rising edge of CLK after RST_N rises. The two edges of the synchroniser are taken from the settle
+cycles, so CAL_DONE rises on the 28th rising edge after reset release. A release that meets the
+first edge within the synchroniser's recovery time can add one cycle.
 
 During the whole search SMP stays low and SMPT high, so both top plates sit on VCM and the
 bottom plates are driven at mid-code. The inputs are not sampled and may move freely. Cycles are
@@ -130,10 +128,9 @@ counted from the first rising edge after reset release (c0).
 From the trial of bit 3 onwards the half unit of the other bank is on, adding about half a step in
 the direction of the offset, so the search rounds to the nearest code instead of truncating. The
 half unit is 0.57 of the mean step at ff_cold, where the step is largest and spreads most under
-mismatch, and 0.59 to 0.62 at the other corners (`trimdac` bench), so the residual after trim
-lies between -0.57 and +0.43 of a step at ff_cold. An
-offset beyond the trim range ends at full code. TRIM<4:0> follows the search while CAL_DONE is
-low and is final once CAL_DONE is high.
+mismatch, and 0.59 to 0.62 at the other corners (`trimdac` bench), so the residual after trim lies
+between -0.57 and +0.43 of a step at ff_cold. An offset beyond the trim range ends at full code.
+TRIM<4:0> follows the search while CAL_DONE is low and is final once CAL_DONE is high.
 
 | TRIM bit | Meaning |
 | --- | --- |
@@ -154,8 +151,8 @@ comparator, the trim banks and their half units, and nothing is added to the ana
 
 Let L be the live code as a signed number, positive for TRIM<4> = 1 (bank n, which raises the trip
 point), s the step from L to the next code away from zero and h the shift of one half unit, 0.57 to
-0.62 of a step. The tests come in pairs of frames, each test with the half unit of the bank that is not
-active on, which shifts the trip point by the whole h at any code:
+0.62 of a step. The tests come in pairs of frames, each test with the half unit of the bank that is
+not active on, which shifts the trip point by the whole h at any code:
 
 | Live code | Even frame | Odd frame |
 | --- | --- | --- |
@@ -215,15 +212,14 @@ at every corner.
 | ss_cold | ss | 1.08 | 0 | wcs |
 | ff_cold | ff | 1.32 | 0 | bcs |
 
-Every figure of this datasheet that names no other source comes from one run, the clean-clone CI
-run of commit 67c65ca (`.ci/run` with an empty HOME, `signoff run` on all four configurations,
-each ending in SIGNOFF PASS). Every converter bench simulates the C-only extractions of the drawn
-comparator core, top-plate switches and VCM buffer inside the otherwise schematic converter. The
-DAC arrays are schematic with estimated wire loads. The comparator noise is an estimate from `.noise`,
-because ngspice has no periodic noise analysis and its devices are silent in transient. Rows
-marked as stretch are printed and gate nothing. The descriptions are those of the esker-trim
-specification, and where one names the schematic, the Source column gives the netlist that the
-run simulated.
+Every figure of this datasheet that names no other source comes from one run, the clean-clone CI run
+of commit 67c65ca (`.ci/run` with an empty HOME, `signoff run` on all four configurations, each
+ending in SIGNOFF PASS). Every converter bench simulates the C-only extractions of the drawn
+comparator core, top-plate switches and VCM buffer inside the otherwise schematic converter. The DAC
+arrays are schematic with estimated wire loads. The comparator noise is an estimate from `.noise`,
+because ngspice has no periodic noise analysis and its devices are silent in transient. Rows marked
+as stretch are printed and gate nothing. The descriptions are those of the esker-trim specification,
+and where one names the schematic, the Source column gives the netlist that the run simulated.
 
 <!-- results by corner: written by doc/datasheet.tcl, do not edit by hand -->
 
@@ -268,23 +264,22 @@ Each cell gives the worst figure at its corner, over the 20 mismatch samples of 
 
 The rows marked "model" in the Source column come from the real-number model of the macro,
 model/esker_adc_rnm.sv, with the real controller inside it. Its parameters were simulated in the
-same run at each corner from the block netlists, with the extracted comparator core. The model
-gives an ENOB of 9.821 to 9.858 bits for a near-Nyquist sine over the four
-corners (9.829 bits at tt), and its codes of the 8-point ramp lie within 1 LSB of those of the
-transistor-level ramp at every corner (equal at ss_cold). The controller's self-checking bench around the model reports
-0 failures, and the reset test in Icarus leaves 0 outputs unknown. The routed controller has a
-worst slack of 0.4037 ns at the slow corner and 0.1396 ns at the fast corner (a hold path) with a
-5 % derate, and 0 routing and design-rule violations.
+same run at each corner from the block netlists, with the extracted comparator core. The model gives
+an ENOB of 9.821 to 9.858 bits for a near-Nyquist sine over the four corners (9.829 bits at tt), and
+its codes of the 8-point ramp lie within 1 LSB of those of the transistor-level ramp at every corner
+(equal at ss_cold). The controller's self-checking bench around the model reports 0 failures, and
+the reset test in Icarus leaves 0 outputs unknown. The routed controller has a worst slack of 0.4037
+ns at the slow corner and 0.1396 ns at the fast corner (a hold path) with a 5 % derate, and 0
+routing and design-rule violations.
 
 ## Power
 
-The AVDD current converting at 1 MS/s is 47.86 uA at tt, averaged over six conversions of the
-ramp bench (extracted blocks), which is 57.4 uW at 1.2 V.
-The VREF current in the same conversions is 19.91 uA, 19.9 uW at 1.0 V. The controller runs as a
-logic co-simulation in every converter testbench, so its DVDD current is not simulated. OpenSTA's
-power report in the final report of the `flow` bench (same run, routed controller, slow Liberty
-corner, the flow's default switching activity with CLK at 16 MHz) estimates 61.1 uW; this is an
-estimate of the tool, not a simulation.
+The AVDD current converting at 1 MS/s is 47.86 uA at tt, averaged over six conversions of the ramp
+bench (extracted blocks), which is 57.4 uW at 1.2 V. The VREF current in the same conversions is
+19.91 uA, 19.9 uW at 1.0 V. The controller runs as a logic co-simulation in every converter
+testbench, so its DVDD current is not simulated. OpenSTA's power report in the final report of the
+`flow` bench (same run, routed controller, slow Liberty corner, the flow's default switching
+activity with CLK at 16 MHz) estimates 61.1 uW; this is an estimate of the tool, not a simulation.
 
 The comparator core and the VCM buffer were simulated alone in the same run: the core deciding
 on every edge of a 16 MHz clock with 2 mV at its input (`trimdac` bench), and the buffer with its
@@ -301,11 +296,11 @@ converter, where the latch is clocked only for the decisions that are used, and 
 
 ## Figure of merit
 
-The figure of merit (Walden) is FOM = (P_AVDD + P_VREF) / (2^ENOB fs), with fs = 1 MS/s and the ENOB of
-the transistor-level sine at tt (row sine_transistors, 9.841 bits, extracted blocks). With
-P_AVDD = 57.4 uW and P_VREF = 19.9 uW from the ramp bench of the same run, it is 84.3 fJ per
-conversion step. AVDD alone contributes 62.6 fJ per conversion step. The controller's DVDD power
-is not included, because it is not simulated.
+The figure of merit (Walden) is FOM = (P_AVDD + P_VREF) / (2^ENOB fs), with fs = 1 MS/s and the ENOB
+of the transistor-level sine at tt (row sine_transistors, 9.841 bits, extracted blocks). With P_AVDD
+= 57.4 uW and P_VREF = 19.9 uW from the ramp bench of the same run, it is 84.3 fJ per conversion
+step. AVDD alone contributes 62.6 fJ per conversion step. The controller's DVDD power is not
+included, because it is not simulated.
 
 ## Area
 
@@ -399,21 +394,20 @@ runs the ramp bench's own deck on transistors and the same input breakpoints on 
 prints the largest code difference, ramp_match_lsb.
 
 `tb/esker_ctrl_tb.sv` checks the controller around the model with ideal 2 mV trim steps and no
-comparator noise: offsets at (k+0.4) and (k+0.6) steps of both signs for every k, offsets beyond
-the range, one vote of every majority flipped, the clock held for 3 us during the search, codes
-at, beyond and inside full scale, CAL_DONE after the 28th edge, and the latch enable high exactly
-for the decisions that the controller uses. For the background loop and the stored-code load
-the same bench runs the trim table above and a second one with a step of 3.06 mV between codes 2
-and 3 of each bank and half units of half the mean step (`tests/cases/logic_step.params`), and
-checks in every half cycle the test code, its half unit, SMPT, the latch enable, DVALID and DOUT
-against a reference of the loop written in the bench: an offset drifting up across three steps
-and back down, each settle within max(h, s - h), the 3.06 mV step with no code change over 2000
-frames, 0.2 mV rms of comparator noise inside the hold region with no change over 2000 frames
-and a point 0.5 mV outside it that moves, saturation at +15 and -15, BG_EN dropped and raised at
-each half cycle of a frame, and TRIM_LD with codes +15, -15 and both forms of zero.
-`tb/esker_ctrl_reset_tb.sv` counts the controller's
-outputs that are unknown or floating after reset from an all-unknown state. Both run in the
-`logic` bench.
+comparator noise: offsets at (k+0.4) and (k+0.6) steps of both signs for every k, offsets beyond the
+range, one vote of every majority flipped, the clock held for 3 us during the search, codes at,
+beyond and inside full scale, CAL_DONE after the 28th edge, and the latch enable high exactly for
+the decisions that the controller uses. For the background loop and the stored-code load the same
+bench runs the trim table above and a second one with a step of 3.06 mV between codes 2 and 3 of
+each bank and half units of half the mean step (`tests/cases/logic_step.params`), and checks in
+every half cycle the test code, its half unit, SMPT, the latch enable, DVALID and DOUT against a
+reference of the loop written in the bench: an offset drifting up across three steps and back down,
+each settle within max(h, s - h), the 3.06 mV step with no code change over 2000 frames, 0.2 mV rms
+of comparator noise inside the hold region with no change over 2000 frames and a point 0.5 mV
+outside it that moves, saturation at +15 and -15, BG_EN dropped and raised at each half cycle of a
+frame, and TRIM_LD with codes +15, -15 and both forms of zero. `tb/esker_ctrl_reset_tb.sv` counts
+the controller's outputs that are unknown or floating after reset from an all-unknown state. Both
+run in the `logic` bench.
 
 `flow/flow.tcl` takes the controller through the stock OpenROAD-flow-scripts flow on
 sg13g2_stdcell (two cores, run folder of the bench) and times the routed netlist with its SPEF
@@ -432,13 +426,14 @@ The curves are drawn by doc/plots.tcl from the run folders of the benches.
 
 ![Ramp codes at the four corners](ramp_codes.png)
 
-Codes of the 8-point ramp after trim at the four corners (ramp bench, extracted core). Conversion k has the input -0.875 + 0.25 k + 1/1024 V, at the centre of
-a code.
+Codes of the 8-point ramp after trim at the four corners (ramp bench, extracted core). Conversion k
+has the input -0.875 + 0.25 k + 1/1024 V, at the centre of a code.
 
 ![Spectrum of the transistor-level sine](sine_spectrum.png)
 
 Spectrum of the 64-conversion coherent sine at tt, 31 cycles in 64 conversions at -0.5 dBFS, each
-bin's power against the signal bin (sine bench, extracted core). The eight segments of the record each start from their own calibration.
+bin's power against the signal bin (sine bench, extracted core). The eight segments of the record
+each start from their own calibration.
 
 ![Spectrum of the model's sine](model_spectrum.png)
 

@@ -41,7 +41,7 @@ The spread of a single step in a 30-seed run of the preamplifier at tt fell from
 0.24 mV, and the worst residual of the 20 samples at tt fell to 1.11 mV.
 
 ### Step spread a unit over the 0.4 mV budget
-The plan asks for a mismatch sigma of at most 0.4 mV for each trim step. Three designs of the
+The budget of each trim step's mismatch sigma is 0.4 mV. Three designs of the
 units were run: widths graded from the logarithmic law alone (steps 2.1 to 2.7 mV without
 mismatch), per-unit width correction from the simulated steps (largest step 2.07 mV at tt without
 mismatch, units 0.52 um long), and the units lengthened to 0.72 um at 0.18 to 0.23 um2 (previous
@@ -136,11 +136,11 @@ and trims it out with the rest. With it the model's ENOB at tt moved from 9.865 
 
 ### Top-plate parasitic twice the estimate
 The parameter runs give 193 to 204 fF on each top plate besides its array, so the DAC's swing
-reaches the comparator at k = 0.92, against the 0.96 of the budget. The top switch, its dummies and the
-40 fF route account for about 89 fF, and the comparator's input with its Miller part for about
+reaches the comparator at k = 0.92, against the 0.96 of the budget. The top switch, its dummies and
+the 40 fF route account for about 89 fF, and the comparator's input with its Miller part for about
 110 fF. Codes do not depend on k, because the input and the DAC share the attenuation, and the
-comparator's noise referred to the input grows by 4 %. The model takes k from the run, so the
-figure is in every model result.
+comparator's noise referred to the input grows by 4 %. The model takes k from the run, so the figure
+is in every model result.
 
 ### Decisions that depend on the last one
 The delay deck first found its trip point from 0.1 mV steps around the DC trip point, and those
@@ -403,19 +403,18 @@ ff_cold are now the recorded target `make bgtrim-cold`, and the rows bg_settle, 
 bg_hold are judged at tt and ss_hot in CI.
 
 ### Code loaded onto a code that holds
-With the latch enable of the trim bench as in the converter, the sample without mismatch at tt
-ends its power-up search at level 0 with a residual of -0.875 mV. The `bgtrim` bench loaded the
-code one level up at tt and ss_hot, as planned, and at tt level +1 read +1.05 mV, rising to
-+1.31 mV over the run. The loop held that code, so bg_settle read 52 frames, the length of the
-run, against 40 (clean-clone CI run of commit 4def0ee, the only miss of that run). The power-up
-residual lay near the rounding point, where the code above lies inside its own hold region as
-well. The bench now loads the code
-one level off on the side of the power-up residual, down at tt (level -1, -2.70 mV) and up at
-ss_hot (level +2, +2.61 mV), so that the loaded trip point lies a step beyond the residual and
-outside its hold region whatever the residual. Both came back in 16 frames and held for the last
-32 (`signoff sim -j 2 signoff/esker.toml bgtrim --corner tt,ss_hot`, 0.806 and 0.833 mV after
-the loop). The case that missed stays recorded here: loaded up at tt, the loop keeps level +1
-with 1.31 mV, within the 1.5 mV of bg_residual, and never returns to level 0.
+With the latch enable of the trim bench as in the converter, the sample without mismatch at tt ends
+its power-up search at level 0 with a residual of -0.875 mV. The `bgtrim` bench loaded the code one
+level up at tt and ss_hot, as planned, and at tt level +1 read +1.05 mV, rising to +1.31 mV over the
+run. The loop held that code, so bg_settle read 52 frames, the length of the run, against 40
+(clean-clone CI run of commit 4def0ee, the only miss of that run). The power-up residual lay near
+the rounding point, where the code above lies inside its own hold region as well. The bench now
+loads the code one level off on the side of the power-up residual, down at tt (level -1, -2.70 mV)
+and up at ss_hot (level +2, +2.61 mV), so that the loaded trip point lies a step beyond the residual
+and outside its hold region whatever the residual. Both came back in 16 frames and held for the last
+32 (`signoff sim -j 2 signoff/esker.toml bgtrim --corner tt,ss_hot`, 0.806 and 0.833 mV after the
+loop). The case that missed stays recorded here: loaded up at tt, the loop keeps level +1 with 1.31
+mV, within the 1.5 mV of bg_residual, and never returns to level 0.
 
 ## Top switch and VCM buffer
 
@@ -476,21 +475,21 @@ Its deck rerun with a stored code of +1 left -1.28 mV, so its first step was 2.8
 1.6 mV, lay above the sample's 1.54 mV. See the next note for the repair.
 
 ### Rounding point of the half unit at the fast corner
-The search leaves a residual between minus the half unit and the next step less the half unit.
-At ff_cold the step is largest (2.37 mV for the first unit, against 2.04 mV at tt and 1.65 mV at
-ss_hot), and a 60-seed run of the preamplifier schematic alone at ff_cold gave a step spread of
-0.24 to 0.28 mV against 0.10 mV for the half unit. The upper side, the step less the half unit,
-therefore sets the worst residual there: it was 1.20 mV on average and up to 1.90 mV. The
-spread of the step with corner comes from the process and not from the bias. With an ideal tail
-current the first step at ff_cold was 2.48 mV, and a longer unit (1.0 and 1.5 um, in the same
-run) flattened the ratio of ff_cold to tt only from 1.12 to 1.10 and 1.08, at more gate area.
-The half unit's two pieces were widened from 0.28 to 0.34 um, so that at ff_cold it is 0.56 of
-the first step and 0.57 of the mean step (0.5 before; `trimdac` in the clean-clone CI run of
-commit 67c65ca, where the 80 samples of offset_after_trim end at 1.31 mV at most). In the same 60 seeds the mean share of a sample's offsets that would end
-above 1.5 mV fell from 0.82 % to 0.30 %; 0.32 um gave 0.41 % and 0.37 um 0.48 %, where the lower
-side starts to bind. The deck of the failed sample 6 from the CI run of commit 451662d, with only
-the four half-unit devices widened, now ends at code +1 with 1.28 mV. A bank takes 3.55 of its
-3.6 um2.
+The search leaves a residual between minus the half unit and the next step less the half unit. At
+ff_cold the step is largest (2.37 mV for the first unit, against 2.04 mV at tt and 1.65 mV at
+ss_hot), and a 60-seed run of the preamplifier schematic alone at ff_cold gave a step spread of 0.24
+to 0.28 mV against 0.10 mV for the half unit. The upper side, the step less the half unit, therefore
+sets the worst residual there: it was 1.20 mV on average and up to 1.90 mV. The spread of the step
+with corner comes from the process and not from the bias. With an ideal tail current the first step
+at ff_cold was 2.48 mV, and a longer unit (1.0 and 1.5 um, in the same run) flattened the ratio of
+ff_cold to tt only from 1.12 to 1.10 and 1.08, at more gate area. The half unit's two pieces were
+widened from 0.28 to 0.34 um, so that at ff_cold it is 0.56 of the first step and 0.57 of the mean
+step (0.5 before; `trimdac` in the clean-clone CI run of commit 67c65ca, where the 80 samples of
+offset_after_trim end at 1.31 mV at most). In the same 60 seeds the mean share of a sample's offsets
+that would end above 1.5 mV fell from 0.82 % to 0.30 %; 0.32 um gave 0.41 % and 0.37 um 0.48 %,
+where the lower side starts to bind. The deck of the failed sample 6 from the CI run of commit
+451662d, with only the four half-unit devices widened, now ends at code +1 with 1.28 mV. A bank
+takes 3.55 of its 3.6 um2.
 
 ### Gate contacts of the two bank rows
 With the wider half unit the lower row of a bank moved by 30 nm against the upper row, and the
