@@ -124,6 +124,20 @@ test deck-3 {the deck reads every conversion of the plan and simulates past the 
         [expr {$stop * 1000.0 >= 2906.25 + 1000.0 * ($count - 1) + 960.0}]
 } -result {1 77 1 1}
 
+test deck-4 {both inputs stand on one source that moves their common mode to vic, 0.5 V unless set} -body {
+    set joined [regsub -all {\n\+} $deck_text { }]
+    list [regexp -all -line {^vin[pn] ain[pn]_src common pwl\(} $joined] \
+        [regexp -all -line {^v\w+ common 0 \{vic - 0\.5\}$} $deck_text] \
+        [regexp -all -line {^v\w+ common } $deck_text] \
+        [regexp -line {^\.param vic=([0-9.]+)$} $deck_text -> default] $default
+} -result {2 1 1 1 0.5}
+
+test sources-1 {the plan's sources stand on the common node, not on ground} -body {
+    set text [esker::transitions::sources]
+    list [regexp -all -line {^vinp ainp_src common pwl\(} $text] [regexp -all -line {^vinn ainn_src common pwl\(} $text] \
+        [regexp -all -line {^v\S+ \S+ 0 } $text]
+} -result {1 1 0}
+
 # one window
 
 test position-1 {transition 0.3 LSB above ideal reads at the step boundary below it} -match near -body {

@@ -10,8 +10,11 @@ vavdd avdd 0 pwl(0 0 100n {vdd})
 * 1/8 LSB steps across the transitions 7|8, 511|512 and 1015|1016, after a first conversion that
 * repeats one point of the low window. esker::transitions::sources (bench/lib/transitions.tcl)
 * writes these two sources. Each input is held until 5 ns after its sampling edge and then jumps
-* to the opposite full scale, as in the ramp.
-vinp ainp_src 0 pwl(0 0.007873535 3161.25n 0.007873535 3161.35n 1.000000000 3906.25n 1.000000000
+* to the opposite full scale, as in the ramp. Their common mode of 0.5 V is moved to vic by a
+* common source under both.
+.param vic=0.5
+vcommon common 0 {vic - 0.5}
+vinp ainp_src common pwl(0 0.007873535 3161.25n 0.007873535 3161.35n 1.000000000 3906.25n 1.000000000
 + 3906.35n 0.006164551 4161.25n 0.006164551 4161.35n 1.000000000 4906.25n 1.000000000
 + 4906.35n 0.006286621 5161.25n 0.006286621 5161.35n 1.000000000 5906.25n 1.000000000
 + 5906.35n 0.006408691 6161.25n 0.006408691 6161.35n 1.000000000 6906.25n 1.000000000
@@ -88,7 +91,7 @@ vinp ainp_src 0 pwl(0 0.007873535 3161.25n 0.007873535 3161.35n 1.000000000 3906
 + 76906.35n 0.994567871 77161.25n 0.994567871 77161.35n 0.000000000 77906.25n 0.000000000
 + 77906.35n 0.994689941 78161.25n 0.994689941 78161.35n 0.000000000 78906.25n 0.000000000
 + 78906.35n 0.994812012 79161.25n 0.994812012 79161.35n 0.000000000)
-vinn ainn_src 0 pwl(0 0.992126465 3161.25n 0.992126465 3161.35n 0.000000000 3906.25n 0.000000000
+vinn ainn_src common pwl(0 0.992126465 3161.25n 0.992126465 3161.35n 0.000000000 3906.25n 0.000000000
 + 3906.35n 0.993835449 4161.25n 0.993835449 4161.35n 0.000000000 4906.25n 0.000000000
 + 4906.35n 0.993713379 5161.25n 0.993713379 5161.35n 0.000000000 5906.25n 0.000000000
 + 5906.35n 0.993591309 6161.25n 0.993591309 6161.35n 0.000000000 6906.25n 0.000000000
@@ -168,11 +171,12 @@ vinn ainn_src 0 pwl(0 0.992126465 3161.25n 0.992126465 3161.35n 0.000000000 3906
 rinp ainp_src ainp 25
 rinn ainn_src ainn 25
 
-.csparam rref={rref}
+.csparam rref={rref} vic={vic}
 
 .control
 save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 echo "rref_ohm = $&rref"
+echo "vic_v = $&vic"
 tran 0.5n 79.9u 0 2n
 linearize
 let step = 0.5n

@@ -64,6 +64,8 @@ proc esker::transitions::inputs {position {vref 1.0}} {
 
 # the pwl sources vinp and vinn of the deck, each held until 5 ns after its sampling edge and
 # then at the opposite full scale until the next conversion's frame starts
+# Both stand on the node common, whose source in the deck moves the input common mode from VREF/2
+# to vic and leaves the differential input alone.
 proc esker::transitions::sources {{vref 1.0}} {
     variable first_sample
     variable frame
@@ -100,7 +102,7 @@ proc esker::transitions::sources {{vref 1.0}} {
     }
     set text {}
     foreach {name side node} {vinp plus ainp_src vinn minus ainn_src} {
-        append text [Wrap "$name $node 0 pwl(" [dict get $points $side]] ")\n"
+        append text [Wrap "$name $node common pwl(" [dict get $points $side]] ")\n"
     }
     return $text
 }
