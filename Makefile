@@ -4,7 +4,7 @@ CORNER ?= tt
 
 rtl_sources := rtl/esker_ctrl.sv rtl/esker_ctrl_cosim.sv
 
-.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift coldtrim warmtrim bgtrim-cold transitions vref-impedance docs
+.PHONY: all rtl test tt signoff sim clean layout layout-png crossings trimdac-mismatch drift coldtrim warmtrim bgtrim-cold transitions transitions-cm vref-impedance docs
 
 all: rtl layout
 
@@ -122,6 +122,21 @@ transitions: rtl layout
 	cat build/crossings/transitions.txt; \
 	for run in build/crossings/transitions/spec/transitions/*; do \
 		echo "$${run##*/}: $$(grep -hE '^[a-z_]+(_lsb|_change) = ' $$run/post.log | tr '\n' ' ')"; \
+	done; \
+	exit $$status
+
+# the same at ff, 1.08 V, 110 C with the input common mode at either end of its range; a run whose
+# window misses its transition has no figures, so its codes are listed as well
+transitions-cm: rtl layout
+	mkdir -p build/crossings
+	status=0; \
+	/usr/bin/time -f "cpu_seconds = %U user, %S system" signoff sim -j 3 $(crossings_config) transitions \
+		--corner ff_hot_low_slow_rc,ff_hot_low_fast_rc --at vic=0.475,0.525 --out build/crossings/transitions_cm \
+		> build/crossings/transitions_cm.txt 2>&1 || status=1; \
+	cat build/crossings/transitions_cm.txt; \
+	for run in build/crossings/transitions_cm/spec/transitions/*; do \
+		echo "$${run##*/}: $$(grep -hE '^([a-z_]+(_lsb|_change) = |transitions: )' $$run/post.log | tr '\n' ' ')"; \
+		echo "$${run##*/} codes: $$(awk '{print $$2}' $$run/codes.txt | tr '\n' ' ')"; \
 	done; \
 	exit $$status
 

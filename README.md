@@ -149,7 +149,7 @@ Write the README's and the datasheet's tables and the datasheet's curves from a 
 
 The sweeps outside CI are make targets whose results are recorded in `doc/crossings.md`:
 `make crossings`, `make trimdac-mismatch`, `make drift`, `make coldtrim`, `make warmtrim`,
-`make bgtrim-cold`, `make transitions` and `make vref-impedance`.
+`make bgtrim-cold`, `make transitions`, `make transitions-cm` and `make vref-impedance`.
 
 `bash .ci/run` installs what it uses, builds everything, runs the tests and then `signoff run` on
 each configuration in `signoff/`.
