@@ -49,7 +49,7 @@ VREF is 1.0 V and the controller's supply equals AVDD at every corner, as in the
 | `tgsw_leak` | `bench/crossings/tgsw_leak.spice` | one operating point of every candidate size of the top switch's devices: ron with the gate on, leak with it off |
 | `droop_switch` | `bench/droop.spice` | the `droop` row's bench of the top switch's own configuration, at the crossings |
 | `pedestal` | `bench/crossings/pedestal.spice` | both DAC sides and both top switches, still inputs on code levels, the differential step of the top plates when the switches open |
-| `transitions` | `bench/crossings/transitions.spice` | the converter from power-up, with inputs in steps of 1/8 LSB across the transitions near both ends and at mid-scale |
+| `transitions` | `bench/crossings/transitions.spice` | the converter from power-up, with inputs in steps of 1/8 LSB across the transitions near both ends and at mid-scale, and the input common mode `vic` as a parameter |
 
 The ramp's inputs are moved by one bench source under both input sources, so the differential
 ramp is unchanged. The VCM offset is a bench source between the VCM buffer and the top switches,
@@ -394,6 +394,70 @@ The top switch with long channels, the VCM buffer and the comparator core from t
 end_transitions is met at both crossings, at ff_hot_low_fast_rc with no margin left at the
 bench's resolution. Every window is monotonic, with one code per LSB.
 
+### Input common mode at the ends of its range
+
+Both input sources of the deck stand on one common source, which moves the input common mode from
+0.5 V to the bench parameter `vic` and leaves the differential input alone, as in `ramp_cm`. The
+deck has no VCM offset, so VCM is at its nominal value in these runs. The bench was run at ff,
+1.08 V, 110 C with `vic` at 0.475 and 0.525 V, on commit 4bbe16a with the comparator core, the top
+switch and the VCM buffer extracted and the DAC from its schematic:
+
+    make transitions-cm
+
+The target runs `signoff sim -j 3 bench/crossings/crossings.toml transitions --corner
+ff_hot_low_slow_rc,ff_hot_low_fast_rc --at vic=0.475,0.525 --out build/crossings/transitions_cm`
+and lists each run's figures and codes. The rows at 0.5 V were run again on the same commit, and
+give the figures of the runs on commit 5fd8152 above:
+
+    signoff sim -j 2 bench/crossings/crossings.toml transitions \
+        --corner ff_hot_low_slow_rc,ff_hot_low_fast_rc --out build/crossings/transitions_ff
+
+| Corner | vic (V) | low_lsb | mid_lsb | high_lsb | low_shift_lsb | high_shift_lsb | end_shift_lsb | gain_error_lsb | first_code_change |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ff_hot_low_slow_rc | 0.475 | +0.375 | +0.375 | +0.500 | 0.000 | -0.125 | 0.125 | +0.125 | 0 |
+| ff_hot_low_slow_rc | 0.5 | +0.375 | +0.375 | +0.500 | 0.000 | -0.125 | 0.125 | +0.125 | 0 |
+| ff_hot_low_slow_rc | 0.525 | +0.250 | +0.375 | +0.625 | -0.125 | -0.250 | 0.250 | +0.375 | 0 |
+| ff_hot_low_fast_rc | 0.475 | +0.375 | +0.375 | +0.500 | 0.000 | -0.125 | 0.125 | +0.125 | 0 |
+| ff_hot_low_fast_rc | 0.5 | +0.375 | +0.375 | +0.625 | 0.000 | -0.250 | 0.250 | +0.250 | 0 |
+| ff_hot_low_fast_rc | 0.525 | +0.250 | +0.375 | +0.625 | -0.125 | -0.250 | 0.250 | +0.375 | 0 |
+
+Every run ran through, every window is monotonic with one code per LSB, and end_transitions is
+met in all four runs at the limits. At the common-mode limits the end transitions move by at most
+one step of the bench (1/8 LSB) against `vic` 0.5 V. At 0.475 V they lie where they lie at 0.5 V,
+except 1015|1016 at ff_hot_low_fast_rc, which comes 1/8 LSB closer to mid-scale. At 0.525 V
+7|8 lies 1/8 LSB further from mid-scale at both crossings, and 1015|1016 1/8 LSB further at
+ff_hot_low_slow_rc, so the end shift is 0.25 LSB at both crossings, the limit of end_transitions
+with no margin at the bench's resolution. Both ends then lie away from mid-scale, so the codes
+near both ends move toward it, as the leak of the top plates does. The mid-scale transition stays
+at +0.375 LSB, and no first conversion changes its code. A top plate held alone at the end of its
+range for a whole conversion, with the input common mode and VCM both at their limits, loses 2.6
+to 2.9 LSB (section Droop of one top plate). A loss of that size does not show in these codes,
+whose VCM is nominal.
+
+### Locked corners
+
+The bench was run at `vic` 0.5 V at the three locked corners other than tt, on commit 4bbe16a with
+the same extracted blocks. The tt row is a run of the same commit, which gives the figures of the
+run on commit 5fd8152 above.
+
+    signoff sim -j 3 bench/crossings/crossings.toml transitions --corner ss_hot,ss_cold,ff_cold \
+        --out build/crossings/transitions_locked
+    signoff sim bench/crossings/crossings.toml transitions --corner tt --out build/crossings/transitions_tt
+
+| Corner | vic (V) | low_lsb | mid_lsb | high_lsb | low_shift_lsb | high_shift_lsb | end_shift_lsb | gain_error_lsb | first_code_change |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.5 | +0.500 | +0.375 | +0.500 | +0.125 | -0.125 | 0.125 | 0.000 | 0 |
+| ss_hot | 0.5 | -0.500 | -0.500 | -0.500 | 0.000 | 0.000 | 0.000 | 0.000 | 0 |
+| ss_cold | 0.5 | +0.375 | +0.250 | +0.250 | +0.125 | 0.000 | 0.125 | -0.125 | 0 |
+| ff_cold | 0.5 | +0.375 | +0.500 | +0.500 | -0.125 | 0.000 | 0.125 | +0.125 | 0 |
+
+At every locked corner the end shift is at most 0.125 LSB, one step of the bench, the span is
+within 1/8 LSB of its ideal, every window is monotonic with one code per LSB, and no first
+conversion changes its code. At ss_hot all three transitions lie half an LSB below their ideal
+positions, one LSB below their place at tt, and the ends keep their place against mid-scale. That
+leaves a quarter of an LSB between the transitions 511|512 and 1015|1016 and the starts of their
+windows.
+
 ### First top switch
 
 The same conversions with the top switch of commit a5c2b1c (minimum length, schematic), the
@@ -426,8 +490,11 @@ transition. The drawn switch removes both effects.
 ### Transitions against their ideal positions
 
 Every transition sits about half an LSB above its ideal position at tt and at the crossings,
-511|512 at +0.375 LSB and its neighbours at +0.5 LSB. The 8-point ramp's inputs, which sit
-half an LSB above the ideal transitions, therefore lie within 1/16 LSB of a transition at tt.
+511|512 at +0.375 LSB and its neighbours at +0.5 LSB, and between +0.25 and +0.5 LSB at ss_cold
+and ff_cold. The 8-point ramp's inputs, which sit half an LSB above the ideal transitions,
+therefore lie within 1/16 LSB of a transition at tt. At ss_hot every transition sits half an LSB
+below its ideal position (section Locked corners), so the ramp's inputs lie about as close to the
+next transition up.
 
 ## VREF source resistance
 
@@ -774,6 +841,10 @@ DVDD to the gate of the input switches at half AVDD, on one schematic DAC side l
   an upper bound). The converter ramp at that corner, with either set of passives, and at ff,
   1.32 V, 110 C gives exact codes at its code-centre inputs. The end transitions at ff, 1.08 V,
   110 C move toward mid-scale by 0.9 to 1.0 LSB (a run outside the make targets, quoted above).
+- The end transitions lie within 0.125 LSB of the mid-scale one at every locked corner, and
+  within 0.25 LSB at ff, 1.08 V, 110 C with Vic 0.475, 0.5 and 0.525 V and VCM nominal, where
+  Vic at its limits moves them by at most 1/8 LSB (transitions bench, extracted core, top switch
+  and VCM buffer).
 - The converter ramp gives exact codes at ss_cold and ff_cold with Vic 0.475 and 0.525 V and
   VCM 10 mV off either way, and at ss_cold with Vic 0.55 V.
 - The trim found at VCM holds at the common mode of conversion within one step of the fine
@@ -797,7 +868,8 @@ power-up at 0 C.
 
 ## CPU time
 
-CPU time of each command, from `/usr/bin/time` in the make targets (user seconds).
+CPU time of each command, from `/usr/bin/time` in the make targets or around the command (user
+seconds).
 
 | Command | CPU (s) |
 | --- | --- |
@@ -813,3 +885,7 @@ CPU time of each command, from `/usr/bin/time` in the make targets (user seconds
 | clocked trim at 0 C, extracted core (`build/sweeps/coldtrim_extracted`) | 1220 |
 | warm trim, extracted core (`build/sweeps/warmtrim`) | 12883 |
 | background trim at ss_cold and ff_cold, extracted core (`build/sweeps/bgtrim_cold`) | 840 |
+| transitions at Vic 0.475 and 0.525 V at ff, 1.08 V, 110 C (`build/crossings/transitions_cm`) | 8999 |
+| transitions at Vic 0.5 V at ff, 1.08 V, 110 C (`build/crossings/transitions_ff`) | 4176 |
+| transitions at ss_hot, ss_cold and ff_cold (`build/crossings/transitions_locked`) | 7142 |
+| transitions at tt (`build/crossings/transitions_tt`) | 2686 |
