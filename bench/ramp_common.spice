@@ -3,9 +3,9 @@
 * linearized with the rest.
 vavdd avdd 0 pwl(0 0 100n {vdd})
 
-* Conversion k converts -0.875 + 0.25 k of VREF plus 15/16 LSB, which lies about half an LSB
-* from the measured transitions at every corner (their offset from the ideal ones is the trim's
-* residual, 0.3 to 0.5 LSB), so that a shift under that shows in no code.
+* Conversion k converts -0.875 + 0.25 k of VREF plus 15/16 LSB. The measured transitions lie
+* -0.5 to +0.5 LSB from the ideal ones over the corners, set by the trim's residual, so every
+* input lies 0.31 to 0.56 LSB from the nearest transition and a smaller shift moves no code.
 * Each ramp point is held until 5 ns after the sampling edge (f4), the stated input hold time,
 * and the input then jumps to the opposite full scale for the rest of the conversion, so a
 * held sample that leaks away shows up as a code error.

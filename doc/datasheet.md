@@ -323,8 +323,9 @@ latch sits above on the same axis.
 ![Layout of the top-plate switch](esker_tgsw_layout.png)
 
 The top-plate switch is drawn as one cell, of which the macro places two. Its PMOS (10.7/0.5 um)
-and NMOS (8.3/0.35 um) have long channels, because at equal on-resistance they leak about a fifth
-of what minimum-length devices leak at ff, 1.08 V, 110 C. Its half-size dummies sit beside the main
+and NMOS (8.3/0.35 um) have long channels, because at equal on-resistance and at ff, 1.08 V,
+110 C the PMOS leaks about a fifth and the NMOS about a third of what a minimum-length device
+leaks (`tgsw_leak` sweep, crossing record). Its half-size dummies sit beside the main
 devices on the top-plate side, and its four gate drivers at the other end. The on-resistance is
 1.885 kOhm at VCM at ss, 1.08 V, 0 C, the differential pedestal at most 0.028 mV, and an open
 switch lets a top plate at its first-trial level droop by at most 0.904 LSB over a conversion
