@@ -108,7 +108,7 @@ warmtrim: rtl layout
 	done; \
 	exit $$status
 
-# the bgtrim bench at the two corners that load the code below the power-up result, outside CI
+# the bgtrim bench at ss_cold and ff_cold, outside CI
 bgtrim-cold: rtl layout
 	mkdir -p build/sweeps
 	status=0; \
