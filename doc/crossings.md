@@ -12,23 +12,23 @@ core is not in these runs), except the second run of the clocked trim at 0 C and
 trim runs, which simulate the extracted core as CI does. None is from the model. The analog circuit
 is the one of commit 071a07d (latch clock enable) up to the redesign of the top switch and the VCM
 buffer. The sections on the top switch, the transitions, the VREF source resistance and the second
-run of `trim_cm` were made on that redesign (commit 5fd8152 or, for the first switch, the commit
-named there) and say which blocks were extracted. The other sections were not rerun on it. The warm
-trim was run with the controller and benches of commit aec8db6, the sample-enable delay on the same
-circuit, and the background trim at the cold corners on commit 4991722. The runs were made on this
-machine with at most three simulations at a time, and every command below is the one that made the
-figures under it. The runs before those used the simulator options of their time, abstol 0.1 nA; the
-sign-off configuration has set 1 nA since (Design notes, "Converter transients slow near the input
-rails"), so a run of these targets now uses 1 nA, as the newer runs did. The make targets
-`crossings`, `trimdac-mismatch`, `drift`, `coldtrim`, `warmtrim` and `bgtrim-cold` repeat them, and
-leave the run folders under `build/`.
+run of `trim_cm` were made on that redesign (commit 5fd8152, or the commit named there) and say
+which blocks were extracted. The other sections were not rerun on it. The warm trim was run with the
+controller and benches of commit aec8db6, the sample-enable delay on the same circuit, and the
+background trim at the cold corners on commit 4991722. The runs were made on this machine with at
+most three simulations at a time, and every command below is the one that made the figures under it.
+The runs before those used the simulator options of their time, abstol 0.1 nA; the sign-off
+configuration has set 1 nA since (Design notes, "Converter transients slow near the input rails"),
+so a run of these targets now uses 1 nA, as the newer runs did. The make targets `crossings`,
+`trimdac-mismatch`, `drift`, `coldtrim`, `warmtrim` and `bgtrim-cold` repeat them, and leave the run
+folders under `build/`.
 
 ## Configurations
 
-`bench/crossings/crossings.toml`, `bench/drift.toml` and `bench/warmtrim.toml` include the sign-off configuration,
-so they simulate the same cells, SPICE options and benches, and add their own corners, benches
-and rows. They lie outside `signoff/`, so CI does not run them. Their rows are judged by
-`signoff sim` like the locked ones, and gate nothing.
+`bench/crossings/crossings.toml`, `bench/drift.toml` and `bench/warmtrim.toml` include the sign-off
+configuration, so they simulate the same cells, SPICE options and benches, and add their own
+corners, benches and rows. They lie outside `signoff/`, so CI does not run them. Their rows are
+judged by `signoff sim` like the locked ones, and gate nothing.
 
 | Corner | Process | AVDD (V) | Temperature (C) | rppd and cap_cmim |
 | --- | --- | --- | --- | --- |
@@ -123,12 +123,11 @@ the same gate is 0.26 V above the top plate, and the loss is 0.15 LSB. The fast 
 at low supply, not the one at high supply, is the worst case for the top switches.
 
 The converter ramp at that corner gives exact codes (next section), but its inputs sit at code
-centres, half an LSB from the nearest transitions, so it cannot show a loss under half an LSB.
-A converter run outside these make targets, on the extracted core with inputs at the transitions
-near both ends (codes 8 and 1014) and at mid-scale, found the same offset of 0.5 LSB in every
-group at tt and at ff, 1.32 V, 110 C, while at ff, 1.08 V, 110 C the codes near both ends moved
-toward mid-scale by 0.9 to 1.0 LSB against the mid-scale one (their transitions moved away from it). Its figures are quoted here and were not
-rerun. The switch was then redesigned (section Top switch against its leak).
+centres, half an LSB from the nearest transitions, so it cannot show a loss under half an LSB. The
+`transitions` bench, with inputs in 1/8 LSB steps across transitions near both ends and at
+mid-scale, shows the loss: with this switch the end transitions at ff, 1.08 V, 110 C move away from
+mid-scale by 1.125 to 1.25 LSB against the mid-scale one (section Transitions near the ends and at
+mid-scale, First top switch). The switch was then redesigned (section Top switch against its leak).
 
 
 ## Top switch against its leak
@@ -317,11 +316,11 @@ made again alone, one run at a time, for example
         --at vcm_shift=0.01 --out build/crossings/ramp_cm_rerun9
 
 and the rows above come from those runs: ff_cold with VCM 10 mV low (`ramp_cm_rerun6`, 3779 CPU
-seconds), ss_cold nominal (`ramp_cm_rerun7`, 1745 s) and ff_hot_high (`ramp_ff_hot_high`,
-1304 s) on the circuit of commit 8032c73, and ss_cold and ff_cold with VCM 10 mV high
-(`ramp_cm_rerun9`, 4005 s, and `ramp_cm_rerun10`, 5081 s) on the same circuit with the controller's reset
-synchroniser of commit 98c55a4. A ramp at Vic 0.525 V takes five to six times the CPU of one at
-the locked corners, because the transient takes short steps around each decision there.
+seconds), ss_cold nominal (`ramp_cm_rerun7`, 1745 s) and ff_hot_high (`ramp_ff_hot_high`, 1304 s) on
+the circuit of commit 8032c73, and ss_cold and ff_cold with VCM 10 mV high (`ramp_cm_rerun9`, 4005
+s, and `ramp_cm_rerun10`, 5081 s) on the same circuit with the controller's reset synchroniser of
+commit 98c55a4. A ramp at Vic 0.525 V takes five to six times the CPU of one at the locked corners,
+because the transient takes short steps around each decision there.
 
 The ramp at ss_cold with input common mode 0.55 V and VCM nominal, the case in which a
 converter run stopped with 'timestep too small' before the latch clock enable, ran through with
@@ -480,7 +479,7 @@ top of its window, so the high end is given by 1014|1015, the transition below i
 | ff_hot_low_slow_rc | -0.750 | +0.375 | +1.500 (1014\|1015) | -1.125 | -1.125 | 1.125 | +2.250 | 8, where the next two points give 7 |
 | ff_hot_low_fast_rc | -0.750 | +0.375 | +1.625 (1014\|1015) | -1.125 | -1.250 | 1.250 | +2.375 | 8, where the next two points give 7 |
 
-With the first switch both end transitions move away from mid-scale by 1.1 to 1.25 LSB against
+With the first switch both end transitions move away from mid-scale by 1.125 to 1.25 LSB against
 the mid-scale one, so the codes near both ends move toward mid-scale. The leak pulls the top
 plate that sits away from VCM back toward it during the conversion and shrinks the residue that
 the later trials resolve. The shifts are negative in the sign of the figures above. The first
@@ -491,10 +490,13 @@ transition. The drawn switch removes both effects.
 
 Every transition sits about half an LSB above its ideal position at tt and at the crossings,
 511|512 at +0.375 LSB and its neighbours at +0.5 LSB, and between +0.25 and +0.5 LSB at ss_cold
-and ff_cold. The 8-point ramp's inputs, which sit half an LSB above the ideal transitions,
-therefore lie within 1/16 LSB of a transition at tt. At ss_hot every transition sits half an LSB
-below its ideal position (section Locked corners), so the ramp's inputs lie about as close to the
-next transition up.
+and ff_cold. At ss_hot every transition sits half an LSB below its ideal position (section
+Locked corners). The offset is the residual of the power-up trim of the sample without mismatch,
+which lies near a rounding point at several corners. The 8-point ramp's inputs sat half an LSB
+above the ideal transitions, within 1/16 LSB of a transition at tt, ss_hot and ff_cold, so its codes
+there could move by one on any small shift. They now sit 15/16 LSB above the ideal transitions,
+0.31 to 0.56 LSB from the nearest measured one at every locked corner, and so does the input of
+the supply-step bench.
 
 ## VREF source resistance
 
@@ -538,8 +540,8 @@ source impedance shows mainly as gain error.
 
 The `trim_cm` bench finds the trim with both comparator inputs on VCM, as the controller does at
 power-up, and then moves both top plates by 0.96 (VREF/2 - Vic) before the two offset ramps. The
-fine ramp that measures the residual has steps of 0.235 mV, and the coarse ramp that measures
-the offset before trim has steps of 2 mV, so a figure has half a step of resolution. The run took the
+fine ramp that measures the residual has steps of 0.235 mV, and the coarse ramp that measures the
+offset before trim has steps of 2 mV, so a figure has half a step of resolution. The run took the
 nominal sample and five mismatch samples, at input common modes of 0.475, 0.5 and 0.525 V.
 
     signoff sim --schematic -j 3 bench/crossings/crossings.toml trim_cm --out build/crossings/trim_cm
@@ -592,12 +594,12 @@ and the VCM buffer are simulated from their extracted layouts:
 | ff_cold | 4 | 0 | 0.71 | 0.60 | 0.60 | 0.60 |
 | ff_cold | 5 | 1 | 2.71 | 0.60 | 0.60 | 0.60 |
 
-Every residual meets the 1.5 mV of offset_after_trim (worst 0.84 mV, ff_cold sample 2). Across
-the three common modes no residual moves by more than 0.24 mV (ss_cold sample 3), one step of
-the fine ramp. The trim found at VCM with the start-up leg on therefore still holds at the common
-mode of conversion with the leg off. The run took 8210 CPU seconds. The offsets before trim are read on the coarse ramp of
-2 mV steps, and the mismatch samples draw over the drawn blocks' devices as well, so a sample here
-is not the sample of the same number in the table above.
+Every residual meets the 1.5 mV of offset_after_trim (worst 0.84 mV, ff_cold sample 2). Across the
+three common modes no residual moves by more than 0.24 mV (ss_cold sample 3), one step of the fine
+ramp. The trim found at VCM with the start-up leg on therefore still holds at the common mode of
+conversion with the leg off. The run took 8210 CPU seconds. The offsets before trim are read on the
+coarse ramp of 2 mV steps, and the mismatch samples draw over the drawn blocks' devices as well, so
+a sample here is not the sample of the same number in the table above.
 
 ## Trim-step mismatch
 
@@ -698,12 +700,12 @@ the preamplifier's outputs cross.
 | 0 C | 3.19 mV (1.63 LSB) | 9, TRIM 19 | 9 of 20 |
 | 27 C | 2.29 mV (1.17 LSB) | 9, TRIM 19 | 4 of 20 |
 
-The worst drift is 3.19 mV, 1.6 LSB, for a code found at 0 C and held at 110 C. With a power-up
-at 0 C, 9 of the 20 samples drift by more than half an LSB, and with a power-up at 27 C, 4 do.
-The drift does not follow the code: sample 9 (magnitude 3) drifts most, while sample 18
-(magnitude 4) drifts 1.19 mV, so most of it is the sample's own offset moving with temperature
-rather than the change of the trim step. A drift above half an LSB is the case that the architecture names
-for the background trim between conversions.
+The worst drift is 3.19 mV, 1.6 LSB, for a code found at 0 C and held at 110 C. With a power-up at 0
+C, 9 of the 20 samples drift by more than half an LSB, and with a power-up at 27 C, 4 do. The drift
+does not follow the code: sample 9 (magnitude 3) drifts most, while sample 18 (magnitude 4) drifts
+1.19 mV, so most of it is the sample's own offset moving with temperature rather than the change of
+the trim step. A drift above half an LSB is the case that the architecture names for the background
+trim between conversions.
 
 The DC search also leaves sample 14 at 1.53 mV after trim at 0 C (TRIM 2, offset before trim
 6.10 mV). Its trial of magnitude 3, with the half unit on, crossed zero, which takes a third step
@@ -793,15 +795,15 @@ in parentheses.
 | 19 | 19 (+3) | 7.32 | -0.58 | -2.07 | -1.49 | 20 (+4) | -0.10 | 16 |
 | 20 | 2 (-2) | 4.68 | +0.36 | +1.68 | +1.32 | 3 (-3) | -0.57 | 16 |
 
-The worst residual with the loaded code is 2.38 mV (sample 10) and after the loop 1.08 mV
-(samples 3 and 7), so every sample ends within 1.5 mV. Six samples (8, 10, 12, 16, 19 and 20)
-come within half an LSB (0.98 mV) only because the loop moves their code. Eight samples need one step, each made 16
-frames after CAL_DONE, and no sample changes its code in its last 32 frames. Samples 3 and 11
-sat just past the lower edge of their hold region (-1.13 and -0.82 mV) and end just inside the
-upper edge of the next code's (+1.08 and +0.84 mV), as the rounding of the power-up search
-would. The drift of this set is at most 2.04 mV (sample 8), less than the 3.19 mV of the drift
-sweep above, whose samples, schematic core and DC search differ. One power-up search (sample
-20) stopped on numerics during the supply ramp and went through on its rerun at reltol 1e-4.
+The worst residual with the loaded code is 2.38 mV (sample 10) and after the loop 1.08 mV (samples 3
+and 7), so every sample ends within 1.5 mV. Six samples (8, 10, 12, 16, 19 and 20) come within half
+an LSB (0.98 mV) only because the loop moves their code. Eight samples need one step, each made 16
+frames after CAL_DONE, and no sample changes its code in its last 32 frames. Samples 3 and 11 sat
+just past the lower edge of their hold region (-1.13 and -0.82 mV) and end just inside the upper
+edge of the next code's (+1.08 and +0.84 mV), as the rounding of the power-up search would. The
+drift of this set is at most 2.04 mV (sample 8), less than the 3.19 mV of the drift sweep above,
+whose samples, schematic core and DC search differ. One power-up search (sample 20) stopped on
+numerics during the supply ramp and went through on its rerun at reltol 1e-4.
 
 ## Background trim at the cold corners
 
@@ -837,10 +839,13 @@ DVDD to the gate of the input switches at half AVDD, on one schematic DAC side l
 
 - Every block works at the four crossing corners, and every row that holds at every corner is
   met there (block benches).
-- At ff, 1.08 V, 110 C the held top plate loses up to 6.7 LSB over a conversion (droop bench,
-  an upper bound). The converter ramp at that corner, with either set of passives, and at ff,
-  1.32 V, 110 C gives exact codes at its code-centre inputs. The end transitions at ff, 1.08 V,
-  110 C move toward mid-scale by 0.9 to 1.0 LSB (a run outside the make targets, quoted above).
+- With the first top switch (26/0.13 um PMOS) the held top plate lost up to 6.7 LSB over a
+  conversion at ff, 1.08 V, 110 C (droop bench, an upper bound), and the end transitions there
+  moved away from mid-scale by 1.125 to 1.25 LSB against the mid-scale one, so the codes near
+  both ends moved toward mid-scale, while the converter ramp at its code-centre inputs gave exact
+  codes. The drawn switch with long channels keeps the droop at the first-trial levels within the
+  1.5 LSB of its droop row at every corner and at ff, 1.08 V, 110 C. At the ends of the top
+  plate's range it loses 2.6 to 2.9 LSB there, listed in signoff/pending.
 - The end transitions lie within 0.125 LSB of the mid-scale one at every locked corner, and
   within 0.25 LSB at ff, 1.08 V, 110 C with Vic 0.475, 0.5 and 0.525 V and VCM nominal, where
   Vic at its limits moves them by at most 1/8 LSB (transitions bench, extracted core, top switch
