@@ -449,15 +449,16 @@ The first cut of the 6 uA buffer (24/1 um pair, 8/2 um mirror) put VCM up to 11 
 at ff_cold. The pair's current moves with its drain voltage even at 2 um, and the mirror node
 moved from 0.47 to 0.90 V with AVDD and with the start-up leg. The start-up leg now switches in
 mirror width with its tail current, so the mirror's current density stays the same, and a
-narrow mirror centres the node. VCM is within -5.2 to +6.2 mV of 0.6 VREF at every corner.
+narrow mirror centres the node. VCM was then within -5.2 to +6.2 mV of 0.6 VREF at every corner
+(extracted buffer of commit 5fd8152, `vcmstart`).
 
 ### Start-up of the divider tap
 A 48/8 um pair took 1216 ns to settle from power-up, because the divider tap (240 kOhm seen from
 the pair) charged the large gate slowly and then overshot. When the slew ends, the tail rises by
 about 70 mV as the pair rebalances and couples into the tap through the pair's gate capacitance
 (+24 to +27 mV at ss). Caps across the divider, a 2 uA divider and more start-up current with the
-large pair each made it worse (841 to 1006 ns). A 12/2 um pair with a 24 uA start-up tail settles
-within 692 ns on the extracted buffer.
+large pair each made it worse (841 to 1006 ns). A 12/2 um pair with a 24 uA start-up tail settled
+within 692 ns on the extracted buffer of commit 5fd8152.
 
 ### Extraction added coupling to the divider tap
 On the extracted buffer an earlier layout settled in 995 ns at ss_hot, against 632 ns on the
