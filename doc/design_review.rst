@@ -25,9 +25,9 @@ in its configuration.
      - high
      - A half trim unit in each bank. During the magnitude search the half unit of the bank
        that is not chosen is on, which adds about half a step in the direction of the offset, so
-       the search rounds. It is switched off when CAL_DONE rises. The half unit is 0.55 of a
-       step at ff_cold, because there the step less the half unit binds (design notes, section
-       "Rounding point of the half unit at the fast corner").
+       the search rounds. It is switched off when CAL_DONE rises. The half unit is 0.57 of the
+       mean step at ff_cold, because there the step less the half unit binds (design notes,
+       section "Rounding point of the half unit at the fast corner").
      - ``trim`` bench, row offset_after_trim, 20 seeds at each of the four corners. The
        controller's testbench (``logic`` bench, row logic_bench) calibrates the model at
        offsets of (k+0.4) and (k+0.6) steps of both signs for k = 0..14 and checks the code and
@@ -190,8 +190,9 @@ in its configuration.
      - The extracted core, the model's own transistor ramp, the drift run and the fault
        reruns add about 50 minutes to a sign-off run of 38 to 43 minutes.
      - high
-     - The model's figures are split into two benches. The drift and the crossings are make
-       targets outside CI. The latch enable lets the ``trim`` and ``sine`` benches run at
+     - The model's figures are split into two benches (joined again in the ``ramp`` bench
+       since, R23). The drift and the crossings are make targets outside CI. The latch
+       enable lets the ``trim`` and ``sine`` benches run at
        reltol 1e-3, and a current tolerance of 1 nA cuts the converter runs near the input
        rails from about ten Newton iterations a timepoint to three. Each bench's simulation
        time is printed in the README.
