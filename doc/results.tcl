@@ -143,7 +143,7 @@ set cpu_minutes [expr {($user_seconds + $system_seconds) / 60}]
 
 set text "Results of $label, made by doc/results.tcl from its spec/values.csv.\n\n"
 append text [join $lines \n]
-append text "\n\nThe whole of `.ci/run` took [format %.1f $cpu_minutes] CPU-minutes (user plus system time, [format %.0f $user_seconds] s and [format %.0f $system_seconds] s) and [format %.1f [expr {$wall_seconds / 60}]] minutes of wall time on [format %.0f $cores] cores, against budgets of 200 and 35 minutes.\n\n"
+append text "\n\nThe whole of `.ci/run` took [format %.1f $cpu_minutes] CPU-minutes (user plus system time, [format %.0f $user_seconds] s and [format %.0f $system_seconds] s) and [format %.1f [expr {$wall_seconds / 60.0}]] minutes of wall time on [format %.0f $cores] cores, against budgets of 200 and 35 minutes.\n\n"
 append text "Simulation time of each bench in the same run, from the report that ngspice prints at the end of each run (rusage all). This ngspice counts its analysis and load times as elapsed time, so they hold the wait for a core where runs share the machine; the iterations and timepoints do not depend on the load. The CPU column is the run's user plus system time, which the benches that start ngspice themselves append to its log; signoff starts the plain decks, whose CPU is not measured.\n\n"
 append text "| Bench | ngspice runs | CPU minutes | analysis minutes, all runs | longest run, minutes | iterations, millions | timepoints, thousands | matrix load minutes |\n| --- | --- | --- | --- | --- | --- | --- | --- |\n"
 append text [join $times \n]

@@ -6,10 +6,11 @@
 * one. The input then goes 10 mV, 1 mV and 0.3 mV from the estimate, each level once of each
 * sign, the signs alternating so that CMP moves at every decision. 0.3 mV is the smallest level,
 * because the trip point moves by some tens of uV with the previous decisions. Every input
-* changes at the falling edge before its decision, as the DAC does. The run at reltol 1e-6
-* holds the delays within 4 ps of one at 5 ps steps.
+* changes at the falling edge before its decision, as the DAC does. At reltol 1e-5 the delays
+* lie within 9 ps and the trip point within 7 uV of a run at reltol 1e-6, which held them within
+* 4 ps of one at 5 ps steps.
 
-.option reltol=1e-6
+.option reltol=1e-5
 .param tclk=62.5n search=10 step0=2m
 
 vavdd avdd 0 {vdd}

@@ -375,6 +375,33 @@ comparator held its last decision; it was not examined further. A run took 17128
 iterations and 5776 time points on average instead of 40744 and 13067, and 38.3 s of CPU instead
 of 85.4 s, with both sets sharing the machine.
 
+### CI within its CPU budget
+CI must stay within 200 CPU-minutes (user plus system time of `.ci/run`) and 35 minutes on 8 cores,
+so that a machine of 2 cores finishes it within its 2 hours. The clean-clone CI run of commit
+9fc799e took 267.5 CPU-minutes and 42.7 minutes. ngspice's own report at the end of a run counts
+elapsed time on this machine (a run sharing its core with a busy loop reported 221 s of analysis
+time for 110 s of CPU), so the benches that start ngspice themselves append the run's CPU time to
+its log, and the README's table gives it beside ngspice's iterations and time points.
+
+| Clean-clone CI run | Change | CPU-minutes | Wall minutes | Result |
+| --- | --- | --- | --- | --- |
+| 9fc799e | | 267.5 | 42.7 | SIGNOFF PASS |
+| 4def0ee | one transistor ramp a corner, VCM resistors as bent PCells, trim read-out on staircases with the latch enable of the converter, sine in four segments | 202.4 | 47.0, with other simulations on the machine | bg_settle missed (section "Code loaded onto a code that holds") |
+| cce0a54 | trim read-out by binary searches, bgtrim loads on the side of the residual, ramp inputs off the transitions | 203.2 | 30.9 | SIGNOFF PASS |
+
+The second and third runs differ by less than their noise: the trim bench went from 67.1 to 52.2
+CPU-minutes, while the sine went from 38.1 to 44.3 and the ramp from 26.3 to 27.8 with the same
+iterations and time points, because a run's CPU time grows when every core is busy (a trim deck
+took 33.6 s of CPU alone and 38 to 39 s within CI). The model's parameters are then simulated 16
+times a run (ramp, model and modeldrift at four corners, and the DAC fault's model runs), about
+105 s each, of which 44 s went to the delay deck and 38 s to the trip deck. The delay deck now
+runs at reltol 1e-5 instead of 1e-6, and the trip deck's searches step by 1 mV instead of
+0.2 mV. The trip points moved by at most 0.4 uV, the latch's own offset by 7 uV and the decision
+delay by up to 9 ps, and the model's ENOB at the four corners by at most 0.002 bits
+(9.828, 9.822, 9.858 and 9.834 against 9.829, 9.821, 9.858 and 9.832 bits), with the same trim
+codes (`signoff sim -j 4 signoff/esker.toml model`, both on the same layouts). The two decks
+took 55 s instead of 73 s at tt.
+
 ## Background trim
 
 ### Fault patches that no longer applied
