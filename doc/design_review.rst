@@ -256,7 +256,9 @@ in its configuration.
        measured.
      - medium
      - The code is loaded one step off and the run is about 55 us, so the last 32 frames of a
-       working loop hold no change. CI time is projected from the measured ratio.
+       working loop hold no change. CI time is projected from the measured ratio. The step
+       lies on the side of the power-up residual, so that the loaded code never lies inside
+       its own hold region (design notes, "Code loaded onto a code that holds").
      - ``bgtrim`` (row bg_hold at tt and ss_hot in CI, at ss_cold and ff_cold by
        ``make bgtrim-cold``, recorded) and the CI wall time: 2178 s for the clean-clone run of
        commit 07bf547 with ``bgtrim`` at four corners, over 35 minutes, so its two cold
@@ -272,3 +274,60 @@ in its configuration.
        the faults of ``signoff/esker_tgsw.toml`` and ``signoff/esker_vcm.toml`` patch the layout
        scripts and rebuild with ``make layout``. The DAC is not drawn, so its fault still
        patches the schematic that the model's parameters come from.
+   * - R23
+     - A budget of 200 CPU-minutes with every converter bench on the drawn DAC: the whole
+       ``.ci/run`` of commit 9fc799e took 267.5 CPU-minutes, the DAC's extraction adds its
+       own time in each configuration and fault that builds it, and the ramp bench and the
+       model's agreement each ran the same transistor ramp at every corner.
+     - high
+     - One transistor ramp a corner (``ramp`` prints the ramp rows and ramp_match_lsb, which
+       the locked model_agreement row reads); the trim read-out by two binary searches and the
+       trim bench's latch enabled as in the converter (3.85 us a run instead of 7 us); the VCM
+       divider units and bias resistor as bent rppd PCells (8 resistors in the extraction
+       instead of 41); the sine in four segments; the model's delay and trip decks made
+       cheaper. CPU is measured as user plus system time of the whole run, and per run where
+       the benches start ngspice. The DAC's extraction is to be timed once before it gets its
+       layout key; the DAC is not drawn yet.
+     - ``time bash .ci/run`` and the CPU table in the README: CPU_FIGURE
+   * - R24
+     - On a 2-core machine the sine's eight segments count as one job of the sign-off's pool,
+       so nine or ten ngspice runs share two cores and a segment meets the sine's 60-minute
+       time-out; bgtrim's 21-minute run meets its 30-minute time-out with two others beside
+       it.
+     - high
+     - The sine runs four segments, never more at once than ``nproc`` gives (with
+       OMP_NUM_THREADS, which signoff sets to 1, taken out). Every bench's ``minutes`` is at
+       least three times its longest run in the CI run on 8 cores.
+     - The README's tables of runs from the CI run named there, against the ``minutes`` of
+       ``signoff/esker.toml``: MINUTES_FIGURE
+   * - R25
+     - Macro LVS: the standard cells tap the substrate from VSS and the analog blocks from
+       AVSS, so the extraction joins the two grounds; the FAST inverter of the analog top
+       belongs to no drawn block; the controller's GDS exists only after the flow bench.
+     - medium
+     - One ground net, AVSS, in the macro's schematic and layout, the controller's ground
+       strap meeting it at the pin; the FAST inverter drawn in the macro's top cell; ``make
+       all`` runs the flow into ``build/flow/``.
+     - LVS of ``signoff/esker_macro.toml``, which is not built yet (the macro is not
+       assembled).
+   * - R26
+     - The first DAC placement put bit 0 and the dummy at the centre with every bit
+       symmetric about both axes, which a 32 x 32 grid cannot do; a unit pitch under about
+       2.6 um breaks the MIM enclosure rule; LVS counts 11 slices, not 10; a placement of fixed
+       counts cannot build the DAC fault's 896 units.
+     - medium
+     - Bits 2 to 9 in groups of four at mirror positions, bit 1 on one diagonal of the centre
+       four and bit 0 with the dummy on the other; the pitch from the kit's rules; 11 slices;
+       any unit count placed, free places tied to AVSS.
+     - DRC and LVS of ``signoff/esker_cdac.toml`` and the DAC fault rebuilt with ``build =
+       "make layout"`` and caught on the model's ENOB; not built yet (the DAC is not drawn).
+   * - R27
+     - A bound of 0.25 LSB on each bit's weight passes weights that convert a -0.5 dBFS sine
+       at 9.09 bits, under the 9.3-bit row; a driven bottom-plate wire beside TOP adds a
+       quarter of a unit.
+     - medium
+     - The ``dacweights`` bench prints the worst DNL over all codes from the extracted
+       weights (at most 0.1 LSB) and the top-plate gain; no bottom-plate wire under another
+       bit's TOP wiring, and a grounded shield beside TOP where it leaves the array.
+     - The dacweights row of ``signoff/esker_cdac.toml`` at the four corners and ``make
+       linearity`` with 20 seeded samples; not built yet (the DAC is not drawn).

@@ -77,14 +77,20 @@ proc esker::offset::ReadPairs {path columns threshold} {
     return $pairs
 }
 
-# trim code and signed trip points after and before trim, in mV, from the files of a trim run
-proc esker::offset::trim_run {folder} {
+# trim code that the controller left, from trim_code.txt of a trim run
+proc esker::offset::TrimCode {folder} {
     set channel [open [file join $folder trim_code.txt] r]
     set line [string trim [read $channel]]
     close $channel
     if {![regexp {^trim code (\d+) cal_done 1$} $line -> code]} {
         error "calibration did not finish: \"$line\""
     }
+    return $code
+}
+
+# trim code and signed trip points after and before trim, in mV, from the files of a trim run
+proc esker::offset::trim_run {folder} {
+    set code [TrimCode $folder]
     set after [trip [ReadPairs [file join $folder trim_after.txt] {0 1} ""]]
     set before [trip [ReadPairs [file join $folder trim_before.txt] {0 1} ""]]
     return [list $code $after $before]
@@ -94,12 +100,7 @@ proc esker::offset::trim_run {folder} {
 # the trim bench: one "after|before ESTIMATE REACH" line each, in mV. An estimate at the end of
 # its search's reach means the trip point lies beyond it, which fails.
 proc esker::offset::search_run {folder} {
-    set channel [open [file join $folder trim_code.txt] r]
-    set line [string trim [read $channel]]
-    close $channel
-    if {![regexp {^trim code (\d+) cal_done 1$} $line -> code]} {
-        error "calibration did not finish: \"$line\""
-    }
+    set code [TrimCode $folder]
     set path [file join $folder trim_search.txt]
     set estimates {}
     foreach row [esker::record::columns $path {0 1 2}] {
