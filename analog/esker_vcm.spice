@@ -25,7 +25,7 @@ xm4 VCM nm AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1      ; matches xm3
 
 * start-up leg
 * While FAST is high the tail and the mirror both grow six times, so the mirror keeps its
-* current density and VCM moves by at most 1.2 mV when FAST falls.
+* current density and VCM moves by 1.1 mV at worst when FAST falls.
 xmf fleg nb AVSS AVSS sg13_lv_nmos w=50u l=2u ng=25    ; 25 units, 24 uA tail in all
 xms tail FAST fleg AVSS sg13_lv_nmos w=2u l=0.5u ng=1  ; long, so that it leaks little when off
 xm3f nmf nm AVDD AVDD sg13_lv_pmos w=10u l=2u ng=5     ; five times xm3

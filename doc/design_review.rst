@@ -86,8 +86,8 @@ in its configuration.
      - A transistor-level sine of 64 conversions is one 42-minute run, and the whole sign-off
        about 235 CPU-minutes.
      - high
-     - The sine runs as 8 segments of 8 conversions side by side, each from its own
-       calibration. The controller always runs in d_cosim.
+     - The sine runs as segments side by side, each from its own calibration: first 8
+       segments of 8 conversions, now 4 of 16 (R24). The controller always runs in d_cosim.
      - CI wall time, recorded in the README.
    * - R8
      - A unit MIM of 1.14 x 1.14 um is under the kit's minimum area of 1.30 um2.

@@ -169,7 +169,7 @@ proc trim_offsets {file} {
             if {![file isdirectory $folder]} {
                 fail "$folder is missing"
             }
-            if {[catch {esker::offset::trim_run $folder} result]} {
+            if {[catch {esker::offset::search_run $folder} result]} {
                 fail "$folder: $result"
             }
             lassign $result code after before
@@ -178,7 +178,7 @@ proc trim_offsets {file} {
         append script [datablock trim_$corner $lines]
         lappend curves "\$trim_$corner using 1:2 with points [dict get $styles $corner] title '$corner'"
     }
-    append script "set title 'Offset before and after trim, $samples samples a corner, [netlist_of $run trim {}]'\n"
+    append script "set title \"Offset before and after trim, $samples samples a corner\\n[netlist_of $run trim {}]\"\n"
     append script "set xlabel 'offset before trim (mV)'\nset ylabel 'offset after trim (mV)'\n"
     append script "set yrange \[*<-2:2<*\]\nset key outside right\nset grid\n"
     append script "plot 1.5 with lines dt 2 lc rgb 'gray40' title '1.5 mV limit', -1.5 with lines dt 2 lc rgb 'gray40' notitle, [join $curves {, }]\n"

@@ -30,16 +30,18 @@ is +/-VREF differential. The datasheet is `doc/datasheet.md`.
 ## Results
 
 The table below comes from one whole `signoff run signoff/esker.toml`, made by `.ci/run` in a clean
-clone of commit 67c65ca with an empty HOME on this otherwise idle machine, which took 3265 s
-(54.4 minutes, over the 30 minutes that CI aims at). All four configurations ended in SIGNOFF
-PASS: every row of esker was met and every planted fault was caught, and esker_comp, esker_tgsw
-(the top switch) and esker_vcm (the VCM buffer) passed their own checks. The Netlist column gives what each bench simulated: the
-C-only extractions of the drawn comparator core, top switches and VCM buffer inside the otherwise
-schematic converter, the real-number model (with parameters simulated in the same run from the
-block netlists), the controller's RTL in Icarus, or the routed controller. The comparator noise is
-an estimate from `.noise`, because ngspice has no periodic noise analysis. The stretch row of
-0.8 mV residual offset is missed at every corner. The rows of the background loop at ss_cold and
-ff_cold run outside CI (`make bgtrim-cold`).
+clone of commit eef7926 with an empty HOME on a machine with 8 cores. The whole of `.ci/run` took
+164.5 CPU-minutes (user plus system time) and 26.5 minutes of wall time, within its budgets of 200
+CPU-minutes and 35 minutes. All four configurations ended in SIGNOFF PASS: every locked row of esker
+was met and every planted fault was caught, and esker_comp, esker_tgsw (the top switch) and
+esker_vcm (the VCM buffer) passed their own checks. The stretch row of 0.8 mV residual offset
+(offset_after_trim_stretch) is missed at every corner, and the stretch ENOB of the model is met. The
+Netlist column gives what each bench simulated: the C-only extractions of the drawn comparator core,
+top switches and VCM buffer inside the otherwise schematic converter, the real-number model (with
+parameters simulated in the same run from the block netlists), the controller's RTL in Icarus, or
+the routed controller. The comparator noise is an estimate from `.noise`, because ngspice has no
+periodic noise analysis. The rows of the background loop at ss_cold and ff_cold run outside CI
+(`make bgtrim-cold`), and the datasheet gives their figures with their own run.
 
 The drawn blocks' own configurations in the same run:
 
@@ -47,71 +49,74 @@ The drawn blocks' own configurations in the same run:
 | --- | --- | --- | --- | --- |
 | esker_comp | DRC 0 errors, LVS match, layout fault caught | core_trim_range (at least 25 mV) | 26.31 mV | 2842 um2 |
 | esker_tgsw | DRC 0 errors, LVS match, layout fault caught | droop (at most 1.5 LSB, four corners and ff, 1.08 V, 110 C) | 0.904 LSB at ff, 1.08 V, 110 C | 221 um2 |
-| esker_vcm | DRC 0 errors, LVS match, layout fault caught | vcm_stability (at least 60 deg), vcm_startup (at most 1000 ns) | 83.96 deg at ff_cold, 688 ns at ss_cold | 13932 um2, from its own sign-off run of commit 65d7653 |
+| esker_vcm | DRC 0 errors, LVS match, layout fault caught | vcm_stability (at least 60 deg), vcm_startup (at most 1000 ns) | 83.59 deg at ff_cold, 670 ns at ss_cold | 13932 um2 |
 
 <!-- results: written by doc/results.tcl, do not edit by hand -->
 
-Results of the run named above, made by doc/results.tcl from its spec/values.csv.
+Results of the clean-clone CI run of commit eef7926, made by doc/results.tcl from its spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| avdd_current | <= 300 | uA | 47.86 |  |  |  | extracted core, switches and buffer | ramp |
+| avdd_current | <= 300 | uA | 47.83 |  |  |  | extracted core, switches and buffer | ramp |
 | bg_hold | <= 0 | changes | 0 | 0 |  |  | extracted core, switches and buffer | bgtrim |
 | bg_ramp_changes | <= 0 | changes | 0 |  |  |  | extracted core, switches and buffer | bgramp |
 | bg_ramp_inl | <= 2 | LSB | 0 |  |  |  | extracted core, switches and buffer | bgramp |
-| bg_residual | <= 1.5 | mV | 1.312 | 0.8331 |  |  | extracted core, switches and buffer | bgtrim |
+| bg_residual | <= 1.5 | mV | 0.8059 | 0.8331 |  |  | extracted core, switches and buffer | bgtrim |
 | bg_settle | <= 40 | frames | 16 | 16 |  |  | extracted core, switches and buffer | bgtrim |
 | cal_cycles | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core, switches and buffer | ramp |
 | comparator_noise | <= 400 | uV |  | 195.5 |  |  | extracted core | noise |
 | core_area | printed | um2 | 2842 |  |  |  | drawn core | esker_comp |
 | drift_changes | <= 2 | changes per step | 1 | 0.667 | 1 | 1 | model | modeldrift |
-| drift_residual | <= 1.5 | mV | 1.275 | 1.118 | 1.276 | 1.4 | model | modeldrift |
-| enob_model | >= 9.3 | bits | 9.829 | 9.821 | 9.858 | 9.832 | model | model |
-| enob_model_stretch | >= 9.6 (stretch) | bits | 9.829 | 9.821 | 9.858 | 9.832 | model | model |
+| drift_residual | <= 1.5 | mV | 1.282 | 1.127 | 1.279 | 1.352 | model | modeldrift |
+| enob_model | >= 9.3 | bits | 9.828 | 9.822 | 9.858 | 9.834 | model | model |
+| enob_model_stretch | >= 9.6 (stretch) | bits | 9.828 | 9.822 | 9.858 | 9.834 | model | model |
 | flow_slack_fast | >= 0 | ns | 0.1396 |  |  |  | routed controller | flow |
 | flow_slack_slow | >= 0 | ns | 0.4037 |  |  |  | routed controller | flow |
 | flow_violations | <= 0 | violations | 0 |  |  |  | routed controller | flow |
-| input_hold | <= 0.5 | LSB | 0.0007168 | 0.002458 | 0.001024 | 0.001024 | extracted core, switches and buffer | hold |
+| input_hold | <= 0.5 | LSB | 0.00256 | 0.004096 | 0.000512 | 0.001536 | extracted core, switches and buffer | hold |
 | logic_bench | <= 0 | failures | 0 |  |  |  | controller RTL | logic |
 | logic_reset | <= 0 | outputs | 0 |  |  |  | controller RTL | logic |
-| model_agreement | <= 1 | LSB | 1 | 1 | 0 | 1 | model | modelramp |
-| offset_after_trim | <= 1.5 | mV | 1.069 | 1.057 | 1.291 | 1.307 | extracted core, switches and buffer | trim |
-| offset_after_trim_stretch | <= 0.8 (stretch) | mV | 1.069 | 1.057 | 1.291 | 1.307 | extracted core, switches and buffer | trim |
-| offset_before_trim | printed | mV | 9.313 | 9.384 | 9.428 | 9.291 | extracted core, switches and buffer | trim |
-| ramp_inl | <= 2 | LSB | 1 | 0.857 | 0 | 1 | extracted core, switches and buffer | ramp |
-| sine_transistors | >= 9.3 | bits | 9.841 |  |  |  | extracted core, switches and buffer | sine |
+| model_agreement | <= 1 | LSB | 0 | 1 | 0 | 0 | model against the extracted core, switches and buffer | ramp |
+| offset_after_trim | <= 1.5 | mV | 1.063 | 1.062 | 1.188 | 1.062 | extracted core, switches and buffer | trim |
+| offset_after_trim_stretch | <= 0.8 (stretch) | mV | 1.063 | 1.062 | 1.188 | 1.062 | extracted core, switches and buffer | trim |
+| offset_before_trim | printed | mV | 10.49 | 10.49 | 10.5 | 10.5 | extracted core, switches and buffer | trim |
+| ramp_inl | <= 2 | LSB | 0 | 0 | 0 | 0 | extracted core, switches and buffer | ramp |
+| sine_transistors | >= 9.3 | bits | 9.838 |  |  |  | extracted core, switches and buffer | sine |
 | smp_low_in_calibration | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core, switches and buffer | ramp |
-| supply_step | <= 1 | LSB | 0 | 1 | 0 | 0 | extracted core, switches and buffer | pstep |
+| supply_step | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core, switches and buffer | pstep |
 | trim_range | >= 25 | mV | 30.66 | 26.31 | 29.62 | 34.7 | extracted core | trimdac |
 | trim_step | >= 1.8, <= 2.2 | mV | 2.044 |  |  |  | extracted core | trimdac |
-| vcm_stability | >= 60 | deg | 86.07 | 90.35 | 87.01 | 83.96 | extracted switches and buffer | vcmloop |
+| vcm_stability | >= 60 | deg | 85.78 | 89.84 | 86.78 | 83.59 | extracted switches and buffer | vcmloop |
 
-Simulation time of each bench in the same run, the total elapsed time that ngspice prints (rusage all) at the end of each run. Every run is one thread on one core, and the runs of the sine bench run side by side.
+The whole of `.ci/run` took 164.5 CPU-minutes (user plus system time, 9792 s and 81 s) and 26.5 minutes of wall time on 8 cores, against budgets of 200 and 35 minutes.
 
-| Bench | ngspice runs | minutes, all runs | longest run, minutes |
-| --- | --- | --- | --- |
-| bgramp | 1 | 11.2 | 11.2 |
-| bgtrim | 4 | 40.0 | 16.9 |
-| hold | 4 | 6.5 | 2.0 |
-| modelramp | 4 | 49.9 | 12.7 |
-| noise | 1 | 0.0 | 0.0 |
-| pstep | 4 | 14.3 | 3.7 |
-| ramp | 4 | 23.1 | 6.1 |
-| sine | 8 | 105.3 | 13.5 |
-| trim | 80 | 137.0 | 2.0 |
-| trimdac | 4 | 3.7 | 1.2 |
-| vcmloop | 4 | 0.6 | 0.2 |
+Simulation time of each bench in the same run, from the report that ngspice prints at the end of each run (rusage all). This ngspice counts its analysis and load times as elapsed time, so they hold the wait for a core where runs share the machine; the iterations and timepoints do not depend on the load. The CPU column is the run's user plus system time, which the benches that start ngspice themselves append to its log; signoff starts the plain decks, whose CPU is not measured.
+
+| Bench | ngspice runs | CPU minutes | analysis minutes, all runs | longest run, minutes | iterations, millions | timepoints, thousands | matrix load minutes |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| bgramp | 1 | not measured | 5.6 | 5.6 | 0.07 | 23 | 4.7 |
+| bgtrim | 4 | 19.5 | 21.0 | 10.3 | 0.57 | 193 | 18.0 |
+| hold | 4 | not measured | 0.6 | 0.2 | 0.01 | 3 | 0.5 |
+| model | 32 | 4.4 | 4.0 | 0.5 | 0.17 | 42 | 3.5 |
+| modeldrift | 32 | 3.8 | 4.4 | 0.5 | 0.17 | 42 | 3.8 |
+| noise | 1 | not measured | 0.0 | 0.0 | 0.00 | 0 | 0.0 |
+| pstep | 4 | not measured | 11.2 | 3.0 | 0.16 | 51 | 9.5 |
+| ramp | 36 | 21.3 | 24.8 | 5.1 | 0.45 | 130 | 20.9 |
+| sine | 4 | 34.1 | 37.9 | 9.7 | 0.52 | 165 | 31.8 |
+| trim | 80 | 44.0 | 45.1 | 0.9 | 1.34 | 453 | 39.0 |
+| trimdac | 4 | not measured | 1.7 | 0.5 | 0.07 | 11 | 1.4 |
+| vcmloop | 4 | not measured | 0.1 | 0.0 | 0.00 | 0 | 0.1 |
 
 Wall time of each command bench that prints its own (wall_seconds), from start to its figures. It holds the block runs for the model's parameters and the Icarus or OpenROAD runs, and counts ngspice runs again that the table above lists.
 
 | Bench | runs | minutes, all runs | longest run, minutes |
 | --- | --- | --- | --- |
-| bgtrim | 2 | 40.0 | 21.4 |
-| flow | 1 | 4.9 | 4.9 |
-| logic | 1 | 1.8 | 1.8 |
-| model | 4 | 8.8 | 2.4 |
-| modeldrift | 4 | 15.2 | 4.1 |
-| modelramp | 4 | 49.9 | 12.7 |
+| bgtrim | 2 | 21.2 | 11.1 |
+| flow | 1 | 3.1 | 3.1 |
+| logic | 1 | 0.8 | 0.8 |
+| model | 4 | 5.6 | 1.5 |
+| modeldrift | 4 | 8.7 | 2.4 |
+| ramp | 4 | 19.2 | 5.1 |
 
 <!-- end of results -->
 

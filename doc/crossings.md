@@ -807,10 +807,12 @@ numerics during the supply ramp and went through on its rerun at reltol 1e-4.
 
 ## Background trim at the cold corners
 
-The `bgtrim` bench loads the code one level below the power-up result at ss_cold and ff_cold,
-so the loop steps up there, where it steps down at tt and ss_hot. These two corners run outside
-CI to hold its time, on the extracted core and the nominal sample, with the rows of the sign-off
-configuration judged by `signoff sim`:
+The `bgtrim` bench loads the code one level off the power-up result, on the side of the power-up
+residual, so the loop has to step back across the larger residual. At ss_cold and ff_cold the
+nominal sample's trip point after the power-up search lies below zero, so the code is loaded one
+level below and the loop steps up. These two corners run outside CI to hold its time, on the
+extracted core and the nominal sample, with the rows of the sign-off configuration judged by
+`signoff sim`. The run below is of commit eef7926.
 
     make bgtrim-cold
 
@@ -819,7 +821,7 @@ configuration judged by `signoff sim`:
 | ss_cold | 16 (0) | 1 (-1) | -2.40 | 16 | 0 (0) | 0.584 | 0 |
 | ff_cold | 16 (0) | 1 (-1) | -3.32 | 16 | 0 (0) | 0.803 | 0 |
 
-Both meet bg_settle, bg_residual and bg_hold. The target took 840 CPU seconds, about 7 minutes a
+Both meet bg_settle, bg_residual and bg_hold. The target took 1167 CPU seconds, about 10 minutes a
 corner. At ff_cold the step from level 0 to -1 is 2.51 mV at the nominal sample (-0.81 against
 -3.32 mV), above the 2.2 mV that trim_step allows at tt, where that row is judged.
 

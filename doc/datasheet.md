@@ -1,17 +1,17 @@
 # esker-trim datasheet
 
 esker-trim is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on IHP SG13G2 with sg13_lv
-devices. It is intended for a processor die, where it digitizes on-die voltage and temperature
-sense nodes. The converter samples on the bottom plates of two binary cap_cmim arrays, and a
-StrongArm comparator behind a resistively loaded preamplifier makes one decision a clock cycle.
-At every power-up the controller trims the comparator offset with two banks of trim transistors
-in the preamplifier, so the residual offset stays within one LSB beside switching logic. With
-BG_EN high a background loop then holds the trim while the die warms or cools, and a stored code
-can be loaded at reset in place of the search. The live trim code is available on the TRIM pins.
+devices. It is intended for a processor die, where it digitizes on-die voltage and temperature sense
+nodes. The converter samples on the bottom plates of two binary cap_cmim arrays, and a StrongArm
+comparator behind a resistively loaded preamplifier makes one decision a clock cycle. At every
+power-up the controller trims the comparator offset with two banks of trim transistors in the
+preamplifier, so the residual offset stays within one LSB beside switching logic. With BG_EN high a
+background loop then holds the trim while the die warms or cools, and a stored code can be loaded at
+reset in place of the search. The live trim code is available on the TRIM pins.
 
-Full scale is +/-VREF differential, and a conversion takes 16 cycles of CLK. The macro contains
-the analog top (DAC arrays, top-plate switches, VCM buffer and comparator core) and the
-controller, a SystemVerilog design for sg13g2_stdcell that runs from DVDD.
+Full scale is +/-VREF differential, and a conversion takes 16 cycles of CLK. The macro contains the
+analog top (DAC arrays, top-plate switches, VCM buffer and comparator core) and the controller, a
+SystemVerilog design for sg13g2_stdcell that runs from DVDD.
 
 ## Pins
 
@@ -33,8 +33,8 @@ controller, a SystemVerilog design for sg13g2_stdcell that runs from DVDD.
 | TRIM<4:0> | output | DVDD | live trim code, with the sign in TRIM<4> and the magnitude in TRIM<3:0>; found at power-up or loaded, then moved by at most one step at a frame boundary by the background loop |
 | CAL_DONE | output | DVDD | high once the trim search has ended |
 
-Every analog block takes its bias current from VREF through an rppd resistor, so a step on AVDD
-does not move the bias. No block is self-biased, and there is no start-up state.
+Every analog block takes its bias current from VREF through an rppd resistor, so a step on AVDD does
+not move the bias. No block is self-biased, and there is no start-up state.
 
 ## Operating conditions
 
@@ -63,14 +63,13 @@ testbenches drive each analog input through 25 ohm (50 ohm differential) with 10
 and RST_N through 50 ohm with 100 ps edges. Each input sees the bottom plates of its array, about
 2.25 pF, while it is sampled.
 
-The reset release must wait at least 1 us after AVDD and VREF are up, because the VCM buffer
-settles from 0 V within that time and the trim search is made at VCM. The analog top inverts
-CAL_DONE into the buffer's FAST input, which adds a start-up leg (24 uA of tail current against
-4 uA) from power-up until the search ends. With both top plates on, VCM comes within 10 mV of its
-settled value 688 ns after the supply ramps start at worst (ss_cold, extracted buffer, row
-vcm_startup of the buffer's own configuration, same run as the results below), and turning the
-leg off moves VCM by at most 1.1 mV. Every testbench that calibrates starts with VCM at 0 V and
-uses this delay.
+The reset release must wait at least 1 us after AVDD and VREF are up, because the VCM buffer settles
+from 0 V within that time and the trim search is made at VCM. The analog top inverts CAL_DONE into
+the buffer's FAST input, which adds a start-up leg (24 uA of tail current against 4 uA) from
+power-up until the search ends. With both top plates on, VCM comes within 10 mV of its settled value
+670 ns after the supply ramps start at worst (ss_cold, extracted buffer, row vcm_startup of the
+buffer's own configuration, same run as the results below), and turning the leg off moves VCM by at
+most 1.11 mV (ss_hot). Every testbench that calibrates starts with VCM at 0 V and uses this delay.
 
 ## Conversion
 
@@ -90,18 +89,27 @@ follow, and DOUT is loaded at the start of f15.
 | f14, falling edge | with BG_EN high, SMPT rises, so both top plates return to VCM while the bottom plates hold the final code, and the background test code goes onto the trim banks |
 | f15 | DOUT loaded and DVALID high for the cycle; with BG_EN high the latch takes the background test decision at the rising edge, captured at the falling edge, where the trim banks return to the live code; with BG_EN low the latch is held in reset |
 
-The rising edge that starts f0 of the first conversion is the one after CAL_DONE rises, so the
-first sampling edge is the 33rd rising edge after reset release and the first DVALID starts at
-the 44th. DOUT changes only at the rising edge that starts f15 and then holds for 16 cycles. A
-receiver clocked by CLK captures DOUT at the next rising edge, where it still sees DVALID high.
-The delay from sampling to a new DOUT is 11 cycles.
+The rising edge that starts f0 of the first conversion is the one after CAL_DONE rises, so the first
+sampling edge is the 33rd rising edge after reset release and the first DVALID starts at the 44th.
+DOUT changes only at the rising edge that starts f15 and then holds for 16 cycles. A receiver
+clocked by CLK captures DOUT at the next rising edge, where it still sees DVALID high. The delay
+from sampling to a new DOUT is 11 cycles.
 
-The testbenches apply each new input at the rising edge that starts f0, 250 ns before the
-sampling edge, with a step of up to full scale.
+The testbenches apply each new input at the rising edge that starts f0, 250 ns before the sampling
+edge, with a step of up to full scale.
 
 DOUT is straight binary. With Vd = AINP - AINN, the ideal code is floor(512 (1 + Vd / VREF)),
-limited to 0 to 1023, so code 512 starts at Vd = 0 and 1 LSB is 2 VREF / 1024 (1.953 mV at
-VREF = 1.0 V).
+limited to 0 to 1023, so code 512 starts at Vd = 0 and 1 LSB is 2 VREF / 1024 (1.953 mV at VREF =
+1.0 V).
+
+The offset error of the transfer, the place of the transition 511|512 against Vd = 0, is -0.5 to
++0.5 LSB over the four corners for the sample without mismatch: +0.375 LSB at tt, -0.5 at ss_hot,
++0.25 at ss_cold and +0.5 at ff_cold, in steps of 1/8 LSB (`transitions` bench with the extracted
+core, top switch and VCM buffer, commit 4bbe16a, Crossings and recorded sweeps, section Locked
+corners). It is set by the residual offset after trim, which changes with the corner and the sample.
+The transitions near the ends keep their place against the mid-scale one within 1/8 LSB at these
+corners, so the whole transfer moves with it. Over mismatch samples the transfer's offset was not
+measured; the comparator's residual after trim is within 1.188 mV (0.61 LSB, row offset_after_trim).
 
 ## Power-up calibration
 
@@ -111,9 +119,9 @@ rising edge of CLK after RST_N rises. The two edges of the synchroniser are take
 cycles, so CAL_DONE rises on the 28th rising edge after reset release. A release that meets the
 first edge within the synchroniser's recovery time can add one cycle.
 
-During the whole search SMP stays low and SMPT high, so both top plates sit on VCM and the
-bottom plates are driven at mid-code. The inputs are not sampled and may move freely. Cycles are
-counted from the first rising edge after reset release (c0).
+During the whole search SMP stays low and SMPT high, so both top plates sit on VCM and the bottom
+plates are driven at mid-code. The inputs are not sampled and may move freely. Cycles are counted
+from the first rising edge after reset release (c0).
 
 | Cycles | Activity |
 | --- | --- |
@@ -177,21 +185,22 @@ only hysteresis against comparator noise.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Source |
 | --- | --- | --- | --- | --- | --- |
-| code loaded at reset (signed level) | +1 | +1 | -1 | -1 | `bgtrim`, nominal sample, power-up result level 0 |
+| power-up code (signed level) | 0 | +1 | 0 | 0 | `bgtrim`, nominal sample, extracted core |
+| code loaded at reset (signed level) | -1 | +2 | -1 | -1 | one level off on the side of the power-up residual |
 | frames until the code is back (row bg_settle, at most 40) | 16 | 16 | 16 | 16 | `bgtrim`, extracted core |
-| residual offset with the code held (row bg_residual, at most 1.5 mV) | 0.806 mV | 0.809 mV | 0.584 mV | 0.803 mV | `bgtrim`, extracted core |
+| residual offset with the code held (row bg_residual, at most 1.5 mV) | 0.806 mV | 0.833 mV | 0.584 mV | 0.803 mV | `bgtrim`, extracted core |
 | code changes in the last 32 frames (row bg_hold, at most 0) | 0 | 0 | 0 | 0 | `bgtrim`, extracted core |
-| worst residual, offset drifting 4 mV up and back (row drift_residual, at most 1.5 mV) | 1.115 mV | 0.992 mV | 1.135 mV | 1.280 mV | `modeldrift`, model |
-| code changes per step that the drift requires (row drift_changes, at most 2) | 1 | 1 | 1 | 1 | `modeldrift`, model |
+| worst residual, offset drifting 4 mV up and back (row drift_residual, at most 1.5 mV) | 1.282 mV | 1.127 mV | 1.279 mV | 1.352 mV | `modeldrift`, model |
+| code changes per step that the drift requires (row drift_changes, at most 2) | 1 | 0.667 | 1 | 1 | `modeldrift`, model |
 
-The `bgtrim` figures at ss_cold and ff_cold come from `make bgtrim-cold`, which runs the same bench
-outside CI (Crossings and recorded sweeps, section Background trim at the cold corners), and the
-others from the run named in section Results by corner. The transistor benches have no device noise,
-so they show the loop's logic on the real comparator. Under noise the model shows no extra code
-change at any corner (modeldrift, 20000 conversions with the comparator noise of the block runs,
-0.13 to 0.20 mV rms), and the controller's testbench holds the code for 2000 frames with 0.2 mV rms
-inside the hold region. With the loop on, the 8-point ramp at tt keeps every code (row bg_ramp_inl,
-0 LSB); its eight conversions are too few for a step.
+The `bgtrim` figures at ss_cold and ff_cold come from `make bgtrim-cold` at commit eef7926, which
+runs the same bench outside CI (Crossings and recorded sweeps, section Background trim at the cold
+corners), and the others from the run named in section Results by corner. The transistor benches
+have no device noise, so they show the loop's logic on the real comparator. Under noise the model
+shows no extra code change at any corner (modeldrift, 20000 conversions with the comparator noise of
+the block runs, 0.13 to 0.20 mV rms), and the controller's testbench holds the code for 2000 frames
+with 0.2 mV rms inside the hold region. With the loop on, the 8-point ramp at tt keeps every code
+(row bg_ramp_inl, 0 LSB); its eight conversions are too few for a step.
 
 ### Stored-code load
 
@@ -202,8 +211,8 @@ longer fits the temperature back into its hold region at 16 frames a step.
 
 ## Results by corner
 
-The corners tie process, supply, temperature and the passives together as follows. VREF is 1.0 V
-at every corner.
+The corners tie process, supply, temperature and the passives together as follows. VREF is 1.0 V at
+every corner.
 
 | Corner | Process | AVDD and DVDD (V) | Temperature (C) | rppd and cap_cmim |
 | --- | --- | --- | --- | --- |
@@ -213,7 +222,7 @@ at every corner.
 | ff_cold | ff | 1.32 | 0 | bcs |
 
 Every figure of this datasheet that names no other source comes from one run, the clean-clone CI run
-of commit 67c65ca (`.ci/run` with an empty HOME, `signoff run` on all four configurations, each
+of commit eef7926 (`.ci/run` with an empty HOME, `signoff run` on all four configurations, each
 ending in SIGNOFF PASS). Every converter bench simulates the C-only extractions of the drawn
 comparator core, top-plate switches and VCM buffer inside the otherwise schematic converter. The DAC
 arrays are schematic with estimated wire loads. The comparator noise is an estimate from `.noise`,
@@ -223,27 +232,27 @@ and where one names the schematic, the Source column gives the netlist that the 
 
 <!-- results by corner: written by doc/datasheet.tcl, do not edit by hand -->
 
-Generated by doc/datasheet.tcl from spec/values.csv of the run named at the start of this section.
+Generated by doc/datasheet.tcl from spec/values.csv of the clean-clone CI run of commit eef7926.
 
 Each cell gives the worst figure at its corner, over the 20 mismatch samples of the offset rows and over the two loads or input levels where a bench prints two. A blank cell is a corner at which the row is not judged, and "not run" marks a judged corner for which the run gave no figure.
 
 | Row | Description | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ramp_inl | 8-point full-scale ramp after trim: largest code error from the endpoint line | <= 2 | LSB | 1 | 0.857 | 0 | 1 | extracted core, switches and buffer |
-| offset_after_trim | residual comparator offset after the power-up trim, 20 mismatch samples | <= 1.5 | mV | 1.069 | 1.057 | 1.291 | 1.307 | extracted core, switches and buffer |
-| offset_before_trim | comparator offset before trim, printed only | printed | mV | 9.313 | 9.384 | 9.428 | 9.291 | extracted core, switches and buffer |
+| ramp_inl | 8-point full-scale ramp after trim: largest code error from the endpoint line | <= 2 | LSB | 0 | 0 | 0 | 0 | extracted core, switches and buffer |
+| offset_after_trim | residual comparator offset after the power-up trim, 20 mismatch samples | <= 1.5 | mV | 1.063 | 1.062 | 1.188 | 1.062 | extracted core, switches and buffer |
+| offset_before_trim | comparator offset before trim, printed only | printed | mV | 10.49 | 10.49 | 10.5 | 10.5 | extracted core, switches and buffer |
 | cal_cycles | clock cycles from reset release to the end of the trim search, on transistors | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core, switches and buffer |
-| supply_step | code change for a 60 mV AVDD step during conversion, input at quarter scale | <= 1 | LSB | 0 | 1 | 0 | 0 | extracted core, switches and buffer |
+| supply_step | code change for a 60 mV AVDD step during conversion, input at quarter scale | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core, switches and buffer |
 | comparator_noise | comparator input-referred noise, an estimate from .noise on the schematic | <= 400 | uV |  | 195.5 |  |  | extracted core |
-| enob_model | ENOB for a near-Nyquist sine, on the real-number model | >= 9.3 | bits | 9.829 | 9.821 | 9.858 | 9.832 | model |
-| avdd_current | AVDD current converting at 1 MS/s, on transistors | <= 300 | uA | 47.86 |  |  |  | extracted core, switches and buffer |
-| offset_after_trim_stretch | stretch: residual offset after trim | <= 0.8 (stretch) | mV | 1.069 | 1.057 | 1.291 | 1.307 | extracted core, switches and buffer |
-| enob_model_stretch | stretch: ENOB on the model | >= 9.6 (stretch) | bits | 9.829 | 9.821 | 9.858 | 9.832 | model |
-| model_agreement | largest code difference between the model and the transistor-level 8-point ramp, both in one run | <= 1 | LSB | 1 | 1 | 0 | 1 | model |
+| enob_model | ENOB for a near-Nyquist sine, on the real-number model | >= 9.3 | bits | 9.828 | 9.822 | 9.858 | 9.834 | model |
+| avdd_current | AVDD current converting at 1 MS/s, on transistors | <= 300 | uA | 47.83 |  |  |  | extracted core, switches and buffer |
+| offset_after_trim_stretch | stretch: residual offset after trim | <= 0.8 (stretch) | mV | 1.063 | 1.062 | 1.188 | 1.062 | extracted core, switches and buffer |
+| enob_model_stretch | stretch: ENOB on the model | >= 9.6 (stretch) | bits | 9.828 | 9.822 | 9.858 | 9.834 | model |
+| model_agreement | largest code difference between the model and the transistor-level 8-point ramp, both in one run | <= 1 | LSB | 0 | 1 | 0 | 0 | model against the extracted core, switches and buffer |
 | trim_range | input-referred offset shift at full trim code, the smaller of the two signs | >= 25 | mV | 30.66 | 26.31 | 29.62 | 34.7 | extracted core |
 | trim_step | mean input-referred trim step at typical, 2 mV nominal | >= 1.8, <= 2.2 | mV | 2.044 |  |  |  | extracted core |
-| sine_transistors | main function at typical: ENOB of a near-Nyquist sine converted on transistors | >= 9.3 | bits | 9.841 |  |  |  | extracted core, switches and buffer |
-| vcm_stability | phase margin of the common-mode buffer's loop, lightest and heaviest load | >= 60 | deg | 86.07 | 90.35 | 87.01 | 83.96 | extracted switches and buffer |
+| sine_transistors | main function at typical: ENOB of a near-Nyquist sine converted on transistors | >= 9.3 | bits | 9.838 |  |  |  | extracted core, switches and buffer |
+| vcm_stability | phase margin of the common-mode buffer's loop, lightest and heaviest load | >= 60 | deg | 85.78 | 89.84 | 86.78 | 83.59 | extracted switches and buffer |
 | core_area | area of the drawn comparator core | printed | um2 | 2842 |  |  |  | drawn core |
 | logic_bench | failures of the controller's self-checking bench around the model | <= 0 | failures | 0 |  |  |  | controller RTL |
 | logic_reset | controller outputs still unknown after reset, in Icarus | <= 0 | outputs | 0 |  |  |  | controller RTL |
@@ -251,13 +260,13 @@ Each cell gives the worst figure at its corner, over the 20 mismatch samples of 
 | flow_slack_fast | worst setup or hold slack of the routed controller at the fast corner, 5% derate | >= 0 | ns | 0.1396 |  |  |  | routed controller |
 | flow_violations | routing and design-rule violations of the routed controller | <= 0 | violations | 0 |  |  |  | routed controller |
 | smp_low_in_calibration | time SMP is high between reset release and CAL_DONE, so the bottom plates stay driven through the trim search | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core, switches and buffer |
-| input_hold | change of the held sample when the input jumps to the opposite full scale at the stated hold time after the sampling edge | <= 0.5 | LSB | 0.0007168 | 0.002458 | 0.001024 | 0.001024 | extracted core, switches and buffer |
+| input_hold | change of the held sample when the input jumps to the opposite full scale at the stated hold time after the sampling edge | <= 0.5 | LSB | 0.00256 | 0.004096 | 0.000512 | 0.001536 | extracted core, switches and buffer |
 | bg_settle | frames until the background loop brings a code loaded one step off back to the power-up result | <= 40 | frames | 16 | 16 |  |  | extracted core, switches and buffer |
-| bg_residual | residual comparator offset with the code that the background loop holds | <= 1.5 | mV | 1.312 | 0.8331 |  |  | extracted core, switches and buffer |
+| bg_residual | residual comparator offset with the code that the background loop holds | <= 1.5 | mV | 0.8059 | 0.8331 |  |  | extracted core, switches and buffer |
 | bg_hold | code changes of the background loop in the last 32 frames, once settled | <= 0 | changes | 0 | 0 |  |  | extracted core, switches and buffer |
 | bg_ramp_inl | 8-point full-scale ramp with the background loop running after the power-up search | <= 2 | LSB | 0 |  |  |  | extracted core, switches and buffer |
 | bg_ramp_changes | code changes of the background loop during the 8-point ramp | <= 0 | changes | 0 |  |  |  | extracted core, switches and buffer |
-| drift_residual | largest residual offset on the model after the first settle, offset drifting by 4 mV and back with the background loop on | <= 1.5 | mV | 1.275 | 1.118 | 1.276 | 1.4 | model |
+| drift_residual | largest residual offset on the model after the first settle, offset drifting by 4 mV and back with the background loop on | <= 1.5 | mV | 1.282 | 1.127 | 1.279 | 1.352 | model |
 | drift_changes | code changes of the background loop on the model per step that the drift requires | <= 2 | changes per step | 1 | 0.667 | 1 | 1 | model |
 
 <!-- end of results by corner -->
@@ -265,24 +274,26 @@ Each cell gives the worst figure at its corner, over the 20 mismatch samples of 
 The rows marked "model" in the Source column come from the real-number model of the macro,
 model/esker_adc_rnm.sv, with the real controller inside it. Its parameters were simulated in the
 same run at each corner from the block netlists, with the extracted comparator core. The model gives
-an ENOB of 9.821 to 9.858 bits for a near-Nyquist sine over the four corners (9.829 bits at tt), and
-its codes of the 8-point ramp lie within 1 LSB of those of the transistor-level ramp at every corner
-(equal at ss_cold). The controller's self-checking bench around the model reports 0 failures, and
-the reset test in Icarus leaves 0 outputs unknown. The routed controller has a worst slack of 0.4037
-ns at the slow corner and 0.1396 ns at the fast corner (a hold path) with a 5 % derate, and 0
-routing and design-rule violations.
+an ENOB of 9.822 to 9.858 bits for a near-Nyquist sine over the four corners (9.828 bits at tt), and
+its codes of the 8-point ramp equal those of the transistor-level ramp at tt, ss_cold and ff_cold.
+At ss_hot every transistor-level code is one above the model's, because the transistor-level
+transitions sit 0.5 LSB below their ideal places there (section Conversion), so the inputs lie 1.44
+LSB above a measured transition. The controller's self-checking bench around the model reports 0
+failures, and the reset test in Icarus leaves 0 outputs unknown. The routed controller has a worst
+slack of 0.4037 ns at the slow corner and 0.1396 ns at the fast corner (a hold path) with a 5 %
+derate, and 0 routing and design-rule violations.
 
 ## Power
 
-The AVDD current converting at 1 MS/s is 47.86 uA at tt, averaged over six conversions of the ramp
+The AVDD current converting at 1 MS/s is 47.83 uA at tt, averaged over six conversions of the ramp
 bench (extracted blocks), which is 57.4 uW at 1.2 V. The VREF current in the same conversions is
-19.91 uA, 19.9 uW at 1.0 V. The controller runs as a logic co-simulation in every converter
+19.90 uA, 19.9 uW at 1.0 V. The controller runs as a logic co-simulation in every converter
 testbench, so its DVDD current is not simulated. OpenSTA's power report in the final report of the
 `flow` bench (same run, routed controller, slow Liberty corner, the flow's default switching
 activity with CLK at 16 MHz) estimates 61.1 uW; this is an estimate of the tool, not a simulation.
 
-The comparator core and the VCM buffer were simulated alone in the same run: the core deciding
-on every edge of a 16 MHz clock with 2 mV at its input (`trimdac` bench), and the buffer with its
+The comparator core and the VCM buffer were simulated alone in the same run: the core deciding on
+every edge of a 16 MHz clock with 2 mV at its input (`trimdac` bench), and the buffer with its
 start-up leg off and both top plates on (`vcmloop` bench), both extracted. The third line is the
 converter's current less the other two, so it also holds any difference between the core in the
 converter, where the latch is clocked only for the decisions that are used, and the core alone.
@@ -290,16 +301,16 @@ converter, where the latch is clocked only for the decisions that are used, and 
 | Block | AVDD current at tt | VREF current at tt | Budget of the architecture |
 | --- | --- | --- | --- |
 | preamplifier with its bias, trim banks, latch and clock gate (esker_comp) | 40.03 uA | 14.17 uA | 165 uA from AVDD |
-| VCM buffer (esker_vcm) | 4.32 uA | 1.85 uA | 10 uA from AVDD and VREF together |
-| the rest: switch drivers of both DAC sides, both top-plate switches, DAC charge | 3.51 uA | 3.89 uA | 20 uA from AVDD |
-| Total (ramp bench) | 47.86 uA | 19.91 uA | |
+| VCM buffer (esker_vcm) | 4.30 uA | 1.84 uA | 10 uA from AVDD and VREF together |
+| the rest: switch drivers of both DAC sides, both top-plate switches, DAC charge | 3.50 uA | 3.89 uA | 20 uA from AVDD |
+| Total (ramp bench) | 47.83 uA | 19.90 uA | |
 
 ## Figure of merit
 
 The figure of merit (Walden) is FOM = (P_AVDD + P_VREF) / (2^ENOB fs), with fs = 1 MS/s and the ENOB
-of the transistor-level sine at tt (row sine_transistors, 9.841 bits, extracted blocks). With P_AVDD
-= 57.4 uW and P_VREF = 19.9 uW from the ramp bench of the same run, it is 84.3 fJ per conversion
-step. AVDD alone contributes 62.6 fJ per conversion step. The controller's DVDD power is not
+of the transistor-level sine at tt (row sine_transistors, 9.838 bits, extracted blocks). With P_AVDD
+= 57.4 uW and P_VREF = 19.9 uW from the ramp bench of the same run, it is 84.5 fJ per conversion
+step. AVDD alone contributes 62.7 fJ per conversion step. The controller's DVDD power is not
 included, because it is not simulated.
 
 ## Area
@@ -308,7 +319,7 @@ included, because it is not simulated.
 | --- | --- | --- |
 | comparator core (esker_comp) | 2842 um2 (70.80 x 40.14 um) | drawn, bounding box |
 | top-plate switch (esker_tgsw), two in the macro | 221 um2 each | drawn, bounding box |
-| VCM buffer with its 6 pF of decoupling (esker_vcm) | 13932 um2 (101.14 x 137.75 um) | drawn, bounding box, from the buffer's own sign-off run of commit 65d7653 |
+| VCM buffer with its 6 pF of decoupling (esker_vcm) | 13932 um2 (101.14 x 137.75 um) | drawn, bounding box |
 | two DAC arrays with wiring | about 0.012 mm2 | estimate of the architecture |
 | controller | 0.0267 mm2 | routed block of the `flow` bench: 7479 um2 of standard cells without fill, placed at 40 % utilization |
 | macro | at most 0.05 mm2 | estimate of the architecture |
@@ -316,83 +327,84 @@ included, because it is not simulated.
 ![Layout of the comparator core](esker_comp_layout.png)
 
 The comparator core is drawn from the kit's KLayout PCells. The input pair is an ABBA common
-centroid with a dummy finger at each end, the two trim banks are mirrored about the pair's axis
-with each unit beside its tail switch, the rppd loads are interdigitated between dummies, and the
-latch sits above on the same axis.
+centroid with a dummy finger at each end, the two trim banks are mirrored about the pair's axis with
+each unit beside its tail switch, the rppd loads are interdigitated between dummies, and the latch
+sits above on the same axis.
 
 ![Layout of the top-plate switch](esker_tgsw_layout.png)
 
-The top-plate switch is drawn as one cell, of which the macro places two. Its PMOS (10.7/0.5 um)
-and NMOS (8.3/0.35 um) have long channels, because at equal on-resistance and at ff, 1.08 V,
-110 C the PMOS leaks about a fifth and the NMOS about a third of what a minimum-length device
-leaks (`tgsw_leak` sweep, crossing record). Its half-size dummies sit beside the main
-devices on the top-plate side, and its four gate drivers at the other end. The on-resistance is
-1.885 kOhm at VCM at ss, 1.08 V, 0 C, the differential pedestal at most 0.028 mV, and an open
-switch lets a top plate at its first-trial level droop by at most 0.904 LSB over a conversion
-(extracted switch, row droop of its own configuration in the same run). At ff, 1.08 V, 110 C the
-end transitions lie within 0.125 and 0.25 LSB of the mid-scale one (recorded `transitions` run,
-crossing record). With the top plate at the ends of its range (1.12 and 0.08 V, input common mode
-and VCM at their limits) the droop there is 2.6 to 2.9 LSB, over the 1.5 LSB budget, which is
-listed in `signoff/pending`.
+The top-plate switch is drawn as one cell, of which the macro places two. Its PMOS (10.7/0.5 um) and
+NMOS (8.3/0.35 um) have long channels, because at equal on-resistance and at ff, 1.08 V, 110 C the
+PMOS leaks about a fifth and the NMOS about a third of what a minimum-length device leaks
+(`tgsw_leak` sweep, crossing record). Its half-size dummies sit beside the main devices on the
+top-plate side, and its four gate drivers at the other end. The on-resistance is 1.885 kOhm at VCM
+at ss, 1.08 V, 0 C, the differential pedestal at most 0.028 mV, and an open switch lets a top plate
+at its first-trial level droop by at most 0.904 LSB over a conversion (extracted switch, row droop
+of its own configuration in the same run). At ff, 1.08 V, 110 C, with VCM nominal, the end
+transitions keep their place against the mid-scale one within 0.125 LSB (rppd and cap_cmim at wcs)
+to 0.25 LSB (at bcs) at an input common mode of 0.5 V, within 0.125 LSB at 0.475 V and within 0.25
+LSB at 0.525 V, where both ends lie away from mid-scale and the gain error between them is +0.375
+LSB (`transitions` bench, extracted core, switch and buffer, commit 4bbe16a, Crossings and recorded
+sweeps, section Input common mode at the ends of its range). With the top plate held alone at the
+ends of its range for a whole conversion (1.12 and 0.08 V, input common mode and VCM both at their
+limits) the droop is 2.6 to 2.9 LSB, over the 1.5 LSB budget, which is listed in `signoff/pending`.
 
 ![Layout of the VCM buffer](esker_vcm_layout.png)
 
 Each resistor of the VCM buffer is one bent rppd PCell. The five divider units lie side by side
 between end dummies, with the three below the tap in the middle, and the bias resistor lies above
 them. The follower's input pair is in ABBA order with a dummy at each end, and the four decoupling
-capacitors sit above the array. VCM is within -5.1 to +6.2 mV of 0.6 VREF at every corner with
-the start-up leg on or off (extracted buffer with its earlier resistor pieces, `vcmstart` bench
-of the same run), and within -5.10 to +6.25 mV in the buffer's own sign-off run of commit
-65d7653.
+capacitors sit above the array. VCM is within -5.10 to +6.25 mV of 0.6 VREF at every corner with the
+start-up leg on or off (extracted buffer, `vcmstart` bench of the buffer's own configuration in the
+same run).
 
 ## Offset drift after power-up
 
-With BG_EN low the code found at power-up is held while the die warms. The drift of
-the trimmed offset was recorded by `make drift` on the schematic core, with 20 mismatch samples
-at tt, on the circuit of commit 071a07d (Crossings and recorded sweeps, section Offset drift
-after power-up). The search is made by DC trip sweeps of the preamplifier at the power-up
-temperature, and the trip point is then found at 0 C and at 110 C with the code held. The latch's
-own offset is not in these figures.
+With BG_EN low the code found at power-up is held while the die warms. The drift of the trimmed
+offset was recorded by `make drift` on the schematic core, with 20 mismatch samples at tt, on the
+circuit of commit 071a07d (Crossings and recorded sweeps, section Offset drift after power-up). The
+search is made by DC trip sweeps of the preamplifier at the power-up temperature, and the trip point
+is then found at 0 C and at 110 C with the code held. The latch's own offset is not in these
+figures.
 
 | Power-up temperature | Worst drift | Samples over half an LSB (0.98 mV) |
 | --- | --- | --- |
 | 0 C | 3.19 mV (1.63 LSB), held at 110 C | 9 of 20 |
 | 27 C | 2.29 mV (1.17 LSB), held at 110 C | 4 of 20 |
 
-Most of the drift is the sample's own offset moving with temperature, not a change of the trim
-step.
+Most of the drift is the sample's own offset moving with temperature, not a change of the trim step.
 
 The residual right after a power-up at 0 C was recorded by `make coldtrim`, which runs the `trim`
 bench (the controller's clocked search) at tt and 0 C over 20 mismatch samples, once on the
-extracted core and once on the schematic core (Crossings and recorded sweeps, section Clocked
-trim with power-up at 0 C). On the extracted core the worst residual is 1.30 mV. On the schematic
-core, whose 20 mismatch samples are a different set, one sample keeps 1.52 mV, above the 1.5 mV
-of offset_after_trim, because one of its trim steps is too large for the half unit to round. The
-DC search of `make drift` leaves one sample at 1.53 mV for the same reason.
+extracted core and once on the schematic core (Crossings and recorded sweeps, section Clocked trim
+with power-up at 0 C). On the extracted core the worst residual is 1.30 mV. On the schematic core,
+whose 20 mismatch samples are a different set, one sample keeps 1.52 mV, above the 1.5 mV of
+offset_after_trim, because one of its trim steps is too large for the half unit to round. The DC
+search of `make drift` leaves one sample at 1.53 mV for the same reason.
 
-The background loop takes the drift out while the macro converts. `make warmtrim` trims 20
-mismatch samples at tt on the extracted core by the power-up search at 0 C and loads each code
-by TRIM_LD at 110 C with BG_EN high (Crossings and recorded sweeps, section Background trim at
-110 C from a power-up at 0 C). With the loaded code the worst residual is 2.38 mV. After the loop
-every sample is within 1.08 mV, eight samples having moved by one step 16 frames after CAL_DONE,
-and no sample changes its code in its last 32 frames.
+The background loop takes the drift out while the macro converts. `make warmtrim` trims 20 mismatch
+samples at tt on the extracted core by the power-up search at 0 C and loads each code by TRIM_LD at
+110 C with BG_EN high (Crossings and recorded sweeps, section Background trim at 110 C from a
+power-up at 0 C). With the loaded code the worst residual is 2.38 mV. After the loop every sample is
+within 1.08 mV, eight samples having moved by one step 16 frames after CAL_DONE, and no sample
+changes its code in its last 32 frames.
 
 ## Model, testbench and flow
 
-`model/esker_adc_rnm.sv` is a timed real-number model of the macro for chip simulations in
-Icarus. It has the macro's pins, instantiates the controller `rtl/esker_ctrl.sv` itself, and
-models what sets the codes: the input path as one pole and the sampling instant after SMPT
-falls, kT/C noise on each top plate (seeded), each DAC side's bit capacitances and its top-plate
-parasitic, the comparator's trip point for every trim state (both banks, with and without the
-other bank's half unit), its input-referred noise and its decision time, and VCM. Its parameters
-are written in a file that the two model benches make at each corner from block runs on the
-corner's models: DC trip sweeps of the core for the trim table, `.noise` of the core, the unit
-counts of the DAC read from the netlist with one unit's capacitance and the top-plate parasitic
-from short runs, a transient of the core for the decision time and one of the top switch for
-the sampling instant. Nothing is kept between benches. The `model` bench converts a coherent
-sine of 1024 conversions with 511 cycles at -0.5 dBFS and prints enob_bits, and `modelramp`
-runs the ramp bench's own deck on transistors and the same input breakpoints on the model and
-prints the largest code difference, ramp_match_lsb.
+`model/esker_adc_rnm.sv` is a timed real-number model of the macro for chip simulations in Icarus.
+It has the macro's pins, instantiates the controller `rtl/esker_ctrl.sv` itself, and models what
+sets the codes: the input path as one pole and the sampling instant after SMPT falls, kT/C noise on
+each top plate (seeded), each DAC side's bit capacitances and its top-plate parasitic, the
+comparator's trip point for every trim state (both banks, with and without the other bank's half
+unit), its input-referred noise and its decision time, and VCM. Its parameters are written in a file
+that the two model benches make at each corner from block runs on the corner's models: DC trip
+sweeps of the core for the trim table, `.noise` of the core, the unit counts of the DAC read from
+the netlist with one unit's capacitance and the top-plate parasitic from short runs, a transient of
+the core for the decision time and one of the top switch for the sampling instant. Nothing is kept
+between benches. The `model` bench converts a coherent sine of 1024 conversions with 511 cycles at
+-0.5 dBFS and prints enob_bits. The `ramp` bench runs the 8-point ramp once on transistors, makes
+the model's parameters beside it, runs the same input breakpoints on the model and prints the
+largest code difference, ramp_match_lsb.
 
 `tb/esker_ctrl_tb.sv` checks the controller around the model with ideal 2 mV trim steps and no
 comparator noise: offsets at (k+0.4) and (k+0.6) steps of both signs for every k, offsets beyond the
@@ -410,16 +422,16 @@ frame, and TRIM_LD with codes +15, -15 and both forms of zero. `tb/esker_ctrl_re
 the controller's outputs that are unknown or floating after reset from an all-unknown state. Both
 run in the `logic` bench.
 
-`flow/flow.tcl` takes the controller through the stock OpenROAD-flow-scripts flow on
-sg13g2_stdcell (two cores, run folder of the bench) and times the routed netlist with its SPEF
-in OpenSTA, once at the slow Liberty corner (1.08 V, 125 C) and once at the fast one (1.32 V,
--40 C), with a 5 % derate. Placement and routing repair timing at both corners with a hold
-margin of 0.1 ns, and clock-tree clusters keep to eight sinks because of the Liberty fanout
-limit. `flow/esker_ctrl.sdc` gives clk a period of 62.5 ns, 10 ns for the comparator's decision
-after the rising edge, and 20 ns at every output for the DAC and the trim banks to settle before
-the next rising edge. RST_N is bounded but not checked for hold, because its release passes the
-synchroniser. The violation count is the detailed router's DRC count plus the nets with antenna
-violations, and a net left unrouted stops the flow.
+`flow/flow.tcl` takes the controller through the stock OpenROAD-flow-scripts flow on sg13g2_stdcell
+(two cores, run folder of the bench) and times the routed netlist with its SPEF in OpenSTA, once at
+the slow Liberty corner (1.08 V, 125 C) and once at the fast one (1.32 V, -40 C), with a 5 % derate.
+Placement and routing repair timing at both corners with a hold margin of 0.1 ns, and clock-tree
+clusters keep to eight sinks because of the Liberty fanout limit. `flow/esker_ctrl.sdc` gives clk a
+period of 62.5 ns, 10 ns for the comparator's decision after the rising edge, and 20 ns at every
+output for the DAC and the trim banks to settle before the next rising edge. RST_N is bounded but
+not checked for hold, because its release passes the synchroniser. The violation count is the
+detailed router's DRC count plus the nets with antenna violations, and a net left unrouted stops the
+flow.
 
 ## Curves
 
@@ -428,25 +440,26 @@ The curves are drawn by doc/plots.tcl from the run folders of the benches.
 ![Ramp codes at the four corners](ramp_codes.png)
 
 Codes of the 8-point ramp after trim at the four corners (ramp bench, extracted core). Conversion k
-has the input -0.875 + 0.25 k + 1/1024 V, at the centre of a code.
+has the input -0.875 + 0.25 k + 1.875/1024 V, 15/16 LSB above its ideal transition and 0.31 to 0.56
+LSB from the nearest measured one at each corner (section Conversion).
 
 ![Spectrum of the transistor-level sine](sine_spectrum.png)
 
 Spectrum of the 64-conversion coherent sine at tt, 31 cycles in 64 conversions at -0.5 dBFS, each
-bin's power against the signal bin (sine bench, extracted core). The eight segments of the record
-each start from their own calibration.
+bin's power against the signal bin (sine bench, extracted core). The four segments of the record, 16
+conversions each, each start from their own calibration.
 
 ![Spectrum of the model's sine](model_spectrum.png)
 
-Spectrum of the model's 1024-conversion coherent sine at tt, 511 cycles in 1024 conversions at
--0.5 dBFS (model bench, real-number model with parameters from the extracted core).
+Spectrum of the model's 1024-conversion coherent sine at tt, 511 cycles in 1024 conversions at -0.5
+dBFS (model bench, real-number model with parameters from the extracted core).
 
 ![Offset before and after trim](trim_offsets.png)
 
-Signed offset before and after the power-up trim of the 20 mismatch samples at each corner
-(trim bench with the controller, extracted core).
+Signed offset before and after the power-up trim of the 20 mismatch samples at each corner (trim
+bench with the controller, extracted core).
 
 ![Trip point against trim code](trim_trip_points.png)
 
-Trip point of the comparator core without mismatch against the trim code of each bank at the
-four corners (trimdac bench, extracted core).
+Trip point of the comparator core without mismatch against the trim code of each bank at the four
+corners (trimdac bench, extracted core).
