@@ -288,7 +288,9 @@ in its configuration.
        cheaper. CPU is measured as user plus system time of the whole run, and per run where
        the benches start ngspice. The DAC's extraction is to be timed once before it gets its
        layout key; the DAC is not drawn yet.
-     - ``time bash .ci/run`` and the CPU table in the README: CPU_FIGURE
+     - ``time bash .ci/run`` and the CPU table in the README: 182.2 CPU-minutes and 28.7
+       minutes in the clean-clone CI run of commit fa308bd (164.5 and 26.5 for commit eef7926
+       with the same iterations)
    * - R24
      - On a 2-core machine the sine's eight segments count as one job of the sign-off's pool,
        so nine or ten ngspice runs share two cores and a segment meets the sine's 60-minute
@@ -299,7 +301,8 @@ in its configuration.
        OMP_NUM_THREADS, which signoff sets to 1, taken out). Every bench's ``minutes`` is at
        least three times its longest run in the CI run on 8 cores.
      - The README's tables of runs from the CI run named there, against the ``minutes`` of
-       ``signoff/esker.toml``: MINUTES_FIGURE
+       ``signoff/esker.toml``: no run longer than a sixth of its
+       bench's minutes (bgtrim 11.4 of 70, sine 10.1 of 90, ramp 6.4 of 60, commit fa308bd)
    * - R25
      - Macro LVS: the standard cells tap the substrate from VSS and the analog blocks from
        AVSS, so the extraction joins the two grounds; the FAST inverter of the analog top

@@ -30,8 +30,8 @@ is +/-VREF differential. The datasheet is `doc/datasheet.md`.
 ## Results
 
 The table below comes from one whole `signoff run signoff/esker.toml`, made by `.ci/run` in a clean
-clone of commit eef7926 with an empty HOME on a machine with 8 cores. The whole of `.ci/run` took
-164.5 CPU-minutes (user plus system time) and 26.5 minutes of wall time, within its budgets of 200
+clone of commit fa308bd with an empty HOME on a machine with 8 cores. The whole of `.ci/run` took
+182.2 CPU-minutes (user plus system time) and 28.7 minutes of wall time, within its budgets of 200
 CPU-minutes and 35 minutes. All four configurations ended in SIGNOFF PASS: every locked row of esker
 was met and every planted fault was caught, and esker_comp, esker_tgsw (the top switch) and
 esker_vcm (the VCM buffer) passed their own checks. The stretch row of 0.8 mV residual offset
@@ -53,7 +53,7 @@ The drawn blocks' own configurations in the same run:
 
 <!-- results: written by doc/results.tcl, do not edit by hand -->
 
-Results of the clean-clone CI run of commit eef7926, made by doc/results.tcl from its spec/values.csv.
+Results of the clean-clone CI run of commit fa308bd, made by doc/results.tcl from its spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -88,35 +88,35 @@ Results of the clean-clone CI run of commit eef7926, made by doc/results.tcl fro
 | trim_step | >= 1.8, <= 2.2 | mV | 2.044 |  |  |  | extracted core | trimdac |
 | vcm_stability | >= 60 | deg | 85.78 | 89.84 | 86.78 | 83.59 | extracted switches and buffer | vcmloop |
 
-The whole of `.ci/run` took 164.5 CPU-minutes (user plus system time, 9792 s and 81 s) and 26.5 minutes of wall time on 8 cores, against budgets of 200 and 35 minutes.
+The whole of `.ci/run` took 182.2 CPU-minutes (user plus system time, 10844 s and 87 s) and 28.7 minutes of wall time on 8 cores, against budgets of 200 and 35 minutes.
 
 Simulation time of each bench in the same run, from the report that ngspice prints at the end of each run (rusage all). This ngspice counts its analysis and load times as elapsed time, so they hold the wait for a core where runs share the machine; the iterations and timepoints do not depend on the load. The CPU column is the run's user plus system time, which the benches that start ngspice themselves append to its log; signoff starts the plain decks, whose CPU is not measured.
 
 | Bench | ngspice runs | CPU minutes | analysis minutes, all runs | longest run, minutes | iterations, millions | timepoints, thousands | matrix load minutes |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | bgramp | 1 | not measured | 5.6 | 5.6 | 0.07 | 23 | 4.7 |
-| bgtrim | 4 | 19.5 | 21.0 | 10.3 | 0.57 | 193 | 18.0 |
+| bgtrim | 4 | 20.2 | 21.9 | 10.6 | 0.57 | 193 | 18.6 |
 | hold | 4 | not measured | 0.6 | 0.2 | 0.01 | 3 | 0.5 |
-| model | 32 | 4.4 | 4.0 | 0.5 | 0.17 | 42 | 3.5 |
-| modeldrift | 32 | 3.8 | 4.4 | 0.5 | 0.17 | 42 | 3.8 |
+| model | 32 | 4.0 | 3.6 | 0.4 | 0.17 | 42 | 3.1 |
+| modeldrift | 32 | 4.0 | 4.6 | 0.6 | 0.17 | 42 | 3.9 |
 | noise | 1 | not measured | 0.0 | 0.0 | 0.00 | 0 | 0.0 |
-| pstep | 4 | not measured | 11.2 | 3.0 | 0.16 | 51 | 9.5 |
-| ramp | 36 | 21.3 | 24.8 | 5.1 | 0.45 | 130 | 20.9 |
-| sine | 4 | 34.1 | 37.9 | 9.7 | 0.52 | 165 | 31.8 |
-| trim | 80 | 44.0 | 45.1 | 0.9 | 1.34 | 453 | 39.0 |
-| trimdac | 4 | not measured | 1.7 | 0.5 | 0.07 | 11 | 1.4 |
+| pstep | 4 | not measured | 11.0 | 2.8 | 0.16 | 51 | 9.3 |
+| ramp | 36 | 27.1 | 31.9 | 6.4 | 0.45 | 130 | 27.0 |
+| sine | 4 | 35.8 | 39.8 | 10.1 | 0.52 | 165 | 33.4 |
+| trim | 80 | 53.3 | 54.3 | 1.1 | 1.34 | 453 | 47.2 |
+| trimdac | 4 | not measured | 1.6 | 0.4 | 0.07 | 11 | 1.4 |
 | vcmloop | 4 | not measured | 0.1 | 0.0 | 0.00 | 0 | 0.1 |
 
 Wall time of each command bench that prints its own (wall_seconds), from start to its figures. It holds the block runs for the model's parameters and the Icarus or OpenROAD runs, and counts ngspice runs again that the table above lists.
 
 | Bench | runs | minutes, all runs | longest run, minutes |
 | --- | --- | --- | --- |
-| bgtrim | 2 | 21.2 | 11.1 |
+| bgtrim | 2 | 22.0 | 11.4 |
 | flow | 1 | 3.1 | 3.1 |
-| logic | 1 | 0.8 | 0.8 |
-| model | 4 | 5.6 | 1.5 |
-| modeldrift | 4 | 8.7 | 2.4 |
-| ramp | 4 | 19.2 | 5.1 |
+| logic | 1 | 0.9 | 0.9 |
+| model | 4 | 5.1 | 1.4 |
+| modeldrift | 4 | 8.6 | 2.4 |
+| ramp | 4 | 24.9 | 6.4 |
 
 <!-- end of results -->
 

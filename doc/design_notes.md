@@ -382,6 +382,7 @@ its log, and the README's table gives it beside ngspice's iterations and time po
 | 4def0ee | one transistor ramp a corner, VCM resistors as bent PCells, trim read-out on staircases with the latch enable of the converter, sine in four segments | 202.4 | 47.0, with other simulations on the machine | bg_settle missed (section "Code loaded onto a code that holds") |
 | cce0a54 | trim read-out by binary searches, bgtrim loads on the side of the residual, ramp inputs off the transitions | 203.2 | 30.9 | SIGNOFF PASS |
 | eef7926 | the model's delay and trip decks cheaper | 164.5 | 26.5 | SIGNOFF PASS, but `.ci/run` exited with status 1 (below) |
+| fa308bd | the trim-offset curve repaired | 182.2 | 28.7 | SIGNOFF PASS, `.ci/run` exited with status 0 |
 
 The second and third runs differ by less than their noise: the trim bench went from 67.1 to 52.2
 CPU-minutes, while the sine went from 38.1 to 44.3 and the ramp from 26.3 to 27.8 with the same
@@ -402,6 +403,12 @@ about 5 minutes are the cheaper model decks. Every configuration passed, but the
 of the trim offsets still read the files of the old trim read-out and stopped, so `.ci/run` exited
 with status 1. The curve now reads the binary searches' file through the same reader as the trim
 bench.
+
+The run of commit fa308bd, with no change to any bench, gave the same figures and the same
+iterations and time points in every bench, and took 182.2 CPU-minutes. The trim bench took 53.3
+CPU-minutes against 44.0 and the ramp 27.1 against 21.3, so the CPU of the same work moved by about
+10 % between two runs on an idle machine, with the order in which the sign-off's pool shares the
+cores. That leaves about 18 CPU-minutes of margin at the higher figure.
 
 ## Background trim
 
