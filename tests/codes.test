@@ -122,7 +122,7 @@ test codes-inputs-4 {a time in another unit fails} -body {
 
 test codes-inputs-5 {an odd list of values fails} -body {
     esker::codes::ramp_inputs "vinp a 0 pwl(0 0.25 100n)\nvinn b 0 pwl(0 0.75 100n)\n"
-} -returnCodes error -match glob -result {*unreadable breakpoint*}
+} -returnCodes error -result {vinp: the pwl has no whole list of breakpoints}
 
 # ramp points of the ramp bench
 

@@ -1,6 +1,8 @@
 package require Tcl 8.6-
 package provide esker::codes 1.0
 
+source [file join [file dirname [file normalize [info script]]] record.tcl]
+
 namespace eval esker::codes {
     namespace export load largest_shift largest_difference ramp_inputs ramp_pairs
 }
@@ -75,19 +77,15 @@ proc esker::codes::largest_difference {first second} {
 proc esker::codes::ramp_inputs {text} {
     set sources {}
     foreach name {vinp vinn} {
-        set joined [regsub -all {\n\+} $text { }]
-        if {![regexp -nocase -line "^$name\\s+\\S+\\s+\\S+\\s+pwl\\((\[^)\]*)\\)" $joined -> body]} {
-            error "no pwl source $name"
-        }
         set points {}
-        foreach {time value} $body {
+        foreach {time value} [esker::record::pwl $text $name] {
             if {![regexp {^([0-9.eE+-]+)(n?)$} $time -> number scale]
                     || ![string is double -strict $number] || ![string is double -strict $value]} {
                 error "$name: unreadable breakpoint \"$time $value\""
             }
             lappend points [list [expr {$scale eq "n" ? $number : $number * 1e9}] $value]
         }
-        if {[llength $body] % 2 || [llength $points] < 2} {
+        if {[llength $points] < 2} {
             error "$name: the pwl has no whole list of breakpoints"
         }
         dict set sources $name $points

@@ -132,16 +132,9 @@ proc esker::offset::search_run {folder} {
 # step of each move of a charge-pump search, from the pulses of its pwl source NAME in a deck, in
 # mV: the value of every pulse's flat top, in time order
 proc esker::offset::pump_steps {text name} {
-    set joined [regsub -all {\n\+} $text { }]
-    if {![regexp -nocase -line "^$name\\s+\\S+\\s+\\S+\\s+pwl\\((\[^)\]*)\\)" $joined -> body]} {
-        error "no pwl source $name"
-    }
-    if {[llength $body] % 2} {
-        error "$name: the pwl has no whole list of breakpoints"
-    }
     set steps {}
     set previous 0.0
-    foreach {time value} $body {
+    foreach {time value} [esker::record::pwl $text $name] {
         if {![regexp {^([0-9.eE+-]+)(m?)$} $value -> number scale] || ![string is double -strict $number]} {
             error "$name: unreadable value \"$value\""
         }

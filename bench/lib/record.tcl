@@ -2,7 +2,7 @@ package require Tcl 8.6-
 package provide esker::record 1.0
 
 namespace eval esker::record {
-    namespace export number columns
+    namespace export number columns pwl
 }
 
 proc esker::record::number {value} {
@@ -34,4 +34,16 @@ proc esker::record::columns {path columns} {
         lappend rows $row
     }
     return $rows
+}
+
+# breakpoints of the pwl source NAME of a deck's text, as one flat list of time and value words
+proc esker::record::pwl {text name} {
+    set joined [regsub -all {\n\+} $text { }]
+    if {![regexp -nocase -line "^$name\\s+\\S+\\s+\\S+\\s+pwl\\((\[^)\]*)\\)" $joined -> body]} {
+        error "no pwl source $name"
+    }
+    if {[llength $body] % 2 || [llength $body] < 2} {
+        error "$name: the pwl has no whole list of breakpoints"
+    }
+    return $body
 }
