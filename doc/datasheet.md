@@ -109,7 +109,9 @@ core, top switch and VCM buffer, commit 4bbe16a, Crossings and recorded sweeps, 
 corners). It is set by the residual offset after trim, which changes with the corner and the sample.
 The transitions near the ends keep their place against the mid-scale one within 1/8 LSB at these
 corners, so the whole transfer moves with it. Over mismatch samples the transfer's offset was not
-measured; the comparator's residual after trim is within 1.188 mV (0.61 LSB, row offset_after_trim).
+measured; the comparator's residual after trim is within 1.188 mV (0.61 LSB) over the 20 mismatch
+samples a corner of row offset_after_trim, and other samples can keep more (section Offset drift
+after power-up).
 
 ## Power-up calibration
 
