@@ -14,79 +14,81 @@ xcbandp OUTN AVSS cap_cmim w=7.5u l=7.5u  ; 85 fF, band limit near 100 MHz for n
 xcbandn OUTP AVSS cap_cmim w=7.5u l=7.5u  ; 85 fF, band limit near 100 MHz for noise
 
 * trim bank p
-* Units are 0.72 um long for step matching and graded in width for equal steps. The widths come
+* Units are 0.70 um long for step matching and graded in width for equal steps. The widths come
 * from simulated steps because the kit's reverse short-channel effect makes a longer unit
-* stronger per square. Each tail switch drops under 5 mV.
+* stronger per square. The step is smallest at ss and 110 C with rppd at bcs, where the bias from
+* VREF is highest, and the widths keep 15 units above 25 mV there. Each tail switch drops under
+* 5 mV.
 * The half unit sets the rounding point, so a trimmed offset lies between minus the half unit and
-* the next step less the half unit. At ff_cold the step is largest and spreads 2.6 times as much
-* as the half unit under mismatch, so the half unit is 0.55 of a step there, not 0.5.
-xmtp15 OUTN INP sp15 AVSS sg13_lv_nmos w=0.32u l=0.72u
+* the next step less the half unit. At ff_cold the step is largest and spreads most under
+* mismatch, so the half unit is 0.56 of a step there, not 0.5.
+xmtp15 OUTN INP sp15 AVSS sg13_lv_nmos w=0.33u l=0.70u
 xmsp15 sp15 gp15 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp14 OUTN INP sp14 AVSS sg13_lv_nmos w=0.32u l=0.72u
+xmtp14 OUTN INP sp14 AVSS sg13_lv_nmos w=0.33u l=0.70u
 xmsp14 sp14 gp14 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp13 OUTN INP sp13 AVSS sg13_lv_nmos w=0.31u l=0.72u
+xmtp13 OUTN INP sp13 AVSS sg13_lv_nmos w=0.32u l=0.70u
 xmsp13 sp13 gp13 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp12 OUTN INP sp12 AVSS sg13_lv_nmos w=0.30u l=0.72u
+xmtp12 OUTN INP sp12 AVSS sg13_lv_nmos w=0.31u l=0.70u
 xmsp12 sp12 gp12 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp11 OUTN INP sp11 AVSS sg13_lv_nmos w=0.30u l=0.72u
+xmtp11 OUTN INP sp11 AVSS sg13_lv_nmos w=0.31u l=0.70u
 xmsp11 sp11 gp11 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp10 OUTN INP sp10 AVSS sg13_lv_nmos w=0.29u l=0.72u
+xmtp10 OUTN INP sp10 AVSS sg13_lv_nmos w=0.30u l=0.70u
 xmsp10 sp10 gp10 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp9 OUTN INP sp9 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmtp9 OUTN INP sp9 AVSS sg13_lv_nmos w=0.29u l=0.70u
 xmsp9 sp9 gp9 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp8 OUTN INP sp8 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmtp8 OUTN INP sp8 AVSS sg13_lv_nmos w=0.29u l=0.70u
 xmsp8 sp8 gp8 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp7 OUTN INP sp7 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmtp7 OUTN INP sp7 AVSS sg13_lv_nmos w=0.29u l=0.70u
 xmsp7 sp7 gp7 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp6 OUTN INP sp6 AVSS sg13_lv_nmos w=0.27u l=0.72u
+xmtp6 OUTN INP sp6 AVSS sg13_lv_nmos w=0.28u l=0.70u
 xmsp6 sp6 gp6 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp5 OUTN INP sp5 AVSS sg13_lv_nmos w=0.27u l=0.72u
+xmtp5 OUTN INP sp5 AVSS sg13_lv_nmos w=0.28u l=0.70u
 xmsp5 sp5 gp5 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp4 OUTN INP sp4 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmtp4 OUTN INP sp4 AVSS sg13_lv_nmos w=0.27u l=0.70u
 xmsp4 sp4 gp4 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp3 OUTN INP sp3 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmtp3 OUTN INP sp3 AVSS sg13_lv_nmos w=0.27u l=0.70u
 xmsp3 sp3 gp3 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp2 OUTN INP sp2 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmtp2 OUTN INP sp2 AVSS sg13_lv_nmos w=0.27u l=0.70u
 xmsp2 sp2 gp2 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp1 OUTN INP sp1 AVSS sg13_lv_nmos w=0.25u l=0.72u
+xmtp1 OUTN INP sp1 AVSS sg13_lv_nmos w=0.26u l=0.70u
 xmsp1 sp1 gp1 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtp0a OUTN INP midp0 AVSS sg13_lv_nmos w=0.34u l=0.72u  ; half unit, unit length so it tracks the units
-xmtp0b midp0 INP sp0 AVSS sg13_lv_nmos w=0.34u l=0.72u  ; in series, 0.55 of a step at ff_cold
+xmtp0a OUTN INP midp0 AVSS sg13_lv_nmos w=0.34u l=0.70u  ; half unit, unit length so it tracks the units
+xmtp0b midp0 INP sp0 AVSS sg13_lv_nmos w=0.34u l=0.70u  ; in series, 0.56 of a step at ff_cold
 xmsp0 sp0 gp0 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
 
 * trim bank n
-xmtn15 OUTP INN sn15 AVSS sg13_lv_nmos w=0.32u l=0.72u
+xmtn15 OUTP INN sn15 AVSS sg13_lv_nmos w=0.33u l=0.70u
 xmsn15 sn15 gn15 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn14 OUTP INN sn14 AVSS sg13_lv_nmos w=0.32u l=0.72u
+xmtn14 OUTP INN sn14 AVSS sg13_lv_nmos w=0.33u l=0.70u
 xmsn14 sn14 gn14 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn13 OUTP INN sn13 AVSS sg13_lv_nmos w=0.31u l=0.72u
+xmtn13 OUTP INN sn13 AVSS sg13_lv_nmos w=0.32u l=0.70u
 xmsn13 sn13 gn13 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn12 OUTP INN sn12 AVSS sg13_lv_nmos w=0.30u l=0.72u
+xmtn12 OUTP INN sn12 AVSS sg13_lv_nmos w=0.31u l=0.70u
 xmsn12 sn12 gn12 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn11 OUTP INN sn11 AVSS sg13_lv_nmos w=0.30u l=0.72u
+xmtn11 OUTP INN sn11 AVSS sg13_lv_nmos w=0.31u l=0.70u
 xmsn11 sn11 gn11 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn10 OUTP INN sn10 AVSS sg13_lv_nmos w=0.29u l=0.72u
+xmtn10 OUTP INN sn10 AVSS sg13_lv_nmos w=0.30u l=0.70u
 xmsn10 sn10 gn10 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn9 OUTP INN sn9 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmtn9 OUTP INN sn9 AVSS sg13_lv_nmos w=0.29u l=0.70u
 xmsn9 sn9 gn9 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn8 OUTP INN sn8 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmtn8 OUTP INN sn8 AVSS sg13_lv_nmos w=0.29u l=0.70u
 xmsn8 sn8 gn8 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn7 OUTP INN sn7 AVSS sg13_lv_nmos w=0.28u l=0.72u
+xmtn7 OUTP INN sn7 AVSS sg13_lv_nmos w=0.29u l=0.70u
 xmsn7 sn7 gn7 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn6 OUTP INN sn6 AVSS sg13_lv_nmos w=0.27u l=0.72u
+xmtn6 OUTP INN sn6 AVSS sg13_lv_nmos w=0.28u l=0.70u
 xmsn6 sn6 gn6 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn5 OUTP INN sn5 AVSS sg13_lv_nmos w=0.27u l=0.72u
+xmtn5 OUTP INN sn5 AVSS sg13_lv_nmos w=0.28u l=0.70u
 xmsn5 sn5 gn5 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn4 OUTP INN sn4 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmtn4 OUTP INN sn4 AVSS sg13_lv_nmos w=0.27u l=0.70u
 xmsn4 sn4 gn4 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn3 OUTP INN sn3 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmtn3 OUTP INN sn3 AVSS sg13_lv_nmos w=0.27u l=0.70u
 xmsn3 sn3 gn3 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn2 OUTP INN sn2 AVSS sg13_lv_nmos w=0.26u l=0.72u
+xmtn2 OUTP INN sn2 AVSS sg13_lv_nmos w=0.27u l=0.70u
 xmsn2 sn2 gn2 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn1 OUTP INN sn1 AVSS sg13_lv_nmos w=0.25u l=0.72u
+xmtn1 OUTP INN sn1 AVSS sg13_lv_nmos w=0.26u l=0.70u
 xmsn1 sn1 gn1 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
-xmtn0a OUTP INN midn0 AVSS sg13_lv_nmos w=0.34u l=0.72u  ; half unit, unit length so it tracks the units
-xmtn0b midn0 INN sn0 AVSS sg13_lv_nmos w=0.34u l=0.72u  ; in series, 0.55 of a step at ff_cold
+xmtn0a OUTP INN midn0 AVSS sg13_lv_nmos w=0.34u l=0.70u  ; half unit, unit length so it tracks the units
+xmtn0b midn0 INN sn0 AVSS sg13_lv_nmos w=0.34u l=0.70u  ; in series, 0.56 of a step at ff_cold
 xmsn0 sn0 gn0 tail AVSS sg13_lv_nmos w=0.5u l=0.13u
 
 * tp buffers, two logic inverters a bit
