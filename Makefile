@@ -37,7 +37,7 @@ signoff: rtl layout
 # log and fails the target once the other runs are done
 sweep := /usr/bin/time -f "cpu_seconds = %U user, %S system" signoff sim --schematic -j 3
 crossings_config := bench/crossings/crossings.toml
-crossings_corners := ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high
+crossings_corners := ss_cold_fast_rc,ss_hot_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high
 
 crossings: rtl
 	mkdir -p build/crossings

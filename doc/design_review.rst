@@ -25,7 +25,7 @@ in its configuration.
      - high
      - A half trim unit in each bank. During the magnitude search the half unit of the bank
        that is not chosen is on, which adds about half a step in the direction of the offset, so
-       the search rounds. It is switched off when CAL_DONE rises. The half unit is 0.57 of the
+       the search rounds. It is switched off when CAL_DONE rises. The half unit is 0.56 of the
        mean step at ff_cold, because there the step less the half unit binds (design notes,
        section "Rounding point of the half unit at the fast corner").
      - ``trim`` bench, row offset_after_trim, 20 seeds at each of the four corners. The
@@ -45,11 +45,11 @@ in its configuration.
      - Binary groups at the pair's length have step mismatch of 2.6 mV sigma, so about a
        quarter of the samples are not monotonic.
      - medium
-     - Thermometer units drawn at four times the pair's length or more. The units are 0.72 um
-       long, 5.5 times the pair's length.
+     - Thermometer units drawn at four times the pair's length or more. The units are 0.70 um
+       long, 5.4 times the pair's length.
      - ``trim`` bench over 20 seeds at each corner. `make trimdac-mismatch`, recorded outside
-       CI: 30 samples at tt, every bank monotonic, step spread 0.19 to 0.41 mV, largest step
-       3.06 mV. The largest step exceeds 2.6 mV in 12 of 30 samples, which is listed in
+       CI: 30 samples at tt, every bank monotonic, step spread 0.20 to 0.43 mV, largest step
+       3.16 mV. The largest step exceeds 2.6 mV in 17 of 30 samples, which is listed in
        signoff/pending.
    * - R4
      - With reset released early the sign votes see VCM still rising from 0 V, with the tail
@@ -288,9 +288,9 @@ in its configuration.
        cheaper. CPU is measured as user plus system time of the whole run, and per run where
        the benches start ngspice. The DAC's extraction is to be timed once before it gets its
        layout key; the DAC is not drawn yet.
-     - ``time bash .ci/run`` and the CPU table in the README: 182.2 CPU-minutes and 28.7
-       minutes in the clean-clone CI run of commit fa308bd (164.5 and 26.5 for commit eef7926
-       with the same iterations)
+     - ``time bash .ci/run`` and the CPU table in the README: 193.3 CPU-minutes and 30.4
+       minutes in the clean-clone CI run of commit fbddc46 (164.5 and 26.5 for commit eef7926
+       with the same iterations in every bench but the trim)
    * - R24
      - On a 2-core machine the sine's eight segments count as one job of the sign-off's pool,
        so nine or ten ngspice runs share two cores and a segment meets the sine's 60-minute
@@ -302,7 +302,7 @@ in its configuration.
        least three times its longest run in the CI run on 8 cores.
      - The README's tables of runs from the CI run named there, against the ``minutes`` of
        ``signoff/esker.toml``: no run longer than a sixth of its
-       bench's minutes (bgtrim 11.4 of 70, sine 10.1 of 90, ramp 6.4 of 60, commit fa308bd)
+       bench's minutes (bgtrim 11.3 of 70, sine 11.4 of 90, ramp 6.0 of 60, commit fbddc46)
    * - R25
      - Macro LVS: the standard cells tap the substrate from VSS and the analog blocks from
        AVSS, so the extraction joins the two grounds; the FAST inverter of the analog top
@@ -334,3 +334,8 @@ in its configuration.
        bit's TOP wiring, and a grounded shield beside TOP where it leaves the array.
      - The dacweights row of ``signoff/esker_cdac.toml`` at the four corners and ``make
        linearity`` with 20 seeded samples; not built yet (the DAC is not drawn).
+   * - R28
+     - Trim range 24.86 mV at ss, 1.08 V, 110 C, rppd and cap_cmim at bcs.
+     - low
+     - Units 0.70 um long, 10 nm wider: 25.84 mV.
+     - Crossing row trim_range_fast_rc, extracted core, outside CI.

@@ -30,8 +30,8 @@ is +/-VREF differential. The datasheet is `doc/datasheet.md`.
 ## Results
 
 The table below comes from one whole `signoff run signoff/esker.toml`, made by `.ci/run` in a clean
-clone of commit fa308bd with an empty HOME on a machine with 8 cores. The whole of `.ci/run` took
-182.2 CPU-minutes (user plus system time) and 28.7 minutes of wall time, within its budgets of 200
+clone of commit fbddc46 with an empty HOME on a machine with 8 cores. The whole of `.ci/run` took
+193.3 CPU-minutes (user plus system time) and 30.4 minutes of wall time, within its budgets of 200
 CPU-minutes and 35 minutes. All four configurations ended in SIGNOFF PASS: every locked row of esker
 was met and every planted fault was caught, and esker_comp, esker_tgsw (the top switch) and
 esker_vcm (the VCM buffer) passed their own checks. The stretch row of 0.8 mV residual offset
@@ -47,13 +47,13 @@ The drawn blocks' own configurations in the same run:
 
 | Configuration | Checks | Row | Worst figure | Area |
 | --- | --- | --- | --- | --- |
-| esker_comp | DRC 0 errors, LVS match, layout fault caught | core_trim_range (at least 25 mV) | 26.31 mV | 2842 um2 |
+| esker_comp | DRC 0 errors, LVS match, layout fault caught | core_trim_range (at least 25 mV) | 27.33 mV | 2827 um2 |
 | esker_tgsw | DRC 0 errors, LVS match, layout fault caught | droop (at most 1.5 LSB, four corners and ff, 1.08 V, 110 C) | 0.904 LSB at ff, 1.08 V, 110 C | 221 um2 |
 | esker_vcm | DRC 0 errors, LVS match, layout fault caught | vcm_stability (at least 60 deg), vcm_startup (at most 1000 ns) | 83.59 deg at ff_cold, 670 ns at ss_cold | 13932 um2 |
 
 <!-- results: written by doc/results.tcl, do not edit by hand -->
 
-Results of the clean-clone CI run of commit fa308bd, made by doc/results.tcl from its spec/values.csv.
+Results of the clean-clone CI run of commit fbddc46, made by doc/results.tcl from its spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -61,62 +61,62 @@ Results of the clean-clone CI run of commit fa308bd, made by doc/results.tcl fro
 | bg_hold | <= 0 | changes | 0 | 0 |  |  | extracted core, switches and buffer | bgtrim |
 | bg_ramp_changes | <= 0 | changes | 0 |  |  |  | extracted core, switches and buffer | bgramp |
 | bg_ramp_inl | <= 2 | LSB | 0 |  |  |  | extracted core, switches and buffer | bgramp |
-| bg_residual | <= 1.5 | mV | 0.8059 | 0.8331 |  |  | extracted core, switches and buffer | bgtrim |
+| bg_residual | <= 1.5 | mV | 0.8059 | 1.068 |  |  | extracted core, switches and buffer | bgtrim |
 | bg_settle | <= 40 | frames | 16 | 16 |  |  | extracted core, switches and buffer | bgtrim |
 | cal_cycles | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core, switches and buffer | ramp |
 | comparator_noise | <= 400 | uV |  | 195.5 |  |  | extracted core | noise |
-| core_area | printed | um2 | 2842 |  |  |  | drawn core | esker_comp |
+| core_area | printed | um2 | 2827 |  |  |  | drawn core | esker_comp |
 | drift_changes | <= 2 | changes per step | 1 | 0.667 | 1 | 1 | model | modeldrift |
-| drift_residual | <= 1.5 | mV | 1.282 | 1.127 | 1.279 | 1.352 | model | modeldrift |
-| enob_model | >= 9.3 | bits | 9.828 | 9.822 | 9.858 | 9.834 | model | model |
-| enob_model_stretch | >= 9.6 (stretch) | bits | 9.828 | 9.822 | 9.858 | 9.834 | model | model |
+| drift_residual | <= 1.5 | mV | 1.281 | 1.185 | 1.333 | 1.387 | model | modeldrift |
+| enob_model | >= 9.3 | bits | 9.826 | 9.822 | 9.858 | 9.834 | model | model |
+| enob_model_stretch | >= 9.6 (stretch) | bits | 9.826 | 9.822 | 9.858 | 9.834 | model | model |
 | flow_slack_fast | >= 0 | ns | 0.1396 |  |  |  | routed controller | flow |
 | flow_slack_slow | >= 0 | ns | 0.4037 |  |  |  | routed controller | flow |
 | flow_violations | <= 0 | violations | 0 |  |  |  | routed controller | flow |
-| input_hold | <= 0.5 | LSB | 0.00256 | 0.004096 | 0.000512 | 0.001536 | extracted core, switches and buffer | hold |
+| input_hold | <= 0.5 | LSB | 0.0003072 | 0.005632 | 0.002048 | 0.000512 | extracted core, switches and buffer | hold |
 | logic_bench | <= 0 | failures | 0 |  |  |  | controller RTL | logic |
 | logic_reset | <= 0 | outputs | 0 |  |  |  | controller RTL | logic |
 | model_agreement | <= 1 | LSB | 0 | 1 | 0 | 0 | model against the extracted core, switches and buffer | ramp |
-| offset_after_trim | <= 1.5 | mV | 1.063 | 1.062 | 1.188 | 1.062 | extracted core, switches and buffer | trim |
-| offset_after_trim_stretch | <= 0.8 (stretch) | mV | 1.063 | 1.062 | 1.188 | 1.062 | extracted core, switches and buffer | trim |
-| offset_before_trim | printed | mV | 10.49 | 10.49 | 10.5 | 10.5 | extracted core, switches and buffer | trim |
+| offset_after_trim | <= 1.5 | mV | 1.312 | 1.062 | 1.186 | 1.312 | extracted core, switches and buffer | trim |
+| offset_after_trim_stretch | <= 0.8 (stretch) | mV | 1.312 | 1.062 | 1.186 | 1.312 | extracted core, switches and buffer | trim |
+| offset_before_trim | printed | mV | 7.499 | 7.5 | 6.5 | 6.499 | extracted core, switches and buffer | trim |
 | ramp_inl | <= 2 | LSB | 0 | 0 | 0 | 0 | extracted core, switches and buffer | ramp |
-| sine_transistors | >= 9.3 | bits | 9.838 |  |  |  | extracted core, switches and buffer | sine |
+| sine_transistors | >= 9.3 | bits | 9.849 |  |  |  | extracted core, switches and buffer | sine |
 | smp_low_in_calibration | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core, switches and buffer | ramp |
 | supply_step | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core, switches and buffer | pstep |
-| trim_range | >= 25 | mV | 30.66 | 26.31 | 29.62 | 34.7 | extracted core | trimdac |
-| trim_step | >= 1.8, <= 2.2 | mV | 2.044 |  |  |  | extracted core | trimdac |
+| trim_range | >= 25 | mV | 31.58 | 27.33 | 30.67 | 35.49 | extracted core | trimdac |
+| trim_step | >= 1.8, <= 2.2 | mV | 2.105 |  |  |  | extracted core | trimdac |
 | vcm_stability | >= 60 | deg | 85.78 | 89.84 | 86.78 | 83.59 | extracted switches and buffer | vcmloop |
 
-The whole of `.ci/run` took 182.2 CPU-minutes (user plus system time, 10844 s and 87 s) and 28.7 minutes of wall time on 8 cores, against budgets of 200 and 35 minutes.
+The whole of `.ci/run` took 193.3 CPU-minutes (user plus system time, 11506 s and 93 s) and 30.4 minutes of wall time on 8 cores, against budgets of 200 and 35 minutes.
 
 Simulation time of each bench in the same run, from the report that ngspice prints at the end of each run (rusage all). This ngspice counts its analysis and load times as elapsed time, so they hold the wait for a core where runs share the machine; the iterations and timepoints do not depend on the load. The CPU column is the run's user plus system time, which the benches that start ngspice themselves append to its log; signoff starts the plain decks, whose CPU is not measured.
 
 | Bench | ngspice runs | CPU minutes | analysis minutes, all runs | longest run, minutes | iterations, millions | timepoints, thousands | matrix load minutes |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| bgramp | 1 | not measured | 5.6 | 5.6 | 0.07 | 23 | 4.7 |
-| bgtrim | 4 | 20.2 | 21.9 | 10.6 | 0.57 | 193 | 18.6 |
-| hold | 4 | not measured | 0.6 | 0.2 | 0.01 | 3 | 0.5 |
-| model | 32 | 4.0 | 3.6 | 0.4 | 0.17 | 42 | 3.1 |
-| modeldrift | 32 | 4.0 | 4.6 | 0.6 | 0.17 | 42 | 3.9 |
+| bgramp | 1 | not measured | 6.9 | 6.9 | 0.07 | 23 | 5.8 |
+| bgtrim | 4 | 22.3 | 24.0 | 11.3 | 0.57 | 193 | 20.6 |
+| hold | 4 | not measured | 0.8 | 0.2 | 0.01 | 3 | 0.6 |
+| model | 32 | 4.8 | 4.4 | 0.6 | 0.17 | 42 | 3.8 |
+| modeldrift | 32 | 4.6 | 5.8 | 0.8 | 0.17 | 42 | 5.0 |
 | noise | 1 | not measured | 0.0 | 0.0 | 0.00 | 0 | 0.0 |
-| pstep | 4 | not measured | 11.0 | 2.8 | 0.16 | 51 | 9.3 |
-| ramp | 36 | 27.1 | 31.9 | 6.4 | 0.45 | 130 | 27.0 |
-| sine | 4 | 35.8 | 39.8 | 10.1 | 0.52 | 165 | 33.4 |
-| trim | 80 | 53.3 | 54.3 | 1.1 | 1.34 | 453 | 47.2 |
-| trimdac | 4 | not measured | 1.6 | 0.4 | 0.07 | 11 | 1.4 |
+| pstep | 4 | not measured | 13.6 | 3.6 | 0.16 | 50 | 11.5 |
+| ramp | 36 | 25.3 | 29.3 | 6.0 | 0.45 | 130 | 24.7 |
+| sine | 4 | 40.6 | 45.0 | 11.4 | 0.52 | 165 | 37.9 |
+| trim | 82 | 51.2 | 52.2 | 1.2 | 1.40 | 475 | 45.3 |
+| trimdac | 4 | not measured | 2.5 | 0.6 | 0.07 | 11 | 2.1 |
 | vcmloop | 4 | not measured | 0.1 | 0.0 | 0.00 | 0 | 0.1 |
 
 Wall time of each command bench that prints its own (wall_seconds), from start to its figures. It holds the block runs for the model's parameters and the Icarus or OpenROAD runs, and counts ngspice runs again that the table above lists.
 
 | Bench | runs | minutes, all runs | longest run, minutes |
 | --- | --- | --- | --- |
-| bgtrim | 2 | 22.0 | 11.4 |
-| flow | 1 | 3.1 | 3.1 |
+| bgtrim | 2 | 24.1 | 12.2 |
+| flow | 1 | 3.7 | 3.7 |
 | logic | 1 | 0.9 | 0.9 |
-| model | 4 | 5.1 | 1.4 |
-| modeldrift | 4 | 8.6 | 2.4 |
-| ramp | 4 | 24.9 | 6.4 |
+| model | 4 | 6.4 | 1.7 |
+| modeldrift | 4 | 10.2 | 3.2 |
+| ramp | 4 | 23.2 | 6.0 |
 
 <!-- end of results -->
 

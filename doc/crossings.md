@@ -14,12 +14,14 @@ is the one of commit 071a07d (latch clock enable) up to the redesign of the top 
 buffer. The sections on the top switch, the transitions, the VREF source resistance and the second
 run of `trim_cm` were made on that redesign (commit 5fd8152, or the commit named there) and say
 which blocks were extracted. The other sections were not rerun on it. The warm trim was run with the
-controller and benches of commit aec8db6, the sample-enable delay on the same circuit, and the
-background trim at the cold corners on commit 4991722. The runs were made on this machine with at
+controller and benches of commit aec8db6, and the sample-enable delay on the same circuit. The runs were made on this machine with at
 most three simulations at a time, and every command below is the one that made the figures under it.
 The runs before those used the simulator options of their time, abstol 0.1 nA; the sign-off
 configuration has set 1 nA since (Design notes, "Converter transients slow near the input rails"),
-so a run of these targets now uses 1 nA, as the newer runs did. The make targets `crossings`,
+so a run of these targets now uses 1 nA, as the newer runs did. The trim units were strengthened
+in commit fbddc46 (0.70 um long, 10 nm wider). The block benches at the crossings, the trim-step
+mismatch sweep and the background trim at the cold corners were run on that commit, and every other
+section is of the units of 0.72 um. The make targets `crossings`,
 `trimdac-mismatch`, `drift`, `coldtrim`, `warmtrim` and `bgtrim-cold` repeat them, and leave the run
 folders under `build/`.
 
@@ -33,6 +35,7 @@ judged by `signoff sim` like the locked ones, and gate nothing.
 | Corner | Process | AVDD (V) | Temperature (C) | rppd and cap_cmim |
 | --- | --- | --- | --- | --- |
 | ss_cold_fast_rc | ss | 1.08 | 0 | bcs |
+| ss_hot_fast_rc | ss | 1.08 | 110 | bcs |
 | ff_hot_low_slow_rc | ff | 1.08 | 110 | wcs |
 | ff_hot_low_fast_rc | ff | 1.08 | 110 | bcs |
 | ff_hot_high | ff | 1.32 | 110 | bcs |
@@ -58,35 +61,34 @@ is not changed.
 
 ## Block benches at the crossings
 
-Each block's shortest bench was run once at each crossing:
+Each block's shortest bench was run once at each crossing, on the circuit of commit fbddc46 (trim
+units of 0.70 um, present top switch and VCM buffer):
 
-    signoff sim --schematic -j 3 bench/crossings/crossings.toml trimdac noise vcmloop hold droop \
-        --corner ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high \
+    signoff sim --schematic -j 3 bench/crossings/crossings.toml trimdac noise vcmloop hold \
+        --corner ss_cold_fast_rc,ss_hot_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high \
         --out build/crossings/blocks
 
-| Figure | Bench | Row | ss_cold_fast_rc | ff_hot_low_slow_rc | ff_hot_low_fast_rc | ff_hot_high |
-| --- | --- | --- | --- | --- | --- | --- |
-| trim range, smaller sign (mV) | trimdac | trim_range, at least 25 | 27.92 | 33.60 | 31.61 | 28.39 |
-| mean trim step (mV) | trimdac | trim_step, 1.8 to 2.2 at tt only | 1.861 | 2.240 | 2.108 | 1.893 |
-| largest trim step (mV) | trimdac | printed | 1.967 | 2.285 | 2.135 | 1.916 |
-| half unit's shift, bank p (mV) | trimdac | printed | 0.927 | 1.182 | 1.105 | 0.949 |
-| comparator noise, estimate from .noise (uV rms) | noise | comparator_noise, at most 400 at ss_hot | 151.1 | 228.7 | 238.5 | 219.2 |
-| VCM loop phase margin, no load and both tops on (deg) | vcmloop | vcm_stability, at least 60 | 85.8, 91.4 | 88.9, 91.7 | 88.7, 92.1 | 85.7, 89.1 |
-| VCM loop unity-gain frequency, no load and both tops on (MHz) | vcmloop | printed | 7.48, 4.35 | 4.91, 2.83 | 6.46, 3.74 | 7.04, 4.08 |
-| held sample after a full-scale jump at the hold time, input 0 V and 1 V (LSB) | hold | input_hold, at most 0.5 | 0.0015, 0.0002 | 0.063, 0.070 | 0.067, 0.070 | 0.045, 0.046 |
+| Figure | Bench | Row | ss_cold_fast_rc | ss_hot_fast_rc | ff_hot_low_slow_rc | ff_hot_low_fast_rc | ff_hot_high |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| trim range, smaller sign (mV) | trimdac | trim_range and trim_range_fast_rc, at least 25 | 28.95 | 25.77 | 34.45 | 32.46 | 29.20 |
+| mean trim step (mV) | trimdac | trim_step, 1.8 to 2.2 at tt only | 1.930 | 1.718 | 2.296 | 2.164 | 1.947 |
+| largest trim step (mV) | trimdac | printed | 2.019 | 1.822 | 2.355 | 2.203 | 1.979 |
+| half unit's shift, bank p (mV) | trimdac | printed | 1.147 | 1.004 | 1.332 | 1.248 | 1.073 |
+| comparator noise, estimate from .noise (uV rms) | noise | comparator_noise, at most 400 at ss_hot | 151.0 | 216.2 | 228.6 | 238.5 | 219.1 |
+| VCM loop phase margin, lowest of no load and both tops on, start-up leg off and on (deg) | vcmloop | vcm_stability, at least 60 | 86.4 | 90.2 | 89.2 | 89.4 | 86.4 |
+| VCM loop unity-gain frequency, no load and both tops on, leg off (MHz) | vcmloop | printed | 1.39, 0.80 | 1.03, 0.58 | 0.94, 0.53 | 1.25, 0.71 | 1.33, 0.76 |
+| held sample after a full-scale jump at the hold time, smaller and larger of inputs 0 V and 1 V (LSB) | hold | input_hold, at most 0.5 | 0.0001, 0.0005 | 0.0026, 0.0026 | 0.067, 0.070 | 0.069, 0.070 | 0.046, 0.046 |
 
-Every block works at every crossing, and every row that holds at all corners is met. `signoff
-sim` reports trim_step as missed at ff_hot_low_slow_rc (2.240 mV) because `--corner` replaces
-each row's corners, but that row is judged at tt only. It is the one reason that the command
-ends with a non-zero status. The largest step stays under the 2.6 mV budget at every
-crossing. The noise figure is an estimate from `.noise`, as the bench states.
-
-The half unit's shift was added to the `trimdac` deck later and taken in a second run of
-that bench alone at the same corners, on the same circuit (the steps came out the same); it lies
-between 0.50 and 0.53 of the mean step.
-
-    signoff sim --schematic -j 4 bench/crossings/crossings.toml trimdac \
-        --corner ss_cold_fast_rc,ff_hot_low_slow_rc,ff_hot_low_fast_rc,ff_hot_high --out build/blk
+Every block works at every crossing, and every row that holds at all corners is met, trim_range
+among them at ss_hot_fast_rc (25.77 mV on the schematic, 25.84 mV on the extracted core in
+`signoff sim bench/crossings/crossings.toml trimdac --corner ss_hot_fast_rc`). On the units of
+0.72 um that crossing gave 24.86 mV on the extracted core and 24.79 mV on the schematic, under the
+row (Design notes, section Trim range under 25 mV at ss and 110 C with fast passives). `signoff
+sim` reports trim_step as missed at ss_hot_fast_rc (1.718 mV) and ff_hot_low_slow_rc (2.296 mV)
+because `--corner` replaces each row's corners, but that row is judged at tt only. It is the one
+reason that the command ends with a non-zero status. The largest step stays under the 2.6 mV budget
+at every crossing, and the half unit lies between 0.55 and 0.59 of the mean step. The noise figure
+is an estimate from `.noise`, as the bench states. The command took 295 CPU seconds.
 
 ## Top-plate droop of the first switch
 
@@ -615,36 +617,38 @@ or garbled table, or a missing log fails the script.
 
 | Unit | Bank p mean (mV) | Bank p sigma (mV) | Bank n mean (mV) | Bank n sigma (mV) |
 | --- | --- | --- | --- | --- |
-| 1 | 2.005 | 0.244 | 2.060 | 0.284 |
-| 2 | 2.079 | 0.283 | 2.081 | 0.226 |
-| 3 | 2.023 | 0.294 | 2.069 | 0.228 |
-| 4 | 2.009 | 0.211 | 2.036 | 0.284 |
-| 5 | 2.124 | 0.291 | 2.034 | 0.411 |
-| 6 | 2.071 | 0.295 | 1.970 | 0.219 |
-| 7 | 2.063 | 0.263 | 2.110 | 0.303 |
-| 8 | 2.050 | 0.262 | 2.092 | 0.319 |
-| 9 | 2.022 | 0.217 | 1.955 | 0.190 |
-| 10 | 2.072 | 0.265 | 2.051 | 0.265 |
-| 11 | 2.178 | 0.291 | 2.050 | 0.267 |
-| 12 | 2.071 | 0.197 | 2.025 | 0.269 |
-| 13 | 2.054 | 0.254 | 2.034 | 0.248 |
-| 14 | 2.018 | 0.224 | 2.021 | 0.214 |
-| 15 | 2.032 | 0.241 | 2.033 | 0.226 |
+| 1 | 2.083 | 0.254 | 2.140 | 0.296 |
+| 2 | 2.156 | 0.294 | 2.159 | 0.235 |
+| 3 | 2.097 | 0.306 | 2.145 | 0.236 |
+| 4 | 2.081 | 0.219 | 2.109 | 0.296 |
+| 5 | 2.197 | 0.302 | 2.104 | 0.426 |
+| 6 | 2.140 | 0.306 | 2.035 | 0.227 |
+| 7 | 2.128 | 0.273 | 2.177 | 0.314 |
+| 8 | 2.113 | 0.271 | 2.157 | 0.330 |
+| 9 | 2.081 | 0.225 | 2.013 | 0.197 |
+| 10 | 2.129 | 0.274 | 2.108 | 0.274 |
+| 11 | 2.235 | 0.300 | 2.103 | 0.276 |
+| 12 | 2.123 | 0.204 | 2.075 | 0.277 |
+| 13 | 2.101 | 0.261 | 2.081 | 0.255 |
+| 14 | 2.060 | 0.230 | 2.064 | 0.221 |
+| 15 | 2.072 | 0.248 | 2.074 | 0.232 |
 
 | Figure | Value | Where |
 | --- | --- | --- |
-| mean step over all units and samples | 2.050 mV | |
-| spread of a single step, mean of the 30 | 0.259 mV | |
-| spread of a single step, largest | 0.411 mV | bank n unit 5 |
-| largest step | 3.062 mV | sample 16, bank n unit 8 |
-| smallest step | 1.356 mV | sample 17, bank n unit 6 |
-| samples with a step over 2.6 mV | 12 of 30 | |
+| mean step over all units and samples | 2.111 mV | |
+| spread of a single step, mean of the 30 | 0.269 mV | |
+| spread of a single step, largest | 0.426 mV | bank n unit 5 |
+| largest step | 3.160 mV | sample 16, bank n unit 8 |
+| smallest step | 1.398 mV | sample 17, bank n unit 6 |
+| samples with a step over 2.6 mV | 17 of 30 | |
 | banks that are not monotonic | 0 of 60 | |
 
-Every bank of every sample is monotonic, with the smallest step 6.6 sigma above zero, so the
-trim units meet that part of the budget. The spread of one step is 0.26 mV on average, but one
-unit (bank n unit 5) reaches 0.41 mV against the 0.4 mV budget. The largest step of a sample
-exceeds the 2.6 mV budget in 12 of the 30 samples and reaches 3.06 mV. The half unit rounds only
+The run is of the units of 0.70 um, on commit fbddc46 (Design notes, section Trim range under 25
+mV at ss and 110 C with fast passives). Every bank of every sample is monotonic, with the smallest
+step at 1.40 mV, so the trim units meet that part of the budget. The spread of one step is 0.27 mV
+on average, but one unit (bank n unit 5) reaches 0.43 mV against the 0.4 mV budget. The largest
+step of a sample exceeds the 2.6 mV budget in 17 of the 30 samples and reaches 3.16 mV. The units
+of 0.72 um gave 0.41 mV, 3.06 mV and 12 of 30 samples in the same sweep. The half unit rounds only
 to half of the step at hand, so a sample whose search ends next to a large step keeps a residual
 of more than 1.3 mV (half of 2.6 mV), close to the 1.5 mV of the offset_after_trim row. The
 `drift` bench shows such a case below (sample 14, 1.53 mV at 0 C).
@@ -812,7 +816,8 @@ residual, so the loop has to step back across the larger residual. At ss_cold an
 nominal sample's trip point after the power-up search lies below zero, so the code is loaded one
 level below and the loop steps up. These two corners run outside CI to hold its time, on the
 extracted core and the nominal sample, with the rows of the sign-off configuration judged by
-`signoff sim`. The run below is of commit eef7926.
+`signoff sim`. The run below is of commit fbddc46, the units of 0.70 um, and gave the figures of the run
+of commit eef7926 on the units of 0.72 um to the digits of the table.
 
     make bgtrim-cold
 
@@ -821,7 +826,7 @@ extracted core and the nominal sample, with the rows of the sign-off configurati
 | ss_cold | 16 (0) | 1 (-1) | -2.40 | 16 | 0 (0) | 0.584 | 0 |
 | ff_cold | 16 (0) | 1 (-1) | -3.32 | 16 | 0 (0) | 0.803 | 0 |
 
-Both meet bg_settle, bg_residual and bg_hold. The target took 1167 CPU seconds, about 10 minutes a
+Both meet bg_settle, bg_residual and bg_hold. The target took 1360 CPU seconds, about 10 minutes a
 corner. At ff_cold the step from level 0 to -1 is 2.51 mV at the nominal sample (-0.81 against
 -3.32 mV), above the 2.2 mV that trim_step allows at tt, where that row is judged.
 
@@ -839,8 +844,9 @@ DVDD to the gate of the input switches at half AVDD, on one schematic DAC side l
 
 ## Findings
 
-- Every block works at the four crossing corners, and every row that holds at every corner is
-  met there (block benches).
+- Every block works at the five crossing corners, and every row that holds at every corner is
+  met there (block benches). At ss, 1.08 V, 110 C with rppd and cap_cmim at bcs the trim range of
+  the units of 0.72 um was 24.86 mV, under its 25 mV; the present units give 25.84 mV.
 - With the first top switch (26/0.13 um PMOS) the held top plate lost up to 6.7 LSB over a
   conversion at ff, 1.08 V, 110 C (droop bench, an upper bound), and the end transitions there
   moved away from mid-scale by 1.125 to 1.25 LSB against the mid-scale one, so the codes near
@@ -856,10 +862,10 @@ DVDD to the gate of the input switches at half AVDD, on one schematic DAC side l
   VCM 10 mV off either way, and at ss_cold with Vic 0.55 V.
 - The trim found at VCM holds at the common mode of conversion within one step of the fine
   ramp (0.235 mV).
-- Under mismatch every trim bank is monotonic, but one unit's step spread is 0.41 mV against
-  the 0.4 mV budget, and the largest step of a sample reaches 3.06 mV (12 of 30 samples have a
+- Under mismatch every trim bank is monotonic, but one unit's step spread is 0.43 mV against
+  the 0.4 mV budget, and the largest step of a sample reaches 3.16 mV (17 of 30 samples have a
   step above 2.6 mV, the budget for the steps without mismatch, which are at most
-  2.07 mV at tt).
+  2.14 mV at tt).
 - The offset drifts by up to 3.19 mV (1.6 LSB) from a power-up at 0 C to 110 C.
 - With the background loop, every one of 20 samples trimmed at 0 C ends within 1.08 mV at 110 C
   (2.38 mV before the loop), within 16 frames, with no change in its last 32 frames.

@@ -109,7 +109,7 @@ core, top switch and VCM buffer, commit 4bbe16a, Crossings and recorded sweeps, 
 corners). It is set by the residual offset after trim, which changes with the corner and the sample.
 The transitions near the ends keep their place against the mid-scale one within 1/8 LSB at these
 corners, so the whole transfer moves with it. Over mismatch samples the transfer's offset was not
-measured; the comparator's residual after trim is within 1.188 mV (0.61 LSB) over the 20 mismatch
+measured; the comparator's residual after trim is within 1.312 mV (0.67 LSB) over the 20 mismatch
 samples a corner of row offset_after_trim, and other samples can keep more (section Offset drift
 after power-up).
 
@@ -137,9 +137,9 @@ from the first rising edge after reset release (c0).
 
 From the trial of bit 3 onwards the half unit of the other bank is on, adding about half a step in
 the direction of the offset, so the search rounds to the nearest code instead of truncating. The
-half unit is 0.57 of the mean step at ff_cold, where the step is largest and spreads most under
-mismatch, and 0.59 to 0.62 at the other corners (`trimdac` bench), so the residual after trim lies
-between -0.57 and +0.43 of a step at ff_cold. An offset beyond the trim range ends at full code.
+half unit is 0.56 of the mean step at ff_cold, where the step is largest and spreads most under
+mismatch, and 0.58 to 0.60 at the other corners (`trimdac` bench), so the residual after trim lies
+between -0.56 and +0.44 of a step at ff_cold. An offset beyond the trim range ends at full code.
 TRIM<4:0> follows the search while CAL_DONE is low and is final once CAL_DONE is high.
 
 | TRIM bit | Meaning |
@@ -160,8 +160,8 @@ on without a gap, and the sampling edge, DOUT and DVALID keep their timing. The 
 comparator, the trim banks and their half units, and nothing is added to the analog blocks.
 
 Let L be the live code as a signed number, positive for TRIM<4> = 1 (bank n, which raises the trip
-point), s the step from L to the next code away from zero and h the shift of one half unit, 0.57 to
-0.62 of a step. The tests come in pairs of frames, each test with the half unit of the bank that is
+point), s the step from L to the next code away from zero and h the shift of one half unit, 0.56 to
+0.60 of a step. The tests come in pairs of frames, each test with the half unit of the bank that is
 not active on, which shifts the trip point by the whole h at any code:
 
 | Live code | Even frame | Odd frame |
@@ -190,12 +190,12 @@ only hysteresis against comparator noise.
 | power-up code (signed level) | 0 | +1 | 0 | 0 | `bgtrim`, nominal sample, extracted core |
 | code loaded at reset (signed level) | -1 | +2 | -1 | -1 | one level off on the side of the power-up residual |
 | frames until the code is back (row bg_settle, at most 40) | 16 | 16 | 16 | 16 | `bgtrim`, extracted core |
-| residual offset with the code held (row bg_residual, at most 1.5 mV) | 0.806 mV | 0.833 mV | 0.584 mV | 0.803 mV | `bgtrim`, extracted core |
+| residual offset with the code held (row bg_residual, at most 1.5 mV) | 0.806 mV | 1.068 mV | 0.584 mV | 0.803 mV | `bgtrim`, extracted core |
 | code changes in the last 32 frames (row bg_hold, at most 0) | 0 | 0 | 0 | 0 | `bgtrim`, extracted core |
-| worst residual, offset drifting 4 mV up and back (row drift_residual, at most 1.5 mV) | 1.282 mV | 1.127 mV | 1.279 mV | 1.352 mV | `modeldrift`, model |
+| worst residual, offset drifting 4 mV up and back (row drift_residual, at most 1.5 mV) | 1.281 mV | 1.185 mV | 1.333 mV | 1.387 mV | `modeldrift`, model |
 | code changes per step that the drift requires (row drift_changes, at most 2) | 1 | 0.667 | 1 | 1 | `modeldrift`, model |
 
-The `bgtrim` figures at ss_cold and ff_cold come from `make bgtrim-cold` at commit eef7926, which
+The `bgtrim` figures at ss_cold and ff_cold come from `make bgtrim-cold` at commit fbddc46, which
 runs the same bench outside CI (Crossings and recorded sweeps, section Background trim at the cold
 corners), and the others from the run named in section Results by corner. The transistor benches
 have no device noise, so they show the loop's logic on the real comparator. Under noise the model
@@ -224,7 +224,7 @@ every corner.
 | ff_cold | ff | 1.32 | 0 | bcs |
 
 Every figure of this datasheet that names no other source comes from one run, the clean-clone CI run
-of commit fa308bd (`.ci/run` with an empty HOME, `signoff run` on all four configurations, each
+of commit fbddc46 (`.ci/run` with an empty HOME, `signoff run` on all four configurations, each
 ending in SIGNOFF PASS). Every converter bench simulates the C-only extractions of the drawn
 comparator core, top-plate switches and VCM buffer inside the otherwise schematic converter. The DAC
 arrays are schematic with estimated wire loads. The comparator noise is an estimate from `.noise`,
@@ -234,41 +234,41 @@ and where one names the schematic, the Source column gives the netlist that the 
 
 <!-- results by corner: written by doc/datasheet.tcl, do not edit by hand -->
 
-Generated by doc/datasheet.tcl from spec/values.csv of the clean-clone CI run of commit fa308bd.
+Generated by doc/datasheet.tcl from spec/values.csv of the clean-clone CI run of commit fbddc46.
 
 Each cell gives the worst figure at its corner, over the 20 mismatch samples of the offset rows and over the two loads or input levels where a bench prints two. A blank cell is a corner at which the row is not judged, and "not run" marks a judged corner for which the run gave no figure.
 
 | Row | Description | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ramp_inl | 8-point full-scale ramp after trim: largest code error from the endpoint line | <= 2 | LSB | 0 | 0 | 0 | 0 | extracted core, switches and buffer |
-| offset_after_trim | residual comparator offset after the power-up trim, 20 mismatch samples | <= 1.5 | mV | 1.063 | 1.062 | 1.188 | 1.062 | extracted core, switches and buffer |
-| offset_before_trim | comparator offset before trim, printed only | printed | mV | 10.49 | 10.49 | 10.5 | 10.5 | extracted core, switches and buffer |
+| offset_after_trim | residual comparator offset after the power-up trim, 20 mismatch samples | <= 1.5 | mV | 1.312 | 1.062 | 1.186 | 1.312 | extracted core, switches and buffer |
+| offset_before_trim | comparator offset before trim, printed only | printed | mV | 7.499 | 7.5 | 6.5 | 6.499 | extracted core, switches and buffer |
 | cal_cycles | clock cycles from reset release to the end of the trim search, on transistors | <= 40 | cycles | 27.92 | 27.92 | 27.92 | 27.92 | extracted core, switches and buffer |
 | supply_step | code change for a 60 mV AVDD step during conversion, input at quarter scale | <= 1 | LSB | 0 | 0 | 0 | 0 | extracted core, switches and buffer |
 | comparator_noise | comparator input-referred noise, an estimate from .noise on the schematic | <= 400 | uV |  | 195.5 |  |  | extracted core |
-| enob_model | ENOB for a near-Nyquist sine, on the real-number model | >= 9.3 | bits | 9.828 | 9.822 | 9.858 | 9.834 | model |
+| enob_model | ENOB for a near-Nyquist sine, on the real-number model | >= 9.3 | bits | 9.826 | 9.822 | 9.858 | 9.834 | model |
 | avdd_current | AVDD current converting at 1 MS/s, on transistors | <= 300 | uA | 47.83 |  |  |  | extracted core, switches and buffer |
-| offset_after_trim_stretch | stretch: residual offset after trim | <= 0.8 (stretch) | mV | 1.063 | 1.062 | 1.188 | 1.062 | extracted core, switches and buffer |
-| enob_model_stretch | stretch: ENOB on the model | >= 9.6 (stretch) | bits | 9.828 | 9.822 | 9.858 | 9.834 | model |
+| offset_after_trim_stretch | stretch: residual offset after trim | <= 0.8 (stretch) | mV | 1.312 | 1.062 | 1.186 | 1.312 | extracted core, switches and buffer |
+| enob_model_stretch | stretch: ENOB on the model | >= 9.6 (stretch) | bits | 9.826 | 9.822 | 9.858 | 9.834 | model |
 | model_agreement | largest code difference between the model and the transistor-level 8-point ramp, both in one run | <= 1 | LSB | 0 | 1 | 0 | 0 | model against the extracted core, switches and buffer |
-| trim_range | input-referred offset shift at full trim code, the smaller of the two signs | >= 25 | mV | 30.66 | 26.31 | 29.62 | 34.7 | extracted core |
-| trim_step | mean input-referred trim step at typical, 2 mV nominal | >= 1.8, <= 2.2 | mV | 2.044 |  |  |  | extracted core |
-| sine_transistors | main function at typical: ENOB of a near-Nyquist sine converted on transistors | >= 9.3 | bits | 9.838 |  |  |  | extracted core, switches and buffer |
+| trim_range | input-referred offset shift at full trim code, the smaller of the two signs | >= 25 | mV | 31.58 | 27.33 | 30.67 | 35.49 | extracted core |
+| trim_step | mean input-referred trim step at typical, 2 mV nominal | >= 1.8, <= 2.2 | mV | 2.105 |  |  |  | extracted core |
+| sine_transistors | main function at typical: ENOB of a near-Nyquist sine converted on transistors | >= 9.3 | bits | 9.849 |  |  |  | extracted core, switches and buffer |
 | vcm_stability | phase margin of the common-mode buffer's loop, lightest and heaviest load | >= 60 | deg | 85.78 | 89.84 | 86.78 | 83.59 | extracted switches and buffer |
-| core_area | area of the drawn comparator core | printed | um2 | 2842 |  |  |  | drawn core |
+| core_area | area of the drawn comparator core | printed | um2 | 2827 |  |  |  | drawn core |
 | logic_bench | failures of the controller's self-checking bench around the model | <= 0 | failures | 0 |  |  |  | controller RTL |
 | logic_reset | controller outputs still unknown after reset, in Icarus | <= 0 | outputs | 0 |  |  |  | controller RTL |
 | flow_slack_slow | worst setup or hold slack of the routed controller at the slow corner, 5% derate | >= 0 | ns | 0.4037 |  |  |  | routed controller |
 | flow_slack_fast | worst setup or hold slack of the routed controller at the fast corner, 5% derate | >= 0 | ns | 0.1396 |  |  |  | routed controller |
 | flow_violations | routing and design-rule violations of the routed controller | <= 0 | violations | 0 |  |  |  | routed controller |
 | smp_low_in_calibration | time SMP is high between reset release and CAL_DONE, so the bottom plates stay driven through the trim search | <= 0 | ns | 0 | 0 | 0 | 0 | extracted core, switches and buffer |
-| input_hold | change of the held sample when the input jumps to the opposite full scale at the stated hold time after the sampling edge | <= 0.5 | LSB | 0.00256 | 0.004096 | 0.000512 | 0.001536 | extracted core, switches and buffer |
+| input_hold | change of the held sample when the input jumps to the opposite full scale at the stated hold time after the sampling edge | <= 0.5 | LSB | 0.0003072 | 0.005632 | 0.002048 | 0.000512 | extracted core, switches and buffer |
 | bg_settle | frames until the background loop brings a code loaded one step off back to the power-up result | <= 40 | frames | 16 | 16 |  |  | extracted core, switches and buffer |
-| bg_residual | residual comparator offset with the code that the background loop holds | <= 1.5 | mV | 0.8059 | 0.8331 |  |  | extracted core, switches and buffer |
+| bg_residual | residual comparator offset with the code that the background loop holds | <= 1.5 | mV | 0.8059 | 1.068 |  |  | extracted core, switches and buffer |
 | bg_hold | code changes of the background loop in the last 32 frames, once settled | <= 0 | changes | 0 | 0 |  |  | extracted core, switches and buffer |
 | bg_ramp_inl | 8-point full-scale ramp with the background loop running after the power-up search | <= 2 | LSB | 0 |  |  |  | extracted core, switches and buffer |
 | bg_ramp_changes | code changes of the background loop during the 8-point ramp | <= 0 | changes | 0 |  |  |  | extracted core, switches and buffer |
-| drift_residual | largest residual offset on the model after the first settle, offset drifting by 4 mV and back with the background loop on | <= 1.5 | mV | 1.282 | 1.127 | 1.279 | 1.352 | model |
+| drift_residual | largest residual offset on the model after the first settle, offset drifting by 4 mV and back with the background loop on | <= 1.5 | mV | 1.281 | 1.185 | 1.333 | 1.387 | model |
 | drift_changes | code changes of the background loop on the model per step that the drift requires | <= 2 | changes per step | 1 | 0.667 | 1 | 1 | model |
 
 <!-- end of results by corner -->
@@ -276,7 +276,7 @@ Each cell gives the worst figure at its corner, over the 20 mismatch samples of 
 The rows marked "model" in the Source column come from the real-number model of the macro,
 model/esker_adc_rnm.sv, with the real controller inside it. Its parameters were simulated in the
 same run at each corner from the block netlists, with the extracted comparator core. The model gives
-an ENOB of 9.822 to 9.858 bits for a near-Nyquist sine over the four corners (9.828 bits at tt), and
+an ENOB of 9.822 to 9.858 bits for a near-Nyquist sine over the four corners (9.826 bits at tt), and
 its codes of the 8-point ramp equal those of the transistor-level ramp at tt, ss_cold and ff_cold.
 At ss_hot every transistor-level code is one above the model's, because the transistor-level
 transitions sit 0.5 LSB below their ideal places there (section Conversion), so the inputs lie 1.44
@@ -310,16 +310,16 @@ converter, where the latch is clocked only for the decisions that are used, and 
 ## Figure of merit
 
 The figure of merit (Walden) is FOM = (P_AVDD + P_VREF) / (2^ENOB fs), with fs = 1 MS/s and the ENOB
-of the transistor-level sine at tt (row sine_transistors, 9.838 bits, extracted blocks). With P_AVDD
-= 57.4 uW and P_VREF = 19.9 uW from the ramp bench of the same run, it is 84.5 fJ per conversion
-step. AVDD alone contributes 62.7 fJ per conversion step. The controller's DVDD power is not
+of the transistor-level sine at tt (row sine_transistors, 9.849 bits, extracted blocks). With P_AVDD
+= 57.4 uW and P_VREF = 19.9 uW from the ramp bench of the same run, it is 83.8 fJ per conversion
+step. AVDD alone contributes 62.2 fJ per conversion step. The controller's DVDD power is not
 included, because it is not simulated.
 
 ## Area
 
 | Part | Area | Source |
 | --- | --- | --- |
-| comparator core (esker_comp) | 2842 um2 (70.80 x 40.14 um) | drawn, bounding box |
+| comparator core (esker_comp) | 2827 um2 (70.44 x 40.14 um) | drawn, bounding box |
 | top-plate switch (esker_tgsw), two in the macro | 221 um2 each | drawn, bounding box |
 | VCM buffer with its 6 pF of decoupling (esker_vcm) | 13932 um2 (101.14 x 137.75 um) | drawn, bounding box |
 | two DAC arrays with wiring | about 0.012 mm2 | estimate of the architecture |

@@ -59,8 +59,38 @@ sweep), but the short half unit no longer tracked the units. Its shift moved fro
 ss_cold to 0.61 at ff, 1.08 V, 110 C (`trimdac`, schematic, at the locked and crossing corners),
 against 0.50 to 0.53 for the present half unit. That moves a rounding point by up to 0.23 mV, ten
 times what the smaller spread gains, so the fourth design was not kept. Half units of 0.55 and 0.6
-um still spread over 0.11 of a step. The item stays open in the pending list with the figure of 0.41
-mV.
+um still spread over 0.11 of a step. The item stays open in the pending list, now with the figure of
+the stronger units of the next note.
+
+### Trim range under 25 mV at ss and 110 C with fast passives
+The tail current is set from VREF through an rppd, so with rppd at bcs the preamplifier runs at its
+highest bias, and a unit's step is smallest at ss and 110 C. There, with cap_cmim at bcs as well,
+the range was 24.86 mV on the extracted core against at least 25 mV (row trim_range_fast_rc of the
+crossing record, run on commit 8d704e6), while ss_hot with its wcs passives gave 26.31 mV. The
+locked corners tie wcs passives to ss, so CI did not show it.
+
+Stronger units are the fix. Widening them at 0.72 um would take a bank past its 3.6 um2, because
+10 nm more on each of the 15 units adds 0.11 um2 to 3.55 um2. A shorter unit gains little, because
+the kit's reverse short-channel effect makes it weaker per square. The candidates were run as
+copies of the preamplifier, each through `trimdac` on the schematic at tt, ss_hot, ss_cold, ff_cold
+and the crossing, and two of them through `make trimdac-mismatch` (30 samples at tt):
+
+| Units | Range at the crossing (mV) | Mean step at tt (mV) | Largest step spread at tt (mV) | Gate area of a bank (um2) |
+| --- | --- | --- | --- | --- |
+| 0.72 um (before) | 24.79 | 2.039 | 0.411 | 3.55 |
+| 0.70 um | 24.96 | 2.050 | | 3.45 |
+| 0.68 um | 25.12 | 2.060 | | 3.35 |
+| 0.66 um | 25.28 | 2.069 | | 3.25 |
+| 0.64 um | 25.42 | 2.077 | 0.454 | 3.16 |
+| 0.66 um, 10 nm wider | 26.10 | 2.119 | 0.448 | 3.35 |
+| 0.70 um, 10 nm wider | 25.77 | 2.100 | 0.426 | 3.56 |
+
+The half units took the units' length in every candidate. At 0.64 um the spread grew by more than a
+tenth of the listed 0.41 mV, so that length was not taken. The units are now 0.70 um long with every
+width 10 nm larger, which leaves the most margin at the crossing for the least growth of the spread.
+On the extracted core (`trimdac` at the five corners, commit fbddc46) the range is 25.84 mV at the
+crossing, 27.33 mV at ss_hot and 31.58 mV at tt, where the mean step is 2.105 mV and the largest
+2.145 mV. The half unit is 0.56 of the mean step at ff_cold and 0.58 to 0.60 at the other corners.
 
 ### Latch noise
 The first estimate of the latch's own noise used PSP's cdd, a transcapacitance, as the node
@@ -383,6 +413,7 @@ its log, and the README's table gives it beside ngspice's iterations and time po
 | cce0a54 | trim read-out by binary searches, bgtrim loads on the side of the residual, ramp inputs off the transitions | 203.2 | 30.9 | SIGNOFF PASS |
 | eef7926 | the model's delay and trip decks cheaper | 164.5 | 26.5 | SIGNOFF PASS, but `.ci/run` exited with status 1 (below) |
 | fa308bd | the trim-offset curve repaired | 182.2 | 28.7 | SIGNOFF PASS, `.ci/run` exited with status 0 |
+| fbddc46 | trim units 0.70 um long and 10 nm wider | 193.3 | 30.4 | SIGNOFF PASS, `.ci/run` exited with status 0 |
 
 The second and third runs differ by less than their noise: the trim bench went from 67.1 to 52.2
 CPU-minutes, while the sine went from 38.1 to 44.3 and the ramp from 26.3 to 27.8 with the same
@@ -409,6 +440,13 @@ iterations and time points in every bench, and took 182.2 CPU-minutes. The trim 
 CPU-minutes against 44.0 and the ramp 27.1 against 21.3, so the CPU of the same work moved by about
 10 % between two runs on an idle machine, with the order in which the sign-off's pool shares the
 cores. That leaves about 18 CPU-minutes of margin at the higher figure.
+
+The run of commit fbddc46 took 193.3 CPU-minutes, 6.7 under the budget. Its benches other than the
+trim made the same iterations and time points as the run of commit fa308bd, and still took more CPU:
+the sine 40.6 CPU-minutes against 35.8, bgtrim 22.3 against 20.2 and the flow's wall time 3.7
+minutes against 3.1. Two of the 80 trim decks stopped with 'timestep too small' and were run once
+more with the bench's second settings (`trim_reruns = 1`, tt sample 7 and ss_cold sample 11), and the
+trim bench still took 51.2 CPU-minutes against 53.3.
 
 ## Background trim
 
